@@ -1,0 +1,56 @@
+* shared stimulus for the transient benches
+.include ../spice/saicds_pga.sp
+
+.param thigh=2u
+.param tlow=2u
+.param cmc0=0.8
+.param rangev={gain == 2 ? vdd : 0}
+.param powered=1
+.param tramp=10u
+
+* DEVICE UNDER TEST
+XDUT VDD 0 INP INN OUTP OUTN CLK RANGE IREF P2E saicds_pga
+
+* SUPPLIES
+* powered=0 ramps VDD from 0 V over tramp, for start-up. The reference current and the next
+* sampler run from VBENCH, so i(VSUP) is the IP's own.
+VSUP VDD 0 pwl(0 {powered*vdd} {tramp} {vdd})
+VBENCH VBENCH 0 {vdd}
+IIREF VBENCH IREF 10u
+RIREF VBENCH IREF 20meg
+
+* CLOCK
+* CLK is high (p1) from t = 0, so the operating point is the auto-zero state.
+VCLK CLKS 0 pulse({vdd} 0 {thigh - 2.5n} 5n 5n {tlow - 5n} {thigh + tlow})
+RCLK CLKS CLK 100
+
+* CHARGE AMPLIFIER MODEL
+* Each deck drives SIG with the differential input. Single pole at 1 MHz, 1.65 V CM, 2 kOhm a side.
+RPOLE SIG SIGF 1k
+CPOLE SIGF 0 159.15p
+ESP INPS 0 vol='1.65 + v(SIGF)/2'
+ESN INNS 0 vol='1.65 - v(SIGF)/2'
+RSP INPS INP 2k
+RSN INNS INN 2k
+
+* NEXT SAMPLER
+* Kit TGs onto 1 pF, tracking while P2E is high. About 70 fF on P2E with its wire.
+XSINVP P2EB P2E VBENCH VBENCH sg13_hv_pmos w=2u l=0.4u
+XSINVN P2EB P2E 0 0 sg13_hv_nmos w=1u l=0.45u
+XSPN OUTP P2E SAMPP 0 sg13_hv_nmos w=2u l=0.45u
+XSPP OUTP P2EB SAMPP VBENCH sg13_hv_pmos w=4u l=0.4u
+XSNN OUTN P2E SAMPN 0 sg13_hv_nmos w=2u l=0.45u
+XSNP OUTN P2EB SAMPN VBENCH sg13_hv_pmos w=4u l=0.4u
+CHP SAMPP 0 1p
+CHN SAMPN 0 1p
+XWP2E P2E 0 cparasitic c=50f
+
+* SETTLED START
+* The decks find cmc0 from vbcm in a first short run, then reset and start from here. The RANGE
+* latch master is set too, because its slave is transparent in the first p1. The phase nets get
+* a nodeset, since the operating point can fail at the non-overlap latch without it.
+* powered=0 (start-up) zeroes every value, for a run with uic from uncharged capacitors.
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1e)={vdd} v(xdut.p1eb)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd} v(P2E)=0 v(xdut.p2eb)={vdd}
+.ic v(xdut.xcore.cmc)={powered*cmc0} v(xdut.vcm)={powered*vdd/2} v(OUTP)={powered*vdd/2} v(OUTN)={powered*vdd/2}
++ v(SAMPP)={powered*vdd/2} v(SAMPN)={powered*vdd/2} v(xdut.rng)={powered*rangev}
++ v(xdut.rngb)={powered*(vdd - rangev)} v(xdut.xclk.master)={powered*(vdd - rangev)}

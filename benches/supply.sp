@@ -1,0 +1,21 @@
+* supply: mean supply current over ten cycles at 250 kS/s
+.include source.sp
+.param gain=8
+.param fs={1.0/gain}
+
+VRANGE RANGE 0 {rangev}
+VSIG SIG 0 sin(0 {0.9*fs} 2.5k)
+
+.control
+save v(xdut.vbcm) i(VSUP) v(outp) v(outn) v(xdut.vcm)
+* CMC settles about 9 mV above vbcm
+tran 1n 2n
+let cmc_start = v(xdut.vbcm)[0] + 0.009
+alterparam cmc0 = $&cmc_start
+reset
+tran 20n 48u
+meas tran supply_avg avg i(VSUP) from=8u to=48u
+let idd_ma = -1000*supply_avg
+print idd_ma
+.endc
+.end

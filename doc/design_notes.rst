@@ -1,0 +1,103 @@
+Design notes
+============
+
+saicds_pga is a correlated double sampling SC amplifier around a PMOS-input folded-cascode OTA.
+In p1 the OTA sits in unity feedback through S3, the input is sampled on the bottom plates of
+Cin, and Cf is reset to vcm. In p2, S2 shorts the two A nodes and S5 closes Cf around the OTA,
+so the output is (Cin/Cf) times the sampled input with the OTA offset removed. Figures quoted
+here are schematic figures from ``signoff sim`` or ``signoff run`` at the corner named, unless a
+note says otherwise.
+
+Sizing
+------
+
+* The OTA runs 80 uA in the tail and 20 uA in each output branch. Sinks and sources are 6 um
+  long and sit in strong inversion, so their noise current stays well below the input pair's.
+  The input pair is 160u/0.5u in weak inversion for gm (620 uS at tt, 540 uS at ss_hot).
+* Open-loop gain is 88 dB at tt and 87.5 dB at ss_hot (``ota_fc`` alone, output at vcm). Gain
+  error at full scale is 0.004 % at gain 8 and 0.05 % at gain 2 (``dcgain``, tt).
+* S3 is a 1u/2u TG: 3.0 kOhm at ss_cold and 4.7 kOhm at ss_hot at mid-rail, so its pole stays
+  off the auto-zero crossover. S1 and S2 are 4u/8u, S4, S5 and the series range TG 2u/4u.
+* bias_casc draws 35 uA from VDD in five 5 uA branches, one 10 uA branch and the 5 uA vcm
+  divider. The OTA units (NMOS 3u/6u at 5 uA, PMOS 30u/6u at 10 uA) are the bias diodes'
+  units, so every mirror ratio is a whole number of units.
+* The Castello CMFB uses Cc = 200 fF and Cs = 100 fF. CMC settles about 9 mV above vbcm.
+* clkgen is a NAND non-overlap generator with long-L delay inverters, 104 devices. Its gap is
+  7.8 to 11.4 ns and the early phases lead by 5.9 ns or more across the four corners.
+
+Phase margins from ``loops`` (one run outside CI at each corner, both ranges):
+
+========  ===========  ===========  ============  ============
+corner    pm_az g8     pm_az g2     pm_cmfb g8    pm_cmfb g2
+========  ===========  ===========  ============  ============
+tt        80.4 deg     93.5 deg     87.5 deg      85.6 deg
+ss_cold   71.1 deg     92.6 deg     87.3 deg      85.1 deg
+ss_hot    79.2 deg     95.5 deg     88.3 deg      85.7 deg
+ff_hot    84.2 deg     92.0 deg     87.8 deg      86.1 deg
+========  ===========  ===========  ============  ============
+
+Changes to the plan
+-------------------
+
+* cap_array has a VSS port. The dummy ring needs a net of its own, and the eight listed ports
+  carry none.
+* bias_casc does not pass IREF to the OTA. vbn comes from a diode of its own fed by a PMOS
+  mirror, so the pin and its wiring never reach the sinks. This costs 5 uA, inside the 40 uA
+  budget.
+* The noise estimate takes the p1 term as the charge that X freezes,
+  ``CX vX - Cin vA - Cf vY``, from one .noise output, instead of the X-node noise times
+  (CX/Cin)^2 summed with kT/Cin as if the two were independent. In p1, vX and vA move together
+  through Cin and the 2 kOhm source: at tt the X node alone carries 160 uV and the A node
+  162 uV, while the charge they freeze is 91 uV referred to the input. The independent sum
+  read 237 uV for a circuit whose sampled charge gives 116 uV. We keep 2kT/Cin on top, which
+  counts the source and S1 noise twice and keeps the estimate conservative. CX takes 15 % over
+  the array for the OTA gate (145 fF measured), wiring and switch junctions.
+* The small-signal DC paths are 1 GOhm, not 1 TOhm (see below).
+
+Design failures
+---------------
+
+Each entry gives what was seen, the cause and the fix.
+
+* **The operating point of the whole circuit failed at every attempt.** The shared stimulus had
+  no source on VDD, so the IP ran from whatever leaked in through CLK. We added VSUP.
+* **An include picked up the wrong file.** ``saicds_pga.sp`` included ``clkgen.sp`` by bare
+  name, and ngspice resolved it against the bench folder, where the clkgen bench has the same
+  name. Every include in ``spice/`` now names ``../spice/``.
+* **Transients stopped with "timestep too small" at the IREF node** (114 us into the wave
+  record, then 306 us after a first fix). The first cause was a 20 kOhm rhigh filter between
+  the reference diode and vbn, whose model warned of its voltage limit at near-zero bias. With
+  it gone, the diode node still held only gates. It now has 150 fF of cap_cmim, and the 104
+  cycle records run through at tt in both ranges.
+* **The small-signal operating point put the output CM 460 to 610 mV low.** The 1 TOhm DC
+  path on CMC lost to the leakage of the open CMFB switches, about 1 pA. At 1 GOhm the CM is
+  within 2 mV of vcm and PM moves by 0.001 deg when the path becomes 10 GOhm.
+* **The first sample of every transient came out at gain 2.** The ``.ic`` on rng held only the
+  slave output of the RANGE latch, and the slave is transparent in the first p1, so it took the
+  master's random state. The master node is now set too.
+* **The first whole-circuit record read a gain error of +0.47 %.** The held value of the next
+  sampler carried that sampler's own charge injection. The figure now reads the PGA output
+  where P2E has fallen to 90 % of the supply, just before the sampler opens. The held value is
+  still printed, as ``held_err_pct_fs`` (0.48 % of FS at tt, gain 8), so the next stage sees
+  what its own switch costs.
+* **The first noise estimate read 237 uV against 180 uV.** Two causes. The sinks and sources
+  of the first OTA were 2 um long in moderate inversion and carried more noise current than
+  the input pair, so they became 6 um long in strong inversion. The plan's sum also treated
+  the X and A node noise as independent, which they are not in p1 (see above).
+* **The whole-circuit operating point failed at the non-overlap latch** once the supply was
+  right. A ``.nodeset`` on the phase nets in ``benches/source.sp`` gives the solver the p1
+  state. The clkgen block bench ramps its supply instead, for the same reason.
+* **ngspice read a subcircuit parameter named ``ln`` as its logarithm.** clkgen's length
+  parameters are ``lnm`` and ``lpm``.
+* **The two phase families overlapped during a supply ramp at ss_cold** in the first clkgen,
+  near 0.96 V, because the slow feedback was stale. Each NAND now has a third input from a fast
+  inverter on the other family's late phase.
+
+Simulation cost
+---------------
+
+One clock cycle of the whole circuit takes 6.5 s of CPU at tt with reltol 1e-4 (104 cycle
+``wave`` record, schematic, 11.3 min). clkgen's slow internal edges set most of the time step;
+the core with ideal phases runs near 1 s a cycle. ``wave`` uses reltol 1e-3, which moves its
+samples by less than 0.01 % of FS and takes 40 % less time. The wall time of a whole CI run is
+in the README, from the run that made it.

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements
+and the plan. They worked concrete cases by hand and reported faults they could show. A second
+review of the plan added two cases on start-up and on the P2E output. The table keeps each
+finding, its failing case, how bad it was, what we changed, and the test or run that covers it
+today. Status is as of the first transistor-level landing, where only the typical corner is
+judged and every other corner stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - A minimum S3 (14 to 28 kOhm at ss_cold, mid-rail) puts a pole inside the auto-zero loop
+       and leaves 50 to 54 deg of margin. A half-size dummy of a 0.3 um switch is below the
+       model's minimum width.
+     - high
+     - S3 is a 1u/2u TG, 3.0 kOhm at ss_cold and 3.0 V mid-rail (4.7 kOhm at ss_hot). Its
+       dummies are 0.5u/1u.
+     - ``loops`` at every corner in both ranges, run once outside CI (tt, ss_cold, ss_hot,
+       ff_hot): pm_az_deg from 80 to 100 deg. In CI at every corner through ``pm_autozero``.
+       The offset with 20 mismatch samples runs in CI and is pending at the corners.
+   * - R2
+     - CMC, X and A reach only capacitors in the small-signal benches, so the operating point
+       fails or the output CM sits at a rail, and .ac reads a dead stage.
+     - high
+     - ``benches/networks.sp`` gives each such node a noiseless 1 GOhm path to its switched
+       steady state, and CMC the Castello relation. 1 TOhm was tried first and lost to the
+       leakage of the open switches. ``loops`` and ``noise`` print their operating-point CM.
+     - Project rows ``loops_op_cm`` and ``noise_op_cm`` (30 mV).
+       ``tests/test_loops_bench.py`` runs a copy of ``loops`` without the CMC path, which must
+       fail, and checks that PM moves less than 1 deg from 1 GOhm to 10 GOhm (0.001 deg at tt).
+   * - R3
+     - A transient that starts unsettled clips the first staircase samples.
+     - high
+     - Transient decks start from ``.ic`` on CMC, the outputs, vcm and the RANGE latch, with
+       CMC taken from vbcm in a first short run. Only ``startup`` starts uncharged.
+     - Project rows ``first_sample_cm`` and ``dcgain_first_sample_cm`` (50 mV); the first
+       sample is part of ``function_tt``.
+   * - R4
+     - A RANGE edge late in p1 joins Cx to X without its offset charge.
+     - medium
+     - RANGE is taken by a master-slave latch in clkgen at the rising edge of p1.
+     - ``rangestep`` (project row, 1.25 % of FS) at every corner; ``clk_range_latch`` on the
+       clkgen bench.
+   * - R5
+     - Planted faults that could not fail their rows.
+     - high
+     - Faults chosen to move their figure well past the limit.
+     - Not built yet; each fault stands in ``signoff/pending``.
+   * - R6
+     - The noise estimate missed the p1 noise that the X nodes freeze.
+     - medium
+     - Three terms, each once: 2kT/Cin, the p1 sampled charge from .noise, and the p2 output
+       .noise over G squared. See the design notes for why the p1 term is the sampled charge.
+     - ``tests/test_noise_estimate.py`` on RC networks with a known kT/C; ``noise_g8``.
+   * - R7
+     - The p2 load is about 2.5 pF, not 1.5 pF.
+     - low
+     - gm of the input pair is 540 uS at ss_hot (620 uS at tt).
+     - ``settling_g8`` at every corner.
+   * - R8
+     - CI time was not budgeted.
+     - medium
+     - Settled starts, five-cycle dcgain records, and a looser reltol on the long wave record.
+     - Recorded in the design notes: CPU time of one clock cycle and wall time of CI.
+   * - R9
+     - Coupling from X to Y or OUT costs 0.4 % of gain a fF on the extracted core.
+     - low
+     - Layout rule for the next step.
+     - Not built yet (``layout`` in ``signoff/pending``).
+   * - S1
+     - Start-up judged against the end of its own record passes a circuit still recovering,
+       or stuck at a rail.
+     - medium
+     - ``startup`` applies half-scale input, takes its reference from a run started settled at
+       the same corner, and requires the CM within 50 mV of vcm. A record that never gets
+       ready fails.
+     - ``startup`` at every corner; ``tests/test_pga_measure.py`` covers the never-ready case.
+   * - S2
+     - P2E had no load or lead time, and no bench sampled with it.
+     - medium
+     - P2E drives at most 200 fF and leads p2 by at least 3 ns at every corner. The transient
+       benches load the outputs with kit-transistor TGs on 1 pF, clocked by P2E.
+     - ``clk_p2e_lead`` on the clkgen bench (250 fF load); every transient bench.

@@ -1,0 +1,102 @@
+* GATES
+
+.subckt clkgen_inv in out VDD VSS wn=1u lnmos=0.45u wp=2u lpmos=0.4u
+XMN out in VSS VSS sg13_hv_nmos w={wn} l={lnmos} ng=1
+XMP out in VDD VDD sg13_hv_pmos w={wp} l={lpmos} ng=1
+.ends clkgen_inv
+
+.subckt clkgen_nand3 a b c out VDD VSS wn=1.5u lnmos=0.45u wp=1u lpmos=0.4u
+XMNA out a stack1 VSS sg13_hv_nmos w={wn} l={lnmos} ng=1
+XMNB stack1 b stack2 VSS sg13_hv_nmos w={wn} l={lnmos} ng=1
+XMNC stack2 c VSS VSS sg13_hv_nmos w={wn} l={lnmos} ng=1
+XMPA out a VDD VDD sg13_hv_pmos w={wp} l={lpmos} ng=1
+XMPB out b VDD VDD sg13_hv_pmos w={wp} l={lpmos} ng=1
+XMPC out c VDD VDD sg13_hv_pmos w={wp} l={lpmos} ng=1
+.ends clkgen_nand3
+
+.subckt clkgen_tg a b en enb VDD VSS wn=0.5u lnmos=0.45u wp=0.5u lpmos=0.4u
+XMN a en b VSS sg13_hv_nmos w={wn} l={lnmos} ng=1
+XMP a enb b VDD sg13_hv_pmos w={wp} l={lpmos} ng=1
+.ends clkgen_tg
+
+.subckt clkgen_cinv in out en enb VDD VSS wn=0.5u lnmos=0.45u wp=1u lpmos=0.4u
+XMN1 out en nstack VSS sg13_hv_nmos w={wn} l={lnmos} ng=1
+XMN2 nstack in VSS VSS sg13_hv_nmos w={wn} l={lnmos} ng=1
+XMP1 out enb pstack VDD sg13_hv_pmos w={wp} l={lpmos} ng=1
+XMP2 pstack in VDD VDD sg13_hv_pmos w={wp} l={lpmos} ng=1
+.ends clkgen_cinv
+
+.subckt clkgen VDD VSS CLK RANGE p1 p1b p1e p1eb p2 p2b p2e p2eb rng rngb
+
+* CLOCK INPUT
+Xclock_in CLK clock_b VDD VSS clkgen_inv wn=1u wp=2u            $ sharpens the 5 ns input edge, small pin load
+Xclock_buf clock_b clock_t VDD VSS clkgen_inv wn=1u wp=2u       $ drives one NAND input
+
+* NON-OVERLAP GATES
+* Each NAND also takes the fast sense of the other late phase. The delayed feedback alone
+* can be stale while the supply ramps through 1 V, and both families then overlap.
+Xp1_nand p2_feedback clock_t p2_sense p1_start VDD VSS clkgen_nand3 wn=1.5u wp=1u   $ 3-high NMOS stack widened to match one 1u/2u inverter
+Xp2_nand p1_feedback clock_b p1_sense p2_start VDD VSS clkgen_nand3 wn=1.5u wp=1u   $ as p1_nand
+
+* PHASE 1 CHAIN
+Xp1_early p1_start p1_early VDD VSS clkgen_inv wn=1u wp=2u     $ fans out to two output stages and the delay line
+Xp1_delay1 p1_early p1_delay1 VDD VSS clkgen_inv wn=0.3u lnmos=6u wp=0.6u lpmos=6u   $ long L, about 3 ns of the early lead
+Xp1_delay2 p1_delay1 p1_delay2 VDD VSS clkgen_inv wn=1u wp=2u  $ restores the slow edge
+Xp1_delay3 p1_delay2 p1_delay3 VDD VSS clkgen_inv wn=0.3u lnmos=6u wp=0.6u lpmos=6u  $ as p1_delay1
+Xp1_late p1_delay3 p1_late VDD VSS clkgen_inv wn=1u wp=2u      $ drives the late output stage
+
+* PHASE 2 CHAIN
+Xp2_early p2_start p2_early VDD VSS clkgen_inv wn=1u wp=2u     $ as p1_early
+Xp2_delay1 p2_early p2_delay1 VDD VSS clkgen_inv wn=0.3u lnmos=6u wp=0.6u lpmos=6u   $ as p1_delay1
+Xp2_delay2 p2_delay1 p2_delay2 VDD VSS clkgen_inv wn=1u wp=2u  $ restores the slow edge
+Xp2_delay3 p2_delay2 p2_delay3 VDD VSS clkgen_inv wn=0.3u lnmos=6u wp=0.6u lpmos=6u  $ as p1_delay1
+Xp2_late p2_delay3 p2_late VDD VSS clkgen_inv wn=1u wp=2u      $ as p1_late
+
+* FEEDBACK
+* The sense inverters look at the loaded p1 and p2 pins, so the other family starts
+* only once the late phase has actually fallen.
+Xp1_sense p1 p1_sense VDD VSS clkgen_inv wn=1u wp=0.6u         $ strong NMOS puts the trip point low
+Xp1_gap p1_sense p1_gap VDD VSS clkgen_inv wn=0.3u lnmos=8u wp=0.6u lpmos=8u   $ long L with the cap below sets the gap
+XMp1_gap_cap VSS p1_gap VSS VSS sg13_hv_nmos w=2u l=2u ng=1    $ load cap for p1_gap, 7.5 to 11.5 ns of gap over corners
+Xp1_return p1_gap p1_feedback VDD VSS clkgen_inv wn=1u wp=2u   $ restores the slow edge
+Xp2_sense p2 p2_sense VDD VSS clkgen_inv wn=1u wp=0.6u         $ as p1_sense
+Xp2_gap p2_sense p2_gap VDD VSS clkgen_inv wn=0.3u lnmos=8u wp=0.6u lpmos=8u   $ as p1_gap
+XMp2_gap_cap VSS p2_gap VSS VSS sg13_hv_nmos w=2u l=2u ng=1    $ as XMp1_gap_cap
+Xp2_return p2_gap p2_feedback VDD VSS clkgen_inv wn=1u wp=2u   $ restores the slow edge
+
+* OUTPUT STAGES
+* The bar path runs through an always-on transmission gate in place of the predriver,
+* which keeps each phase and its bar crossing within 0.3 ns.
+Xp1_pre p1_late p1_pre VDD VSS clkgen_inv wn=0.6u wp=1.2u      $ predriver for a 2u/4u driver
+Xp1_pass p1_late p1_pass VDD VSS VDD VSS clkgen_tg wn=0.6u wp=0.6u   $ delay matched to p1_pre
+Xp1_drive p1_pre p1 VDD VSS clkgen_inv wn=2u wp=4u             $ 300 fF, edges under 2 ns at ss
+Xp1b_drive p1_pass p1b VDD VSS clkgen_inv wn=2u wp=4u          $ as p1_drive
+
+Xp1e_pre p1_early p1e_pre VDD VSS clkgen_inv wn=0.6u wp=1.2u   $ as p1_pre
+Xp1e_pass p1_early p1e_pass VDD VSS VDD VSS clkgen_tg wn=0.6u wp=0.6u   $ as p1_pass
+Xp1e_drive p1e_pre p1e VDD VSS clkgen_inv wn=1u wp=2u          $ 150 fF, half of p1_drive
+Xp1eb_drive p1e_pass p1eb VDD VSS clkgen_inv wn=1u wp=2u       $ as p1e_drive
+
+Xp2_pre p2_late p2_pre VDD VSS clkgen_inv wn=0.6u wp=1.2u      $ as p1_pre
+Xp2_pass p2_late p2_pass VDD VSS VDD VSS clkgen_tg wn=0.6u wp=0.6u   $ as p1_pass
+Xp2_drive p2_pre p2 VDD VSS clkgen_inv wn=2u wp=4u             $ as p1_drive
+Xp2b_drive p2_pass p2b VDD VSS clkgen_inv wn=2u wp=4u          $ as p1_drive
+
+Xp2e_pre p2_early p2e_pre VDD VSS clkgen_inv wn=0.6u wp=1.2u   $ as p1_pre
+Xp2e_pass p2_early p2e_pass VDD VSS VDD VSS clkgen_tg wn=0.6u wp=0.6u   $ as p1_pass
+Xp2e_drive p2e_pre p2e VDD VSS clkgen_inv wn=2u wp=4u          $ 250 fF with the 200 fF pin load, sized as p1_drive
+Xp2eb_drive p2e_pass p2eb VDD VSS clkgen_inv wn=1u wp=2u       $ 100 fF
+
+* RANGE LATCH
+* Master is transparent during p2 and slave during p1, so rng moves only as p1 rises.
+Xrange_in RANGE range_b VDD VSS clkgen_inv wn=0.5u wp=1u       $ small load for the external pin
+Xmaster_pass range_b master p2 p2b VDD VSS clkgen_tg wn=0.5u wp=0.5u   $ light load on p2 and p2b
+Xmaster_inv master master_out VDD VSS clkgen_inv wn=0.5u wp=1u $ drives only the slave and keeper
+Xmaster_hold master_out master p2b p2 VDD VSS clkgen_cinv wn=0.5u wp=1u   $ keeper, off while transparent so never fights
+Xslave_pass master_out slave p1 p1b VDD VSS clkgen_tg wn=0.5u wp=0.5u     $ light load on p1 and p1b
+Xslave_inv slave slave_out VDD VSS clkgen_inv wn=0.5u wp=1u    $ drives rng_drive and the keeper
+Xslave_hold slave_out slave p1b p1 VDD VSS clkgen_cinv wn=0.5u wp=1u      $ as master_hold
+Xrng_drive slave_out rng VDD VSS clkgen_inv wn=1u wp=2u        $ 100 fF, edges near 1 ns
+Xrngb_drive slave rngb VDD VSS clkgen_inv wn=1u wp=2u          $ as rng_drive
+
+.ends clkgen

@@ -1,0 +1,51 @@
+.include ../spice/ota_fc.sp
+.include ../spice/cmfb_sc.sp
+.include ../spice/sw_tg.sp
+.include ../spice/cap_array.sp
+
+.subckt pga_core VDD VSS INP INN OUTP OUTN p1 p1b p1e p1eb p2 p2b rng rngb vbp vbpc vbnc vbn vbcm vcm
+
+* AMPLIFIER AND CM LOOP
+XOTA VDD VSS XP XN OUTP OUTN CMC vbp vbpc vbnc vbn ota_fc
+XCMFB VDD VSS OUTP OUTN CMC vcm vbcm p1 p1b p2 p2b cmfb_sc
+XCAP AP AN XP XN YP YN ZP ZN VSS cap_array
+
+* INPUT SAMPLING
+* S1 is about 0.7 kOhm, small against the 2 kOhm source on 2 pF.
+XS1P INP AP p1 p1b VDD VSS sw_tg wn=4u wp=8u
+XS1N INN AN p1 p1b VDD VSS sw_tg wn=4u wp=8u
+XS2 AP AN p2 p2b VDD VSS sw_tg wn=4u wp=8u
+
+* AUTO-ZERO
+* S3 sits inside the unity-gain loop, so Ron must stay under 5 kOhm at ss_cold and mid-rail
+* (3 kOhm here) to keep its pole off the loop's crossover.
+XS3P OUTP XN p1e p1eb VDD VSS sw_tg wn=1u wp=2u
+XS3N OUTN XP p1e p1eb VDD VSS sw_tg wn=1u wp=2u
+
+* FEEDBACK PLATES
+XS4P vcm YP p1 p1b VDD VSS sw_tg wn=2u wp=4u        ; resets Cf and Cx to vcm
+XS4N vcm YN p1 p1b VDD VSS sw_tg wn=2u wp=4u
+XS5P OUTP YP p2 p2b VDD VSS sw_tg wn=2u wp=4u       ; 1.5 kOhm into 1 pF keeps the p2 feedback pole above 100 MHz
+XS5N OUTN YN p2 p2b VDD VSS sw_tg wn=2u wp=4u
+
+* RANGE
+* rng high joins Cx to X for gain 2; rngb parks its top plate on vcm for gain 8.
+XRGP XN ZP rng rngb VDD VSS sw_tg wn=2u wp=4u
+XRGN XP ZN rng rngb VDD VSS sw_tg wn=2u wp=4u
+XRVP vcm ZP rngb rng VDD VSS sw_tg wn=1u wp=2u
+XRVN vcm ZN rngb rng VDD VSS sw_tg wn=1u wp=2u
+
+* WIRE LOADS
+* Estimates until the core is extracted.
+XWXP XP VSS cparasitic c=20f
+XWXN XN VSS cparasitic c=20f
+XWAP AP VSS cparasitic c=15f
+XWAN AN VSS cparasitic c=15f
+XWYP YP VSS cparasitic c=15f
+XWYN YN VSS cparasitic c=15f
+XWZP ZP VSS cparasitic c=10f
+XWZN ZN VSS cparasitic c=10f
+XWOP OUTP VSS cparasitic c=30f
+XWON OUTN VSS cparasitic c=30f
+XWCM CMC VSS cparasitic c=10f
+.ends pga_core

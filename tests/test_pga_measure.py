@@ -1,0 +1,126 @@
+import pytest
+
+import pga_measure
+
+VDD = 3.3
+PERIOD = 4e-6
+STEP = 10e-9
+
+
+def square(time, start, width):
+    """High (VDD) for width seconds from start in every period, with 2 ns edges."""
+    phase = (time - start) % PERIOD
+    if phase < width:
+        return VDD if phase > 2e-9 else VDD * phase / 2e-9
+    return 0.0
+
+
+def make_record(path, inputs, outputs, range_levels=None):
+    """A record of len(inputs) cycles: input k during p1 of cycle k, output k during p2 of cycle k."""
+    cycles = len(inputs)
+    names = ["time", "v(outp)", "v(outn)", "v(sampp)", "v(sampn)", "v(inp)", "v(inn)",
+             "v(xdut.p1e)", "v(xdut.p1)", "v(p2e)", "v(xdut.vcm)", "v(range)"]
+    rows = []
+    count = int(cycles * PERIOD / STEP) + 30
+    for index in range(1, count):
+        time = index * STEP
+        cycle = min(int(time // PERIOD), cycles - 1)
+        vin = inputs[cycle]
+        vout = outputs[cycle] if (time % PERIOD) >= PERIOD / 2 else 0.0
+        level = range_levels[cycle] if range_levels else 0.0
+        rows.append([time, 1.65 + vout / 2, 1.65 - vout / 2, 1.65 + vout / 2, 1.65 - vout / 2,
+                     1.65 + vin / 2, 1.65 - vin / 2,
+                     square(time, 0.0, PERIOD / 2 - 10e-9), square(time, 0.0, PERIOD / 2),
+                     square(time, PERIOD / 2 + 10e-9, PERIOD / 2 - 20e-9), 1.65, level])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def test_samples_pair_input_and_output(tmp_path):
+    record = pga_measure.read_record(make_record(tmp_path / "r.txt", [0.1, -0.05, 0.02], [0.8, -0.4, 0.16]))
+    found = pga_measure.samples(record, VDD)
+    assert [round(sample["vin"], 6) for sample in found] == [0.1, -0.05, 0.02]
+    assert [round(sample["vout"], 6) for sample in found] == [0.8, -0.4, 0.16]
+
+
+def test_dcgain_known_error_and_offset(tmp_path):
+    gain, error, offset = 8, 0.004, 200e-6
+    inputs = [0, 0, 0, 0.125, -0.125, 0, 0.125, -0.125]
+    outputs = [gain * (1 + error) * vin + gain * offset for vin in inputs]
+    figures = pga_measure.dcgain(pga_measure.read_record(make_record(tmp_path / "r.txt", inputs, outputs)), VDD, gain)
+    assert figures["gain_err_pct"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["vos_uv"] == pytest.approx(200, abs=0.5)
+
+
+def test_dcgain_sign_of_error_and_offset(tmp_path):
+    inputs = [0, 0, 0, 0.5, -0.5, 0, 0.5, -0.5]
+    outputs = [2 * 0.99 * vin - 2 * 50e-6 for vin in inputs]
+    figures = pga_measure.dcgain(pga_measure.read_record(make_record(tmp_path / "r.txt", inputs, outputs)), VDD, 2)
+    assert figures["gain_err_pct"] == pytest.approx(-1.0, abs=1e-3)
+    assert figures["vos_uv"] == pytest.approx(-50, abs=0.5)
+
+
+def test_dcgain_inverted_output_is_far_off(tmp_path):
+    inputs = [0, 0, 0, 0.125, -0.125, 0, 0.125, -0.125]
+    outputs = [-8 * vin for vin in inputs]
+    figures = pga_measure.dcgain(pga_measure.read_record(make_record(tmp_path / "r.txt", inputs, outputs)), VDD, 8)
+    assert figures["gain_err_pct"] == pytest.approx(-200, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.004, 0.012), (0.012, 0.004)])
+def test_wave_takes_the_worst_sample_in_either_order(tmp_path, first, second):
+    inputs = [0.05, -0.05, 0.1]
+    outputs = [8 * 0.05 + first, 8 * -0.05 - second, 8 * 0.1]
+    figures = pga_measure.wave(pga_measure.read_record(make_record(tmp_path / "r.txt", inputs, outputs)), VDD, 8, 3)
+    assert figures["err_pct_fs"] == pytest.approx(1.2, abs=1e-4)
+
+
+def test_wave_fails_short_record(tmp_path):
+    record = pga_measure.read_record(make_record(tmp_path / "r.txt", [0.05, 0.05], [0.4, 0.4]))
+    with pytest.raises(pga_measure.MeasureError):
+        pga_measure.wave(record, VDD, 8, 100)
+
+
+def test_rangestep_uses_the_latched_gain(tmp_path):
+    inputs = [0.05, 0.05, 0.05, 0.05]
+    levels = [0.0, VDD, VDD, 0.0]
+    good = [0.4, 0.1, 0.1, 0.4]
+    record = pga_measure.read_record(make_record(tmp_path / "good.txt", inputs, good, levels))
+    assert pga_measure.wave(record, VDD, None, 4)["err_pct_fs"] == pytest.approx(0, abs=1e-6)
+    late = [0.4, 0.4, 0.1, 0.4]
+    record = pga_measure.read_record(make_record(tmp_path / "late.txt", inputs, late, levels))
+    assert pga_measure.wave(record, VDD, None, 4)["err_pct_fs"] == pytest.approx(30, abs=1e-4)
+
+
+def test_settle_compares_the_same_sample(tmp_path):
+    normal = pga_measure.read_record(make_record(tmp_path / "n.txt", [-0.125, 0.125, -0.125, 0.125], [-1, 1, -1, 0.9994]))
+    long = pga_measure.read_record(make_record(tmp_path / "l.txt", [-0.125, 0.125, -0.125, 0.125], [-1, 1, -1, 1.0]))
+    assert pga_measure.settle(normal, long, VDD, 3)["err_pct"] == pytest.approx(0.06, abs=1e-4)
+
+
+def test_startup_time_and_never_ready(tmp_path):
+    settled = pga_measure.read_record(make_record(tmp_path / "s.txt", [0.0625] * 3, [0.5] * 3))
+    outputs = [0.0, 0.2, 0.45, 0.4995, 0.5, 0.5, 0.5]
+    powered = pga_measure.read_record(make_record(tmp_path / "p.txt", [0.0625] * 7, outputs))
+    found = pga_measure.startup(settled, powered, VDD, 1e-6)
+    assert found["ready_sample"] == 3
+    assert found["t_ready_us"] == pytest.approx(4 * PERIOD * 1e6 - 1 - 0.01, abs=0.02)
+    stuck = pga_measure.read_record(make_record(tmp_path / "x.txt", [0.0625] * 7, [0.0] * 7))
+    with pytest.raises(pga_measure.MeasureError, match="never ready"):
+        pga_measure.startup(settled, stuck, VDD, 1e-6)
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    assert pga_measure.main(["wave", str(tmp_path / "absent.txt"), "--vdd", "3.3", "--gain", "8"]) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(outp)\n1e-9 1.0\n2e-9 abc\n3e-9 1.0\n")
+    assert pga_measure.main(["wave", str(garbled), "--vdd", "3.3", "--gain", "8"]) == 1
+    short = tmp_path / "short.txt"
+    short.write_text("time v(outp) v(outn)\n1e-9 1.0\n2e-9 1.0 1.0\n3e-9 1.0 1.0\n")
+    assert pga_measure.main(["wave", str(short), "--vdd", "3.3", "--gain", "8"]) == 1
+
+
+def test_no_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    record = make_record(tmp_path / "r.txt", [0.05], [0.4])
+    assert pga_measure.main(["wave", str(record), "--gain", "8"]) == 1
