@@ -12,12 +12,17 @@
 XDUT VDD 0 INP INN OUTP OUTN CLK RANGE IREF P2E saicds_pga
 
 * SUPPLIES
-* powered=0 ramps VDD from 0 V over tramp, for start-up. The reference current and the next
-* sampler run from VBENCH, so i(VSUP) is the IP's own.
+* powered=0 ramps VDD from 0 V over tramp, for start-up. The reference and the next sampler
+* run from VBENCH, so i(VSUP) is the IP's own.
 VSUP VDD 0 pwl(0 {powered*vdd} {tramp} {vdd})
 VBENCH VBENCH 0 {vdd}
-IIREF VBENCH IREF 10u
-RIREF VBENCH IREF 20meg
+
+* REFERENCE CURRENT
+* 10 uA from a kit PMOS mirror, a few MOhm and bounded by VBENCH. An ideal current source into
+* the IP's diode node stopped long records with "timestep too small" at IREF.
+IREFD REFG 0 10u
+XREFD REFG REFG VBENCH VBENCH sg13_hv_pmos w=10u l=4u
+XREFO IREF REFG VBENCH VBENCH sg13_hv_pmos w=10u l=4u
 
 * CLOCK
 * CLK is high (p1) from t = 0, so the operating point is the auto-zero state.

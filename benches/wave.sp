@@ -22,10 +22,6 @@ VSTAIR SIGS 0 pwl(0 {-fs}
 + {tsine} {fs} {tsine + 10n} 0)
 VSINE SIG SIGS sin(0 {0.9*fs} 2.5k {tsine})
 
-* reltol 1e-3 for this long record moves the samples by less than 0.01 % of FS against 1e-4,
-* and halves the run time.
-.options reltol=1e-3
-
 .control
 save v(xdut.vbcm) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(xdut.p1) v(p2e) v(xdut.vcm) v(range) v(outp) v(outn)
 * CMC settles about 9 mV above vbcm

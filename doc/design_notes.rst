@@ -64,11 +64,13 @@ Each entry gives what was seen, the cause and the fix.
 * **An include picked up the wrong file.** ``saicds_pga.sp`` included ``clkgen.sp`` by bare
   name, and ngspice resolved it against the bench folder, where the clkgen bench has the same
   name. Every include in ``spice/`` now names ``../spice/``.
-* **Transients stopped with "timestep too small" at the IREF node** (114 us into the wave
-  record, then 306 us after a first fix). The first cause was a 20 kOhm rhigh filter between
-  the reference diode and vbn, whose model warned of its voltage limit at near-zero bias. With
-  it gone, the diode node still held only gates. It now has 150 fF of cap_cmim, and the 104
-  cycle records run through at tt in both ranges.
+* **Transients stopped with "timestep too small" at the IREF node**, at a clock edge somewhere
+  in the long records. A 20 kOhm rhigh filter between the reference diode and vbn, whose model
+  warned of its voltage limit near zero bias, went first, and the diode node got 150 fF of
+  cap_cmim. The bench's ideal 10 uA source could push the diode node anywhere during a Newton step, so
+  the bench now takes IREF from a kit PMOS mirror on VBENCH, a real source with a few MOhm of
+  output resistance and bounded by its supply. The remaining stops came with reltol 1e-3 (next
+  entry).
 * **The small-signal operating point put the output CM 460 to 610 mV low.** The 1 TOhm DC
   path on CMC lost to the leakage of the open CMFB switches, about 1 pA. At 1 GOhm the CM is
   within 2 mV of vcm and PM moves by 0.001 deg when the path becomes 10 GOhm.
@@ -87,6 +89,11 @@ Each entry gives what was seen, the cause and the fix.
 * **The whole-circuit operating point failed at the non-overlap latch** once the supply was
   right. A ``.nodeset`` on the phase nets in ``benches/source.sp`` gives the solver the p1
   state. The clkgen block bench ramps its supply instead, for the same reason.
+* **reltol 1e-3 on the long wave record broke it twice.** Half of the eight corner runs stopped
+  with "timestep too small" at IREF, and at ss_cold, gain 2, one sample in 104 came out at
+  gain 8 because the RANGE latch master jumped to its other state within one coarse time step
+  as p2 fell. The same run at reltol 1e-4 holds the master within 9 mV of its rail and every
+  sample in place, so wave runs at the configuration's reltol of 1e-4 again.
 * **ngspice read a subcircuit parameter named ``ln`` as its logarithm.** clkgen's length
   parameters are ``lnm`` and ``lpm``.
 * **The two phase families overlapped during a supply ramp at ss_cold** in the first clkgen,
@@ -96,8 +103,10 @@ Each entry gives what was seen, the cause and the fix.
 Simulation cost
 ---------------
 
-One clock cycle of the whole circuit takes 6.5 s of CPU at tt with reltol 1e-4 (104 cycle
-``wave`` record, schematic, 11.3 min). clkgen's slow internal edges set most of the time step;
-the core with ideal phases runs near 1 s a cycle. ``wave`` uses reltol 1e-3, which moves its
-samples by less than 0.01 % of FS and takes 40 % less time. The wall time of a whole CI run is
-in the README, from the run that made it.
+One clock cycle of the whole circuit takes 6.5 s of CPU at tt with reltol 1e-4 (the 104 cycle
+``wave`` record, schematic, 11.3 min for one range). clkgen's internal edges set most of the
+time step: the core with ideal phases runs near 1 s a cycle. A whole ``signoff run`` came to
+37.5 min of wall time on 8 cores (294 CPU min), with the wave record at reltol 1e-3 at the
+time. The 160 mismatch runs of ``dcgain`` take about half of it. On a 2-core machine the same
+run would take about 2.5 hours, over CI's limit, so the next step must cut clkgen's cost or
+the dcgain record. The wall time of the last CI run is in the README.

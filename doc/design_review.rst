@@ -69,7 +69,7 @@ judged and every other corner stands in ``signoff/pending``.
    * - R8
      - CI time was not budgeted.
      - medium
-     - Settled starts, five-cycle dcgain records, and a looser reltol on the long wave record.
+     - Settled starts and five-cycle dcgain records.
      - Recorded in the design notes: CPU time of one clock cycle and wall time of CI.
    * - R9
      - Coupling from X to Y or OUT costs 0.4 % of gain a fF on the extracted core.

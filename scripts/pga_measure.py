@@ -193,8 +193,8 @@ def startup(settled, powered, vdd, ramp_90):
     first = len(good)
     while first > 0 and good[first - 1]:
         first -= 1
-    if first == 0:
-        raise MeasureError("the first sample is already in place, so the record shows no start-up")
+    # Cycles whose P2E never reached 90 % of the supply give no sample, so a record that is in
+    # place from its first sample is ready no later than that sample.
     return {"t_ready_us": 1e6 * (found[first]["t_out"] - ramp_90), "ready_sample": first}
 
 

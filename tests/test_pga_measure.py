@@ -105,6 +105,8 @@ def test_startup_time_and_never_ready(tmp_path):
     found = pga_measure.startup(settled, powered, VDD, 1e-6)
     assert found["ready_sample"] == 3
     assert found["t_ready_us"] == pytest.approx(4 * PERIOD * 1e6 - 1 - 0.01, abs=0.02)
+    at_once = pga_measure.read_record(make_record(tmp_path / "a.txt", [0.0625] * 3, [0.5] * 3))
+    assert pga_measure.startup(settled, at_once, VDD, 1e-6)["ready_sample"] == 0
     stuck = pga_measure.read_record(make_record(tmp_path / "x.txt", [0.0625] * 7, [0.0] * 7))
     with pytest.raises(pga_measure.MeasureError, match="never ready"):
         pga_measure.startup(settled, stuck, VDD, 1e-6)
