@@ -14,8 +14,9 @@ Sizing
 * The OTA runs 80 uA in the tail and 20 uA in each output branch. Sinks and sources are 6 um
   long and sit in strong inversion, so their noise current stays well below the input pair's.
   The input pair is 160u/0.5u in weak inversion for gm (620 uS at tt, 540 uS at ss_hot).
-* Open-loop gain is 88 dB at tt and 87.5 dB at ss_hot (``ota_fc`` alone, output at vcm). Gain
-  error at full scale is 0.004 % at gain 8 and 0.05 % at gain 2 (``dcgain``, tt).
+* Open-loop gain is 89 dB at tt and 87.5 dB at ss_hot with the outputs at vcm, and 86.5 dB or
+  more with them 0.5 V either side (``ota`` bench, every corner). Gain error at full scale is
+  0.004 % at gain 8 and 0.05 % at gain 2 (``dcgain``, tt, no mismatch).
 * S3 is a 1u/2u TG: 3.0 kOhm at ss_cold and 4.7 kOhm at ss_hot at mid-rail, so its pole stays
   off the auto-zero crossover. S1 and S2 are 4u/8u, S4, S5 and the series range TG 2u/4u.
 * bias_casc draws 35 uA from VDD in five 5 uA branches, one 10 uA branch and the 5 uA vcm
