@@ -39,7 +39,7 @@ RSP INPS INP 2k
 RSN INNS INN 2k
 
 * NEXT SAMPLER
-* Kit TGs onto 1 pF, tracking while P2E is high. About 70 fF on P2E with its wire.
+* Kit TGs onto 1 pF, tracking while P2E is high. About 100 fF on P2E with its wire.
 XSINVP P2EB P2E VBENCH VBENCH sg13_hv_pmos w=2u l=0.4u
 XSINVN P2EB P2E 0 0 sg13_hv_nmos w=1u l=0.45u
 XSPN OUTP P2E SAMPP 0 sg13_hv_nmos w=2u l=0.45u
