@@ -70,8 +70,12 @@ Each entry gives what was seen, the cause and the fix.
   warned of its voltage limit near zero bias, went first, and the diode node got 150 fF of
   cap_cmim. The bench's ideal 10 uA source could push the diode node anywhere during a Newton step, so
   the bench now takes IREF from a kit PMOS mirror on VBENCH, a real source with a few MOhm of
-  output resistance and bounded by its supply. The remaining stops came with reltol 1e-3 (next
-  entry).
+  output resistance and bounded by its supply. The stop still came back, about once in 200 runs
+  and at a different clock edge whenever anything changed (one ss_hot dcgain sample in the
+  first full CI run), while the node itself sat still at 1.109 V. It is numerical: ngspice's
+  ``rshunt`` of 1 TOhm from every node to ground, which is below the leakage of an open kit
+  switch, makes every failing case we kept run through, so the configuration sets it for all
+  benches.
 * **The small-signal operating point put the output CM 460 to 610 mV low.** The 1 TOhm DC
   path on CMC lost to the leakage of the open CMFB switches, about 1 pA. At 1 GOhm the CM is
   within 2 mV of vcm and PM moves by 0.001 deg when the path becomes 10 GOhm.
@@ -105,9 +109,10 @@ Simulation cost
 ---------------
 
 One clock cycle of the whole circuit takes 6.5 s of CPU at tt with reltol 1e-4 (the 104 cycle
-``wave`` record, schematic, 11.3 min for one range). clkgen's internal edges set most of the
-time step: the core with ideal phases runs near 1 s a cycle. A whole ``signoff run`` came to
-37.5 min of wall time on 8 cores (294 CPU min), with the wave record at reltol 1e-3 at the
-time. The 160 mismatch runs of ``dcgain`` take about half of it. On a 2-core machine the same
-run would take about 2.5 hours, over CI's limit, so the next step must cut clkgen's cost or
-the dcgain record. The wall time of the last CI run is in the README.
+``wave`` record, schematic, 11.3 min for one range on an idle machine). clkgen's internal edges
+set most of the time step: the core with ideal phases runs near 1 s a cycle. With eight runs
+in parallel a wave record takes about 20 min. The first full ``.ci/run`` on a clean clone took
+52 min of wall time on 8 cores (406 CPU min), and the 160 mismatch runs of ``dcgain`` are
+about half of it. On a 2-core machine the same run would take over three hours, past CI's
+limit, so the next step must cut clkgen's simulation cost or the dcgain record. The wall time
+of the last CI run is in the README.

@@ -70,7 +70,8 @@ judged and every other corner stands in ``signoff/pending``.
      - CI time was not budgeted.
      - medium
      - Settled starts and five-cycle dcgain records.
-     - Recorded in the design notes: CPU time of one clock cycle and wall time of CI.
+     - Recorded in the design notes and the README: 6.5 s of CPU a clock cycle (tt, schematic),
+       2930 s of wall time for the last ``.ci/run`` on 8 cores.
    * - R9
      - Coupling from X to Y or OUT costs 0.4 % of gain a fF on the extracted core.
      - low

@@ -21,28 +21,34 @@ figure is a residual input offset of at most 300 uV (|mean|+3 sigma) with no tri
 
 ## Results
 
-Schematic figures at the typical corner (tt, 3.3 V, 27 C), from the CI run of
-`signoff run signoff/saicds_pga.toml` unless the line names another run. Limits are the
-specification's. Rows that are not met at every corner stand in `signoff/pending` with their
-figures.
+Schematic figures from `signoff run signoff/saicds_pga.toml` at the four corners of the
+specification (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ss_hot 3.0 V 85 C, ff_hot 3.6 V 85 C),
+as run by `.ci/run` on a clean clone of this revision. Each figure is the worst over the corners
+and ranges that its row covers. Limits are the specification's. The core is not drawn yet, so
+no figure is extracted, and the model rows stand in `signoff/pending`.
 
-| row | tt figure | limit | tag |
-|---|---|---|---|
-| gain_error_g8 | 0.004 % | within 1.0 % | schematic, nominal |
-| gain_error_g2 | 0.054 % | within 1.0 % | schematic, nominal |
-| offset_g8 | 20 uV | 300 uV | schematic, nominal |
-| settling_g8 | 0.00004 % | 0.05 % | schematic |
-| pm_autozero | 80.4 deg (g8), 93.5 deg (g2) | 60 deg | schematic |
-| pm_cmfb | 87.5 deg (g8), 85.6 deg (g2) | 55 deg | schematic |
-| noise_g8 | 116 uV rms | 180 uV | schematic, estimate from .noise plus 2kT/C |
-| supply_current | 0.158 mA | 0.3 mA | schematic |
-| function_tt | 0.045 % of FS (g8), 0.057 % (g2) | 1.25 % | schematic |
-| startup | see `signoff/pending` | 80 us | schematic |
+| row | worst figure | at | limit | tag |
+|---|---|---|---|---|
+| gain_error_g8 | 0.214 % | ff_hot, 20 mismatch samples | within 1.0 % | schematic |
+| gain_error_g2 | 0.134 % | ss_hot, 20 mismatch samples | within 1.0 % | schematic |
+| offset_g8 | 146 uV | ff_hot, 20 mismatch samples | 300 uV | schematic |
+| settling_g8 | 0.0003 % | tt, gain 8 | 0.05 % | schematic |
+| pm_autozero | 71.0 deg | ss_cold, gain 8 | 60 deg | schematic |
+| pm_cmfb | 85.1 deg | ss_cold, gain 2 | 55 deg | schematic |
+| noise_g8 | 133 uV rms | ff_hot | 180 uV | schematic, estimate from .noise plus 2kT/C |
+| supply_current | 0.157 mA | tt | 0.3 mA | schematic |
+| function_tt | 0.058 % (gain 2), 0.045 % (gain 8) | tt | 1.25 % of FS | schematic |
+| function | 0.082 % | ss_hot, gain 2 | 1.25 % of FS | schematic |
+| startup | 19.0 us | ss_hot | 80 us | schematic |
+| model_gain_g8, model_gain_g2 | not measured | | 0.2 % | no model yet |
 
-The gain, offset, settling, supply and range figures above come from
-`signoff sim signoff/saicds_pga.toml BENCH --corner tt --samples 0` (no mismatch). The
-function_tt figures come from the 104-cycle wave record at reltol 1e-4 in both ranges. The
-noise figure is an estimate, since ngspice has no periodic noise analysis.
+Gain error and offset are |mean| + 3 sigma over 20 fixed-seed mismatch samples. The noise
+figure is an estimate, since ngspice has no periodic noise analysis, and
+`doc/design_notes.rst` says how it is formed. The stretch offset goal of 100 uV is missed
+(146 uV at ff_hot). The project's own rows (RANGE steps, first-sample and operating-point CM,
+the OTA's open-loop gain, the clock generator's timing) are in `signoff/saicds_pga.toml` and
+all hold at every corner. The plot below is the wave bench at tt in both ranges from the same
+run.
 
 ![Staircase and sine at tt](doc/wave_tt.png)
 
@@ -80,4 +86,6 @@ make sim     # wave bench at tt in both ranges, prints the figures, writes doc/w
 make test    # the project's tests, then signoff run, then the pending list
 ```
 
-`make sim` needs matplotlib for the plot (`python3 -m pip install matplotlib`).
+`make sim` needs matplotlib for the plot (`python3 -m pip install matplotlib`). The last
+`.ci/run` on a clean clone of this revision took 2930 s of wall time on 8 cores and ended in
+SIGNOFF OPEN, with the model rows pending.
