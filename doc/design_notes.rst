@@ -13,20 +13,24 @@ Sizing
 
 * The OTA runs 80 uA in the tail and 20 uA in each output branch. Sinks and sources are 6 um
   long and sit in strong inversion, so their noise current stays well below the input pair's.
-  The input pair is 160u/0.5u in weak inversion for gm (620 uS at tt, 540 uS at ss_hot).
+  The input pair is 160u/0.5u in weak inversion for gm (620 uS at tt, 540 uS at ss_hot, from an
+  operating point of ota_fc with bias_casc run outside CI).
 * Open-loop gain is 89 dB at tt and 87.5 dB at ss_hot with the outputs at vcm, and 86.5 dB or
   more with them 0.5 V either side (``ota`` bench, every corner). Gain error at full scale is
   0.004 % at gain 8 and 0.05 % at gain 2 (``dcgain``, tt, no mismatch).
-* S3 is a 1u/2u TG: 3.0 kOhm at ss_cold and 4.7 kOhm at ss_hot at mid-rail, so its pole stays
-  off the auto-zero crossover. S1 and S2 are 4u/8u, S4, S5 and the series range TG 2u/4u.
+* S3 is a 1u/2u TG: 3.0 kOhm at ss_cold and 4.7 kOhm at ss_hot at mid-rail (a DC sweep of
+  sw_tg outside CI), so its pole stays off the auto-zero crossover. S1 and S2 are 4u/8u, S4, S5 and the series range TG 2u/4u.
 * bias_casc draws 35 uA from VDD in five 5 uA branches, one 10 uA branch and the 5 uA vcm
   divider. The OTA units (NMOS 3u/6u at 5 uA, PMOS 30u/6u at 10 uA) are the bias diodes'
   units, so every mirror ratio is a whole number of units.
-* The Castello CMFB uses Cc = 200 fF and Cs = 100 fF. CMC settles about 9 mV above vbcm.
+* The Castello CMFB uses Cc = 200 fF and Cs = 100 fF. CMC settles about 9 mV above vbcm (a
+  10-cycle transient of pga_core at tt outside CI).
 * clkgen is a NAND non-overlap generator with long-L delay inverters, 104 devices. Its gap is
-  7.8 to 11.4 ns and the early phases lead by 5.9 ns or more across the four corners.
+  7.8 to 11.4 ns and the early phases lead by 5.9 ns or more across the four corners (clkgen
+  bench, CI).
 
-Phase margins from ``loops`` (one run outside CI at each corner, both ranges):
+Phase margins from ``loops`` (schematic, the last CI run; the same figures as a run outside CI
+before the solver option changed):
 
 ========  ===========  ===========  ============  ============
 corner    pm_az g8     pm_az g2     pm_cmfb g8    pm_cmfb g2
@@ -49,10 +53,12 @@ Changes to the plan
   ``CX vX - Cin vA - Cf vY``, from one .noise output, instead of the X-node noise times
   (CX/Cin)^2 summed with kT/Cin as if the two were independent. In p1, vX and vA move together
   through Cin and the 2 kOhm source: at tt the X node alone carries 160 uV and the A node
-  162 uV, while the charge they freeze is 91 uV referred to the input. The independent sum
-  read 237 uV for a circuit whose sampled charge gives 116 uV. We keep 2kT/Cin on top, which
+  162 uV, while the charge they freeze is 91 uV referred to the input (.noise runs of the p1
+  configuration outside CI; 91 uV is also the ``p1_uvrms`` that the noise bench prints). The independent sum
+  read 237 uV for a circuit whose sampled charge gives 116 uV (tt; 133 uV at ff_hot in CI). We keep 2kT/Cin on top, which
   counts the source and S1 noise twice and keeps the estimate conservative. CX takes 15 % over
-  the array for the OTA gate (145 fF measured), wiring and switch junctions.
+  the array for the OTA gate (145 fF, from an AC run of ota_fc outside CI), wiring and switch
+  junctions.
 * The small-signal DC paths are 1 GOhm, not 1 TOhm (see below).
 
 Design failures

@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 and the plan. They worked concrete cases by hand and reported faults they could show. A second
 review of the plan added two cases on start-up and on the P2E output. The table keeps each
 finding, its failing case, how bad it was, what we changed, and the test or run that covers it
-today. Status is as of the first transistor-level landing, where only the typical corner is
-judged and every other corner stands in ``signoff/pending``.
+today. Status is that of the last ``.ci/run`` (schematic, all four corners, 2930 s): every row
+named here holds at every corner, and the parts not built yet stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -22,11 +22,12 @@ judged and every other corner stands in ``signoff/pending``.
        and leaves 50 to 54 deg of margin. A half-size dummy of a 0.3 um switch is below the
        model's minimum width.
      - high
-     - S3 is a 1u/2u TG, 3.0 kOhm at ss_cold and 3.0 V mid-rail (4.7 kOhm at ss_hot). Its
-       dummies are 0.5u/1u.
+     - S3 is a 1u/2u TG, 3.0 kOhm at ss_cold and 3.0 V mid-rail (4.7 kOhm at ss_hot), from a DC
+       sweep of sw_tg outside CI. Its dummies are 0.5u/1u.
      - ``loops`` at every corner in both ranges, run once outside CI (tt, ss_cold, ss_hot,
-       ff_hot): pm_az_deg from 80 to 100 deg. In CI at every corner through ``pm_autozero``.
-       The offset with 20 mismatch samples runs in CI and is pending at the corners.
+       ff_hot): pm_az_deg from 71 to 96 deg. In CI at every corner through ``pm_autozero``
+       (worst 71.0 deg at ss_cold, gain 8). ``offset_g8`` with 20 mismatch samples holds at
+       every corner (worst 146 uV at ff_hot).
    * - R2
      - CMC, X and A reach only capacitors in the small-signal benches, so the operating point
        fails or the output CM sits at a rail, and .ac reads a dead stage.
@@ -64,8 +65,9 @@ judged and every other corner stands in ``signoff/pending``.
    * - R7
      - The p2 load is about 2.5 pF, not 1.5 pF.
      - low
-     - gm of the input pair is 540 uS at ss_hot (620 uS at tt).
-     - ``settling_g8`` at every corner.
+     - gm of the input pair is 540 uS at ss_hot (620 uS at tt), from an operating point of
+       ota_fc with bias_casc outside CI.
+     - ``settling_g8`` at every corner (worst 0.0003 %).
    * - R8
      - CI time was not budgeted.
      - medium

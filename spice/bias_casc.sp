@@ -19,13 +19,13 @@ XCN6 vbn VSS cap_cmim w=10u l=10u                      ; 150 fF against gate kic
 * Separate diode, so the CMFB refresh charge never lands on vbn.
 XMP3 vbcm vbp VDD VDD sg13_hv_pmos w=15u l=6u ng=1     ; 5 uA
 XMN3 vbcm vbcm VSS VSS sg13_hv_nmos w=3u l=6u ng=1     ; one unit, so vbcm = vbn
-XCN3 vbcm VSS cap_cmim w=10u l=10u
+XCN3 vbcm VSS cap_cmim w=10u l=10u                     ; 150 fF, takes the Cs refresh charge
 
 * NMOS CASCODE BIAS
 * A narrow long diode sits about 0.5 V above the cascode's own VGS, which puts the sinks well
 * into saturation.
 XMP4 vbnc vbp VDD VDD sg13_hv_pmos w=15u l=6u ng=1     ; 5 uA
-XMN4 vbnc vbnc VSS VSS sg13_hv_nmos w=1u l=5u ng=1
+XMN4 vbnc vbnc VSS VSS sg13_hv_nmos w=1u l=5u ng=1    ; low W/L, puts the fold nodes near 0.5 V
 
 * PMOS CASCODE BIAS
 XMN5 vbpc IREF VSS VSS sg13_hv_nmos w=3u l=6u ng=1     ; 5 uA
@@ -33,7 +33,7 @@ XMP5 vbpc vbpc VDD VDD sg13_hv_pmos w=3u l=3u ng=1     ; leaves about 0.35 V on 
 
 * MID-RAIL REFERENCE
 * 2 x 330 kOhm of rhigh, 5 uA at 3.3 V.
-XRT VDD vcm VSS rhigh w=0.5u l=112u
-XRB vcm VSS VSS rhigh w=0.5u l=112u
+XRT VDD vcm VSS rhigh w=0.5u l=112u                    ; 330 kOhm, 5 uA at 3.3 V
+XRB vcm VSS VSS rhigh w=0.5u l=112u                    ; matches XRT, so vcm = VDD/2
 XCM vcm VSS cap_cmim w=37u l=37u                       ; 2.05 pF, holds vcm through the switch kicks
 .ends bias_casc
