@@ -1,0 +1,472 @@
+import sys
+from collections import defaultdict, namedtuple
+from pathlib import Path
+
+import klayout.db as db
+
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE), str(HERE.parent / "scripts")]
+import gen_cap_array  # noqa: E402
+from floorplan import BOUNDARY_Y, CROSSINGS, KEEPOUT_DEVICE, KEEPOUT_METAL  # noqa: E402
+
+LAYERS = {
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
+    "Via2": 29, "Metal3": 30, "NWell": 31, "ThickGateOx": 44, "Via3": 49, "Metal4": 50,
+    "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
+}
+LABEL_DATATYPE = 25
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# via layer, cut size, pad below, pad above
+VIAS = [("Via1", 0.19, 0.40, 0.40), ("Via2", 0.19, 0.40, 0.40), ("Via3", 0.19, 0.40, 0.40),
+        ("Via4", 0.19, 0.40, 0.40), ("TopVia1", 0.42, 0.62, 1.64), ("TopVia2", 0.90, 1.90, 2.00)]
+DEVICE_LAYERS = ["Activ", "GatPoly", "Cont", "pSD", "NWell", "ThickGateOx"]
+
+# ARRAY
+PITCH = 18.0         # room for a 2 um TopMetal1 bus between plates at 1.7 um on each side
+TOP_HALF = 6.30      # TopMetal1 plate of the cmim PCell, about its centre
+M5_HALF = 7.03       # Metal5 bottom plate
+ARRAY_TOP = -26.0
+UNITS = gen_cap_array.units()
+ROWS = 1 + max(unit.row for unit in UNITS)
+COLUMNS = 1 + max(unit.column for unit in UNITS)
+ARRAY_BOTTOM = ARRAY_TOP - ROWS * PITCH
+TRACK_ORDER = ["AP", "YP", "AN", "YN"]
+TRACK_OFFSETS = {1: [0.0], 2: [-3.0, 3.0], 3: [-3.0, 0.0, 3.0], 4: [-4.5, -1.5, 1.5, 4.5]}
+
+
+def xc(column):
+    return (column - (COLUMNS - 1) / 2) * PITCH
+
+
+def yr(row):
+    return ARRAY_TOP - (row + 0.5) * PITCH
+
+
+def channel(column):
+    return xc(column) + PITCH / 2
+
+
+# TOP REGION
+Y_VDD, Y_VSS, Y_OUT = -2.2, -4.6, -6.5
+Y_BUS = {"p2b": -7.7, "p2": -9.1, "p1b": -10.5, "p1": -11.9, "vcm": -13.5}
+Y_Z = -15.3
+Y_XP, Y_XN = ARRAY_TOP + 1.0, ARRAY_TOP + 6.0      # centres of the two X lines above the ring
+PLANE_X = 81.0
+
+# BOTTOM REGION
+Y_CORRIDOR = {"YP": ARRAY_BOTTOM - 1.0, "YN": ARRAY_BOTTOM - 2.2, "AN": ARRAY_BOTTOM - 3.4,
+              "AP": ARRAY_BOTTOM - 4.6}
+Y_PORT = {"p1e": ARRAY_BOTTOM - 6.0, "p1eb": ARRAY_BOTTOM - 7.2, "rng": ARRAY_BOTTOM - 8.4,
+          "rngb": ARRAY_BOTTOM - 9.6}
+Y_VDD_LOW = ARRAY_BOTTOM - 11.0
+Y_EDGE = ARRAY_BOTTOM - 12.0
+
+# SWITCH COLUMNS
+# Written for the P side (x < 0). The N side is its mirror image with the nets renamed.
+# Local x runs from the substrate-tie rail (0) toward the array.
+COLUMN_X = -93.4
+N_MAIN, N_DUMMY, P_DUMMY, P_MAIN = 2.0, 4.0, 7.0, 9.0
+VSS_RAIL, VDD_RAIL = (0.08, 0.92), (11.58, 12.42)
+NWELL_BAND, OXIDE_BAND = (6.2, 13.0), (1.6, 10.75)
+OUTER = {"OUTP": -1.1, "vcm": -2.3, "INP": -3.5, "p1": -4.7, "p1b": -5.9, "p2": -7.1, "p2b": -8.3,
+         "p1e": -9.5, "p1eb": -10.7, "rng": -11.9, "rngb": -13.1}
+INNER = {"XN": 14.4, "AP": 14.4, "ZP": 17.4, "AN": 17.4, "YP": 20.4}
+SHIELDS = (15.9, 18.9)
+Y_SHIELD_TIE = -21.8   # between the XN drop and the first switch
+
+Switch = namedtuple("Switch", "name a b en enb wn wp y0")
+SWITCHES = [
+    Switch("XS3P", "OUTP", "XN", "p1e", "p1eb", 1.0, 2.0, -28.6),
+    Switch("XRGP", "XN", "ZP", "rng", "rngb", 2.0, 4.0, -40.0),
+    Switch("XRVP", "vcm", "ZP", "rngb", "rng", 1.0, 2.0, -50.0),
+    Switch("XS5P", "OUTP", "YP", "p2", "p2b", 2.0, 4.0, -70.0),
+    Switch("XS4P", "vcm", "YP", "p1", "p1b", 2.0, 4.0, -82.0),
+    Switch("XS1P", "INP", "AP", "p1", "p1b", 4.0, 8.0, -102.0),
+    Switch("XS2", "AP", "AN", "p2", "p2b", 4.0, 8.0, -120.0),
+]
+MIRROR = {"OUTP": "OUTN", "XN": "XP", "ZP": "ZN", "YP": "YN", "INP": "INN", "AP": "AN", "AN": "AP"}
+Side = namedtuple("Side", "sign names switches")
+SIDES = [Side(1, {}, SWITCHES), Side(-1, MIRROR, [s for s in SWITCHES if s.name != "XS2"])]
+
+
+class Pen:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.pcells = {}
+
+    def layer(self, name, datatype=0):
+        return self.layout.layer(LAYERS[name], datatype)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layer(layer)).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def hline(self, layer, y, x1, x2, width):
+        self.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vline(self, layer, x, y1, y2, width):
+        self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, x, y, bottom, top):
+        for level in range(METALS.index(bottom), METALS.index(top)):
+            cut, size, below, above = VIAS[level]
+            self.square(cut, x, y, size)
+            self.square(METALS[level], x, y, below)
+            self.square(METALS[level + 1], x, y, above)
+
+    def place(self, pcell, params, x, y, mirror=False):
+        key = (pcell, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(pcell, "SG13_dev", params)
+        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
+        self.cell.insert(db.DCellInstArray(self.pcells[key].cell_index(), trans))
+
+
+def label(cell, layer, text, x, y):
+    """Port text on the label datatype of a metal, at a point on a drawn shape of that metal."""
+    index = cell.layout().layer(LAYERS[layer], LABEL_DATATYPE)
+    cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def draw(layout, cell):
+    pen = Pen(layout, cell)
+    draw_array(pen)
+    draw_top_plates(pen)
+    draw_top_region(pen)
+    for side in SIDES:
+        draw_column(pen, side)
+    draw_bottom_region(pen)
+    check_keepout(pen)
+
+
+# ARRAY
+
+def reach(x, y, dx, dy, near, far, half):
+    """Box from near to far along the direction (dx, dy) from (x, y), and half its width across it."""
+    return x + dx * near - dy * half, y + dy * near - dx * half, x + dx * far + dy * half, y + dy * far + dx * half
+
+
+def unit_at(row, column, net):
+    unit = next(u for u in UNITS if (u.row, u.column) == (row, column))
+    if unit.top != net:
+        raise ValueError(f"cap_switches: the top plate at r{row}c{column} is {unit.top}, the wiring expects {net}")
+    return unit
+
+
+def bottom_tracks(taps):
+    """Metal4 track x for each (column, net) that some bottom plate taps."""
+    tracks = {}
+    for column in {column for column, _, _ in taps}:
+        nets = sorted({net for c, _, net in taps if c == column}, key=TRACK_ORDER.index)
+        for net, offset in zip(nets, TRACK_OFFSETS[len(nets)]):
+            tracks[column, net] = xc(column) + offset
+    return tracks
+
+
+def bottom_taps():
+    """(column, row, net) of every active bottom plate, one line a unit."""
+    taps = []
+    for unit in UNITS:
+        if unit.kind != "D":
+            taps.append((unit.column, unit.row, unit.bottom))
+    return taps
+
+
+def draw_array(pen):
+    for unit in UNITS:
+        pen.place("cmim", {"w": gen_cap_array.UNIT_UM * 1e-6, "l": gen_cap_array.UNIT_UM * 1e-6},
+                  xc(unit.column) - gen_cap_array.UNIT_UM / 2, yr(unit.row) - gen_cap_array.UNIT_UM / 2)
+
+    # BOTTOM PLATES
+    # Each plate is tapped onto the Metal4 track of its net under its column.
+    taps = bottom_taps()
+    tracks = bottom_tracks(taps)
+    for column, row, net in taps:
+        for step in range(-4, 5):
+            pen.square("Via4", tracks[column, net], yr(row) + 0.8 * step, 0.19)
+    for (column, net), x in tracks.items():
+        top = max(yr(row) for c, row, n in taps if (c, n) == (column, net))
+        pen.vline("Metal4", x, Y_CORRIDOR[net] - 0.3, top + 3.5, 1.0)
+        pen.via(x, Y_CORRIDOR[net], "Metal3", "Metal4")
+
+    # DUMMY RING
+    # Metal5 fills the gaps between the dummies, so the X risers between them run over VSS.
+    ring = {(unit.row, unit.column) for unit in UNITS if unit.kind == "D"}
+    for row, column in ring:
+        if (row, column + 1) in ring:
+            pen.box("Metal5", xc(column) + M5_HALF, yr(row) - M5_HALF, xc(column + 1) - M5_HALF, yr(row) + M5_HALF)
+        if (row + 1, column) in ring:
+            pen.box("Metal5", xc(column) - M5_HALF, yr(row + 1) + M5_HALF, xc(column) + M5_HALF, yr(row) - M5_HALF)
+        # Each dummy's top plate drops to the ring through a tab, outward on the sides and
+        # downward in the top and bottom rows, where the channels carry the X risers.
+        dx, dy = (-1, 0) if column == 0 else (1, 0) if column == COLUMNS - 1 else (0, -1)
+        x, y = xc(column), yr(row)
+        pen.box("TopMetal1", *reach(x, y, dx, dy, TOP_HALF - 1.0, TOP_HALF + 2.43, 1.0))
+        pen.box("Metal5", *reach(x, y, dx, dy, M5_HALF - 0.1, TOP_HALF + 2.11, 0.5))
+        pen.square("TopVia1", x + dx * (TOP_HALF + 1.8), y + dy * (TOP_HALF + 1.8), 0.42)
+
+    # Two straps tie the ring to the VSS plane above it.
+    for x in (xc(0), xc(COLUMNS - 1)):
+        pen.box("Metal5", x - 1.0, yr(0) + M5_HALF, x + 1.0, ARRAY_TOP - 1.2)
+
+
+def draw_top_plates(pen):
+    tm1 = "TopMetal1"
+
+    # X BUSES IN THE CHANNELS
+    # Only the channels between input units carry X. The centre columns hold Cx and Cf.
+    buses = [(0, "XN", Y_XN + 1.0, [(1, 1), (4, 1)]),
+             (1, "XP", Y_XP + 1.0, [(1, 2), (2, 1), (3, 1), (4, 2)]),
+             (5, "XN", ARRAY_TOP - 1.7, [(2, 5), (3, 5), (1, 6), (4, 6)]),
+             (6, "XP", Y_XP + 1.0, [(2, 6), (3, 6)])]
+    for left, net, top, touched in buses:
+        x = channel(left)
+        bottom = min(yr(row) for row, _ in touched) - 2.0
+        for row, column in touched:
+            unit_at(row, column, net)
+            plate = xc(column) + (TOP_HALF - 1.0 if column <= left else 1.0 - TOP_HALF)
+            pen.box(tm1, plate, yr(row) - 2.0, x, yr(row) + 2.0)
+        pen.vline(tm1, x, bottom, top, 2.0)
+
+    # P SIDE GROUP ENCLOSED BY XP
+    # Cf and the two middle Cin units of column 2 are ringed by XP plates, so a TopMetal2
+    # jumper takes them over the XP bus to the XN bus.
+    for row, column in ((2, 2), (3, 2), (2, 3)):
+        unit_at(row, column, "XN")
+    pen.box(tm1, xc(2) + TOP_HALF - 1.0, yr(2) - 1.0, xc(3) - TOP_HALF + 1.0, yr(2) + 1.0)
+    pen.box(tm1, xc(2) - 2.0, yr(3), xc(2) + 2.0, yr(2))
+    middle = (yr(2) + yr(3)) / 2
+    pen.hline("TopMetal2", middle, channel(0) - 1.0, xc(2) + 1.0, 2.0)
+    for x in (channel(0), xc(2)):
+        pen.square("TopVia2", x, middle, 0.9)
+
+    # N SIDE UNITS OF COLUMN 5
+    for row, column in ((1, 5), (3, 4), (4, 5)):
+        unit_at(row, column, "XP")
+    x = channel(4)
+    pen.box(tm1, x - 1.0, yr(1) + TOP_HALF, xc(5) - TOP_HALF + 2.0, yr(1) + TOP_HALF + 2.0)
+    pen.box(tm1, xc(5) - TOP_HALF, yr(1) + TOP_HALF - 1.0, xc(5) - TOP_HALF + 2.0, yr(1) + TOP_HALF)
+    pen.vline(tm1, x, yr(1) + TOP_HALF, Y_XP + 1.0, 2.0)
+    # Cf of the N side reaches its neighbour down the channel, past one corner of a Cx plate.
+    pen.box(tm1, xc(4) + TOP_HALF - 1.0, yr(3) - TOP_HALF, x - 1.0, yr(3) - TOP_HALF + 2.0)
+    pen.vline(tm1, x, yr(4) + TOP_HALF - 2.0, yr(3) - TOP_HALF + 2.0, 2.0)
+    pen.box(tm1, x + 1.0, yr(4) + TOP_HALF - 2.0, xc(5) - TOP_HALF + 1.0, yr(4) + TOP_HALF)
+    pen.box(tm1, xc(5) + 2.0, yr(4) - 8.0, xc(5) + 4.0, yr(4) - TOP_HALF + 1.0)
+    pen.box(tm1, xc(5) + 2.0, yr(4) - 10.0, channel(6) + 1.0, yr(4) - 8.0)
+    pen.vline(tm1, channel(6), yr(4) - 10.0, yr(3), 2.0)
+
+    # X LINES ABOVE THE RING
+    # XN runs above XP. XN from column 5 and the XP crossing each hop the other line in TopMetal2.
+    pen.hline(tm1, Y_XP, channel(1) - 1.0, -COLUMN_X - INNER["XN"] + 0.82, 2.0)
+    pen.hline(tm1, Y_XN, COLUMN_X + INNER["XN"] - 0.82, channel(5) + 1.0, 2.0)
+    for x, low, high in ((channel(5), ARRAY_TOP - 2.65, Y_XN), (5.0, Y_XP, -16.3)):
+        pen.vline("TopMetal2", x, low - 0.95, high + 0.95, 2.0)
+        pen.square("TopVia2", x, low, 0.9)
+        pen.square("TopVia2", x, high, 0.9)
+
+    # CENTRE CAPACITORS (Cx TOP PLATES)
+    # Each Cx plate drops through a tab and a Metal5 island to a Metal4 track in the centre gap,
+    # which climbs to the Z buses. (row, column, net, tab direction, via height, jog layer)
+    tracks = {"ZP": -0.9, "ZN": 0.9}
+    drops = [(1, 3, "ZP", 1, yr(1) + 9.0, "Metal4"), (1, 4, "ZN", 1, yr(1) + 9.0, "Metal4"),
+             (3, 3, "ZP", -1, yr(3) - 9.0, "Metal4"), (4, 3, "ZN", -1, yr(4) - 8.3, "Metal3"),
+             (4, 4, "ZP", -1, yr(4) - 9.2, "Metal3")]
+    for row, column, net, direction, y, jog in drops:
+        unit_at(row, column, net)
+        x = 4.0 if column > (COLUMNS - 1) / 2 else -4.0
+        pen.box(tm1, x - 1.0, yr(row) + direction * (TOP_HALF - 1.0), x + 1.0, y + direction * 0.63)
+        pen.via(x, y, jog, "TopMetal1")
+        pen.hline(jog, y, x, tracks[net], 0.6 if jog == "Metal4" else 0.3)
+        if jog == "Metal3":
+            pen.via(tracks[net], y, "Metal3", "Metal4")
+    unit_at(2, 4, "ZN")
+    pen.box(tm1, xc(4) - 2.0, yr(2), xc(4) + 2.0, yr(1))
+    for net, x in tracks.items():
+        low = min(y for _, _, n, _, y, _ in drops if n == net)
+        pen.vline("Metal4", x, low - 0.3, Y_Z + 0.3, 0.6)
+
+
+# TOP REGION
+
+def draw_top_region(pen):
+    # CROSSING WIRES AND THEIR BUSES
+    ends = {"XN": Y_XN, "XP": -17.3, "OUTP": Y_OUT - 0.5, "OUTN": Y_OUT - 0.5,
+            "VSS": Y_VSS - 1.0, "VDD": Y_VDD - 1.0, **{net: y for net, y in Y_BUS.items()}}
+    for net, x, layer, width in CROSSINGS:
+        pen.vline(layer, x, ends[net], BOUNDARY_Y, width)
+        sign = -1 if x < 0 else 1
+        if net in Y_BUS:
+            pen.via(x, Y_BUS[net], "Metal2", "Metal4")
+        elif net in ("OUTP", "OUTN"):
+            pen.hline("Metal3", Y_OUT, x, sign * -(COLUMN_X + OUTER["OUTP"] - 0.2), 1.0)
+        elif net == "VDD":
+            pen.hline("Metal2", Y_VDD, x, sign * -(COLUMN_X + VDD_RAIL[0] - 0.1), 2.0)
+        elif net == "VSS":
+            pen.hline("Metal2", Y_VSS, x, sign * -(COLUMN_X + VSS_RAIL[0] - 0.1), 2.0)
+            pen.via(x, Y_VSS, "Metal2", "Metal5")
+
+    for net, y in Y_BUS.items():
+        x = -(COLUMN_X + OUTER[net])
+        pen.hline("Metal4", y, -x - 0.3, x + 0.3, 1.0 if net == "vcm" else 0.6)
+    for sign, net in ((1, "ZP"), (-1, "ZN")):
+        pen.hline("Metal4", Y_Z, -sign * 0.6, sign * (COLUMN_X + INNER["ZP"] - 0.2), 0.6)
+
+    # VSS PLANE
+    # Metal5 under the X lines shields them from every bus of this region.
+    plane = region(-PLANE_X, ARRAY_TOP - 1.32, PLANE_X, -KEEPOUT_METAL)
+    for x, y in ((COLUMN_X + INNER["XN"], Y_XN), (-(COLUMN_X + INNER["XN"]), Y_XP)):
+        plane -= region(x - 0.91, y - 0.91, x + 0.91, y + 0.91)
+    pen.cell.shapes(pen.layer("Metal5")).insert(plane)
+
+    # X drops into the switch columns
+    pen.via(COLUMN_X + INNER["XN"], Y_XN, "Metal3", "TopMetal1")
+    pen.via(-(COLUMN_X + INNER["XN"]), Y_XP, "Metal3", "TopMetal1")
+
+    # TopMetal1 VSS shields beside the X crossings
+    for x in (-8.7, 0.0, 8.7):
+        pen.vline("TopMetal1", x, -17.3, -KEEPOUT_METAL, 2.0)
+        pen.via(x, -16.4, "Metal5", "TopMetal1")
+
+
+# SWITCH COLUMNS
+
+def draw_column(pen, side):
+    def gx(local):
+        return side.sign * (COLUMN_X + local)
+
+    def name(net):
+        return side.names.get(net, net)
+
+    def hline(layer, y, local1, local2, width):
+        pen.hline(layer, y, gx(local1), gx(local2), width)
+
+    def vline(layer, local, y1, y2, width):
+        pen.vline(layer, gx(local), y1, y2, width)
+
+    def box(layer, local1, y1, local2, y2):
+        pen.box(layer, gx(local1), y1, gx(local2), y2)
+
+    points = defaultdict(list)
+    for switch in side.switches:
+        draw_switch(pen, side, gx, box, hline, switch, points)
+
+    # TRACKS
+    sources = {"OUTP": Y_OUT, "INP": Y_EDGE, "XN": Y_XN if side.sign > 0 else Y_XP, "ZP": Y_Z,
+               **Y_BUS, **Y_PORT}
+    for net, ys in points.items():
+        local = OUTER.get(net, INNER.get(net))
+        corridor = Y_CORRIDOR.get(name(net))
+        source = corridor if net in ("YP", "AP", "AN") else sources[net]
+        vline("Metal3", local, min(ys + [source]) - 0.2, max(ys + [source]) + 0.2, 0.4)
+        if net in Y_BUS or net in Y_PORT or net == "ZP":
+            pen.via(gx(local), source, "Metal3", "Metal4")
+        if net == "INP":
+            label(pen.cell, "Metal3", name(net), gx(local), Y_EDGE)
+
+    # SUPPLIES
+    bottom = min(s.y0 for s in side.switches) - 1.5
+    for local in SHIELDS:
+        vline("Metal3", local, ARRAY_BOTTOM, Y_SHIELD_TIE + 0.3, 0.4)
+        pen.via(gx(local), Y_SHIELD_TIE, "Metal2", "Metal3")
+    hline("Metal2", Y_SHIELD_TIE, VSS_RAIL[0], SHIELDS[1] + 0.2, 0.4)
+    pen.via(gx(0.5), Y_SHIELD_TIE, "Metal1", "Metal2")
+    box("Metal1", VSS_RAIL[0], bottom, VSS_RAIL[1], Y_VSS + 0.3)
+    pen.via(gx(0.5), Y_VSS, "Metal1", "Metal2")
+    box("Metal1", VDD_RAIL[0], Y_VDD_LOW - 0.4, VDD_RAIL[1], Y_VDD + 0.3)
+    pen.via(gx(12.0), Y_VDD, "Metal1", "Metal2")
+    pen.via(gx(12.0), Y_VDD_LOW, "Metal1", "Metal2")
+    highest = max(s.y0 + max(s.wn, s.wp) for s in side.switches) + 3.5
+    box("NWell", NWELL_BAND[0], bottom, NWELL_BAND[1], highest)
+    box("ThickGateOx", OXIDE_BAND[0], bottom, OXIDE_BAND[1], highest)
+
+
+def draw_switch(pen, side, gx, box, hline, switch, points):
+    """One sw_tg: main pair and half-size dummies, A to the outside of the row, B to the array side."""
+    y0, height = switch.y0, max(switch.wn, switch.wp)
+    y_a, y_en, y_enb = y0 + height + 1.0, y0 + height + 1.7, y0 + height + 2.4
+    devices = [(N_MAIN, "nmosHV", switch.wn, 0.45, y_en), (N_DUMMY, "nmosHV", switch.wn / 2, 0.45, y_enb),
+               (P_DUMMY, "pmosHV", switch.wp / 2, 0.40, y_en), (P_MAIN, "pmosHV", switch.wp, 0.40, y_enb)]
+    for left, pcell, width, length, y_gate in devices:
+        right = left + 0.68 + length
+        pen.place(pcell, {"w": width * 1e-6, "l": length * 1e-6, "ng": 1}, gx(left), y0, side.sign < 0)
+
+        # Gate contact above the tallest device of the row
+        gate = left + 0.34 + length / 2
+        box("GatPoly", left + 0.34, y0 + width, left + 0.34 + length, y0 + height + 0.53)
+        box("Cont", gate - 0.08, y0 + height + 0.30, gate + 0.08, y0 + height + 0.46)
+        box("Metal1", gate - 0.08, y0 + height + 0.25, gate + 0.08, y_gate + 0.145)
+        box("Metal1", gate - 0.13, y_gate - 0.145, gate + 0.13, y_gate + 0.145)
+        pen.square("Via1", gx(gate), y_gate, 0.19)
+
+        # Side B strips reach down to the B bar
+        strips = [(left + 0.07, left + 0.23), (right - 0.23, right - 0.07)]
+        for strip in (strips if left in (N_DUMMY, P_DUMMY) else strips[1:] if left == N_MAIN else strips[:1]):
+            box("Metal1", strip[0], y0 - 0.75, strip[1], y0)
+    box("Metal1", N_MAIN + 0.90, y0 - 0.75, P_MAIN + 0.23, y0 - 0.45)
+    pen.square("Via1", gx(P_MAIN - 0.46), y0 - 0.6, 0.19)
+
+    # Side A strips climb to the A bar
+    for strip, pad, via in (((N_MAIN + 0.07, N_MAIN + 0.23), (1.99, 2.25), 2.12),
+                            ((P_MAIN + 0.85, P_MAIN + 1.01), (9.85, 10.11), 9.98)):
+        box("Metal1", strip[0], y0, strip[1], y_a + 0.145)
+        box("Metal1", pad[0], y_a - 0.145, pad[1], y_a + 0.145)
+        pen.square("Via1", gx(via), y_a, 0.19)
+
+    # TAPS
+    y_tap = y0 + height / 2 - 0.5
+    pen.place("ptap1", {"w": 1e-6, "l": 1e-6}, gx(0.0), y_tap, side.sign < 0)
+    pen.place("ntap1", {"w": 1e-6, "l": 1e-6}, gx(11.5), y_tap, side.sign < 0)
+
+    # LINES TO THE TRACKS
+    tracks = {**OUTER, **INNER}
+    lines = [(switch.a, y_a, 1.9, 10.2), (switch.b, y0 - 0.6, 8.35, 8.35),
+             (switch.en, y_en, 2.4, 7.74), (switch.enb, y_enb, 4.4, 9.74)]
+    for net, y, low, high in lines:
+        local = tracks[net]
+        hline("Metal2", y, min(low, local - 0.2), max(high, local + 0.2), 0.3)
+        pen.square("Via2", gx(local), y, 0.19)
+        points[net].append(y)
+
+
+# BOTTOM REGION
+
+def draw_bottom_region(pen):
+    # CORRIDOR BUSES
+    # Each runs from the bottom-plate tracks to the column tracks of its net.
+    ends = defaultdict(list)
+    for side in SIDES:
+        for net in ("AP", "AN", "YP"):
+            if any(net in (s.a, s.b) for s in side.switches):
+                ends[side.names.get(net, net)].append(side.sign * (COLUMN_X + INNER[net]))
+    for (column, net), x in bottom_tracks(bottom_taps()).items():
+        ends[net].append(x)
+    for net, xs in ends.items():
+        pen.hline("Metal3", Y_CORRIDOR[net], min(xs) - 0.5, max(xs) + 0.5, 0.6)
+
+    # PORT BUSES
+    for net, y in Y_PORT.items():
+        x = -(COLUMN_X + OUTER[net])
+        pen.hline("Metal4", y, -x - 0.3, x + 0.3, 0.6)
+        label(pen.cell, "Metal4", net, 0.0, y)
+    pen.hline("Metal2", Y_VDD_LOW, COLUMN_X + 12.0, -(COLUMN_X + 12.0), 0.8)
+
+
+def region(x1, y1, x2, y2):
+    return db.Region(db.DBox(x1, y1, x2, y2).to_itype(0.001))
+
+
+def check_keepout(pen):
+    """Only the crossing wires come near the boundary, and nothing passes it."""
+    for layer, margin in [(m, KEEPOUT_METAL) for m in METALS] + [(d, KEEPOUT_DEVICE) for d in DEVICE_LAYERS]:
+        crossings = db.Region()
+        for _, x, wire_layer, width in CROSSINGS:
+            if wire_layer == layer:
+                crossings += region(x - width / 2, BOUNDARY_Y - margin, x + width / 2, BOUNDARY_Y)
+        shapes = db.Region(pen.cell.begin_shapes_rec(pen.layer(layer)))
+        near = shapes & region(-1e4, BOUNDARY_Y - margin + 0.001, 1e4, BOUNDARY_Y)
+        above = shapes & region(-1e4, BOUNDARY_Y + 0.001, 1e4, 1e4)
+        if not (near - crossings).is_empty() or not above.is_empty():
+            raise ValueError(f"cap_switches: {layer} comes within {margin} um of the boundary")
