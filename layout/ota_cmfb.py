@@ -165,6 +165,7 @@ class Half:
             else:
                 gates.setdefault((gate, side), []).extend(points)
             x += width + gap
+
         self.rect(THICK_OXIDE, x_center - total / 2 - 0.7, y0 - 0.7,
                   x_center + total / 2 + 0.7, y0 + height + 0.7)
 
@@ -182,7 +183,6 @@ class Half:
             y_track = edge + side * TRACK_OFFSET
             xs = self.gate_to_track(points, y_track)
             self.bus(gate, y_track, 0.4, xs)
-        return {"x1": x_center - total / 2, "x2": x_center + total / 2, "top": y0 + height}
 
     # TIES
 
@@ -210,8 +210,9 @@ class Half:
             pad = 0.35 if trunks else 0.15
             self.metal("Metal2", min(points) - pad, y - width / 2, max(points) + pad, y + width / 2)
             for x, trunk_width in trunks:
-                columns = max(1, int((trunk_width - 0.1 + 0.22) / 0.41))
-                rows = max(1, int((width - 0.1 + 0.22) / 0.41))
+                # Large via arrays take the wider array spacing of 0.29 um.
+                columns = max(1, int((trunk_width - 0.1 + 0.29) / 0.48))
+                rows = max(1, int((width - 0.1 + 0.29) / 0.48))
                 self.via(x, y, "Metal2", "Metal3", columns=columns, rows=rows)
                 span = self.trunk_spans.setdefault((net, x), [y, y])
                 span[0] = min(span[0], y - width / 2)
@@ -274,7 +275,8 @@ def draw(layout, cell):
 
     # INPUT PAIR
     # Two rows, ABBA BAAB over ABBA swapped, in a well of its own tied to the tail. The end
-    # dummies have gate, source and drain on the tail, so LVS drops them.
+    # dummies have gate, source and drain on the tail, so LVS drops them. The tail bus runs in
+    # the middle of each row, so each X track lies beside the drain bus of its own side only.
     well_y1 = 5.5
     half.tap_strip("ntap1", "tail", -14.2, 14.2, 6.0)
     pair = {
@@ -285,9 +287,9 @@ def draw(layout, cell):
         "D": ("tail", "tail", "tail", 0),
     }
     y_row1 = 9.5
-    half.row("pmosHV", 0.5, 20.0, 2, y_row1, "DABBABAABD", pair, ["tail", "foldp", "foldn"])
+    half.row("pmosHV", 0.5, 20.0, 2, y_row1, "DABBABAABD", pair, ["foldp", "tail", "foldn"])
     y_row2 = y_row1 + 10.0 + ROW_GAP
-    half.row("pmosHV", 0.5, 20.0, 2, y_row2, "DbaababbaD", pair, ["foldn", "foldp", "tail"])
+    half.row("pmosHV", 0.5, 20.0, 2, y_row2, "DbaababbaD", pair, ["foldn", "tail", "foldp"])
     y_tap = y_row2 + 10.0 + TRACK_OFFSET + 1.2
     half.tap_strip("ntap1", "tail", -14.2, 14.2, y_tap)
     half.rect(NWELL, -14.6, well_y1, 14.6, y_tap + 1.24)
@@ -420,11 +422,14 @@ def draw(layout, cell):
     half.rect(THICK_OXIDE, -17.0, y_p - 0.7, 17.0, y_p + 1.9)
     half.rect((14, 0), -16.4, y_p - 0.4, 16.4, y_p + 1.6)
 
+    # Each phase track crosses the OUTP trunk on its way to the phase lines, so it runs on past
+    # the OUTN trunk too and the two outputs take the same kick.
+    x_mirror = cross["OUTN"][0][0] + 0.6
     for (row, gate), xs in gate_xs.items():
         tracks = n_tracks if row == "n" else p_tracks
         x_line = phase_lines[gate]
         half.via(x_line, tracks[gate], "Metal2", "Metal4")
-        half.bus(gate, tracks[gate], 0.3, xs + [x_line], trunk=False)
+        half.bus(gate, tracks[gate], 0.3, xs + [x_line, x_mirror], trunk=False)
     for gate, x_line in phase_lines.items():
         if gate == "vcm":
             continue
