@@ -323,7 +323,7 @@ def draw(layout, cell):
     y_casc = y_tap + 1.0 + TRACK_OFFSET + 1.0
     half.row("pmosHV", 1.0, 20.0, 2, y_casc, "ABABABAB",
              {"A": ("vbpc", "srcp", "OUTP", -1), "B": ("vbpc", "srcn", "OUTN", -1)},
-             ["srcp", "srcn", "OUTP", "OUTN"])
+             ["OUTP", "srcp", "srcn", "OUTN"])
     well_y2 = y_casc + 10.0 + 1.0
     half.rect(NWELL, -26.5, well_y1, 26.5, well_y2)
 
@@ -335,7 +335,7 @@ def draw(layout, cell):
     y_ncasc = y_tap + 1.0 + TRACK_OFFSET + 1.0
     half.row("nmosHV", 2.0, 20.0, 2, y_ncasc, "ABABABAB",
              {"A": ("vbnc", "foldp", "OUTP", -1), "B": ("vbnc", "foldn", "OUTN", -1)},
-             ["foldp", "foldn", "OUTP", "OUTN"])
+             ["OUTP", "foldp", "foldn", "OUTN"])
     sinks = {
         "P": ("vbn", "VSS", "foldp", -1),
         "N": ("vbn", "VSS", "foldn", -1),
