@@ -1,5 +1,3 @@
-"""Upper half of pga_core: the folded-cascode OTA and its switched-capacitor CMFB."""
-
 import klayout.db as db
 
 from floorplan import BOUNDARY_Y, CROSSINGS
