@@ -1,16 +1,35 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
-CONFIG := signoff/saicds_pga.toml
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+CONFIGS := signoff/pga_core.toml signoff/saicds_pga.toml
 WAVE_RUNS := build/signoff/saicds_pga.sim.wave/spec/wave
 
-.PHONY: sim test unit signoff netlist clean
+.PHONY: sim layout layout-png test unit rules signoff crossings netlist clean tools-sim tools-layout
 
 # Wave bench at the typical corner in both ranges, with the staircase and sine plot
-sim:
-	$(SIGNOFF) sim $(CONFIG) wave --corner tt --samples 0
+sim: tools-sim layout
+	$(SIGNOFF) sim signoff/saicds_pga.toml wave --corner tt --samples 0
 	$(PYTHON) scripts/plot_wave.py $(WAVE_RUNS)/tt_gain_8/wave.txt $(WAVE_RUNS)/tt_gain_2/wave.txt --vdd 3.3 -o doc/wave_tt.png
 
-test: unit signoff
+tools-sim:
+	@command -v ngspice >/dev/null || { echo "sim: ngspice is not on PATH" >&2; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "sim: $(SIGNOFF) is not on PATH" >&2; exit 1; }
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	@$(PYTHON) -c "import matplotlib" || { echo "sim: matplotlib could not be installed" >&2; exit 1; }
+
+# The drawn core, from the kit's PCells
+layout: tools-layout
+	$(LAYOUT_PYTHON) layout/pga_core.py -o build/gds/pga_core.gds
+
+tools-layout:
+	@test -d "$${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.tech/klayout/python" || { echo "layout: no IHP SG13G2 KLayout PCells under PDK_ROOT" >&2; exit 1; }
+	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install -q klayout
+	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "layout: the klayout module could not be installed" >&2; exit 1; }
+
+layout-png: layout
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/pga_core.gds -o doc/pga_core_layout.png
+
+test: unit rules signoff
 
 unit:
 	mkdir -p build
@@ -18,9 +37,13 @@ unit:
 	cmp build/cap_array.sp spice/cap_array.sp
 	$(PYTHON) -m pytest -q tests
 
-# The verdict's exit code stands; the pending list is printed either way.
-signoff:
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+# Our own measurement of LU.b and the wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON) scripts/layout_rules.py build/gds/pga_core.gds
+
+# Each configuration's verdict stands; the pending list is printed either way.
+signoff: layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 netlist:

@@ -7,6 +7,7 @@
 .param rangev={gain == 2 ? vdd : 0}
 .param powered=1
 .param tramp=10u
+.param tedge=5n
 
 * DEVICE UNDER TEST
 XDUT VDD 0 INP INN OUTP OUTN CLK RANGE IREF P2E saicds_pga
@@ -25,8 +26,9 @@ XREFD REFG REFG VBENCH VBENCH sg13_hv_pmos w=10u l=4u
 XREFO IREF REFG VBENCH VBENCH sg13_hv_pmos w=10u l=4u
 
 * CLOCK
-* CLK is high (p1) from t = 0, so the operating point is the auto-zero state.
-VCLK CLKS 0 pulse({vdd} 0 {thigh - 2.5n} 5n 5n {tlow - 5n} {thigh + tlow})
+* CLK is high (p1) from t = 0, so the operating point is the auto-zero state. Its edges take
+* tedge from 0 to 100 %, centred on the nominal edge.
+VCLK CLKS 0 pulse({vdd} 0 {thigh - tedge/2} {tedge} {tedge} {tlow - tedge} {thigh + tlow})
 RCLK CLKS CLK 100
 
 * CHARGE AMPLIFIER MODEL

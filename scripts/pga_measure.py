@@ -8,9 +8,11 @@ import sys
 
 FULL_SCALE = 1.0      # differential peak output, V (2.0 Vppd)
 HOLD_DELAY = 50e-9    # the next sampler's capacitors are read this long after P2E falls
-SETTLE_CYCLES = 2     # dcgain drops the samples of its first two cycles
+SETTLE_CYCLES = 0     # dcgain starts settled, so it keeps its first sample
 TOLERANCE_FS = 0.001  # start-up: every later sample within 0.1 % of full scale
 CM_WINDOW = 0.050     # start-up and first-sample CM window, V
+EDGE_START = 0.95     # a phase has started to fall once it is below this share of vdd
+EDGE_LEAD = 2e-9      # samples are read this long before that, s
 
 
 class MeasureError(Exception):
@@ -81,12 +83,17 @@ def value_at(time, values, moment):
 
 # SAMPLES
 
-def samples(record, vdd):
-    """One entry a cycle: the input at the p1e falling edge, and the output as the next sampler opens.
+def edge_starts(time, values, vdd):
+    """Times 2 ns before each falling edge leaves the rail, taken where it crosses 95 % of vdd."""
+    return [moment - EDGE_LEAD for moment in crossings(time, values, EDGE_START * vdd, "fall")]
 
-    The output is read where P2E has fallen to 90 % of the supply, just before the sampler's
-    switches start to open, so the sampler's own charge injection stays out of the PGA's figure.
-    The value held on the sampler's capacitors is kept beside it.
+
+def samples(record, vdd):
+    """One entry a cycle: the input before p1e falls, and the output before P2E falls.
+
+    S3's kick moves the input pins by tens of uV once p1e starts to fall, and the next sampler's
+    turn-off moves the output as soon as P2E starts to fall, so both are read just before their
+    edges leave the rail. The value held on the sampler's capacitors is kept beside it.
     """
     time = record[next(iter(record))]
     p1e, p2e = column(record, "v(xdut.p1e)"), column(record, "v(p2e)")
@@ -94,16 +101,18 @@ def samples(record, vdd):
     outp, outn = column(record, "v(outp)"), column(record, "v(outn)")
     sampp, sampn = column(record, "v(sampp)"), column(record, "v(sampn)")
     vcm = column(record, "v(xdut.vcm)")
-    taken = crossings(time, p1e, vdd / 2, "fall")
-    opening = crossings(time, p2e, 0.9 * vdd, "fall")
+    taken = edge_starts(time, p1e, vdd)
+    opening = edge_starts(time, p2e, vdd)
     closed = crossings(time, p2e, vdd / 2, "fall")
     found = []
     for moment in opening:
         before = [edge for edge in taken if edge < moment]
         after = [edge for edge in closed if edge > moment]
-        if not before or not after or after[0] + HOLD_DELAY > time[-1]:
+        if not before or not after or moment < time[0] or after[0] + HOLD_DELAY > time[-1]:
             continue
         start, read = before[-1], after[0] + HOLD_DELAY
+        if start < time[0]:
+            continue
         found.append({
             "t_in": start,
             "t_out": moment,
@@ -159,8 +168,10 @@ def dcgain(record, vdd, gain):
         raise MeasureError(f"expected +FS, -FS and zero samples in pairs, found {len(plus)}, {len(minus)} and {len(zero)}")
     ratios = [(high["vout"] - low["vout"]) / (high["vin"] - low["vin"]) for high, low in zip(plus, minus)]
     offsets = [(sample["vout"] - gain * sample["vin"]) / gain for sample in zero]
+    held = [(high["held"] - low["held"]) / (high["vin"] - low["vin"]) for high, low in zip(plus, minus)]
     return {
         "gain_err_pct": 100 * (sum(ratios) / len(ratios) / gain - 1),
+        "held_gain_err_pct": 100 * (sum(held) / len(held) / gain - 1),
         "vos_uv": 1e6 * sum(offsets) / len(offsets),
         "cm_first_mv": 1000 * abs(samples(record, vdd)[0]["cm"]),
     }
@@ -193,7 +204,7 @@ def startup(settled, powered, vdd, ramp_90):
     first = len(good)
     while first > 0 and good[first - 1]:
         first -= 1
-    # Cycles whose P2E never reached 90 % of the supply give no sample, so a record that is in
+    # Cycles whose P2E never reached 95 % of the supply give no sample, so a record that is in
     # place from its first sample is ready no later than that sample.
     return {"t_ready_us": 1e6 * (found[first]["t_out"] - ramp_90), "ready_sample": first}
 

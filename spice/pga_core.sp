@@ -35,17 +35,4 @@ XRGN XP ZN rng rngb VDD VSS sw_tg wn=2u wp=4u
 XRVP vcm ZP rngb rng VDD VSS sw_tg wn=1u wp=2u
 XRVN vcm ZN rngb rng VDD VSS sw_tg wn=1u wp=2u
 
-* WIRE LOADS
-* Estimates until the core is extracted.
-XWXP XP VSS cparasitic c=20f
-XWXN XN VSS cparasitic c=20f
-XWAP AP VSS cparasitic c=15f
-XWAN AN VSS cparasitic c=15f
-XWYP YP VSS cparasitic c=15f
-XWYN YN VSS cparasitic c=15f
-XWZP ZP VSS cparasitic c=10f
-XWZN ZN VSS cparasitic c=10f
-XWOP OUTP VSS cparasitic c=30f
-XWON OUTN VSS cparasitic c=30f
-XWCM CMC VSS cparasitic c=10f
 .ends pga_core

@@ -15,8 +15,12 @@ def square(time, start, width):
     return 0.0
 
 
-def make_record(path, inputs, outputs, range_levels=None):
-    """A record of len(inputs) cycles: input k during p1 of cycle k, output k during p2 of cycle k."""
+def make_record(path, inputs, outputs, range_levels=None, kick_in=0.0, kick_out=0.0):
+    """A record of len(inputs) cycles: input k during p1 of cycle k, output k during p2 of cycle k.
+
+    kick_in steps the input pins from the moment p1e falls, and kick_out steps the output from
+    the moment P2E falls, as S3 and the next sampler do.
+    """
     cycles = len(inputs)
     names = ["time", "v(outp)", "v(outn)", "v(sampp)", "v(sampn)", "v(inp)", "v(inn)",
              "v(xdut.p1e)", "v(xdut.p1)", "v(p2e)", "v(xdut.vcm)", "v(range)"]
@@ -25,8 +29,10 @@ def make_record(path, inputs, outputs, range_levels=None):
     for index in range(1, count):
         time = index * STEP
         cycle = min(int(time // PERIOD), cycles - 1)
-        vin = inputs[cycle]
-        vout = outputs[cycle] if (time % PERIOD) >= PERIOD / 2 else 0.0
+        phase = time % PERIOD
+        vin = inputs[cycle] + (kick_in if phase >= PERIOD / 2 - 10e-9 else 0.0)
+        vout = outputs[cycle] if phase >= PERIOD / 2 else 0.0
+        vout += kick_out if phase >= PERIOD - 10e-9 else 0.0
         level = range_levels[cycle] if range_levels else 0.0
         rows.append([time, 1.65 + vout / 2, 1.65 - vout / 2, 1.65 + vout / 2, 1.65 - vout / 2,
                      1.65 + vin / 2, 1.65 - vin / 2,
@@ -50,6 +56,26 @@ def test_dcgain_known_error_and_offset(tmp_path):
     figures = pga_measure.dcgain(pga_measure.read_record(make_record(tmp_path / "r.txt", inputs, outputs)), VDD, gain)
     assert figures["gain_err_pct"] == pytest.approx(0.4, abs=1e-3)
     assert figures["vos_uv"] == pytest.approx(200, abs=0.5)
+
+
+@pytest.mark.parametrize("kick_in, kick_out", [(20e-6, 0.0), (0.0, 0.8e-3), (-20e-6, -0.8e-3)])
+def test_edge_kicks_do_not_move_the_figures(tmp_path, kick_in, kick_out):
+    inputs = [0, 0, 0, 0.125, -0.125, 0, 0.125, -0.125]
+    outputs = [8 * 1.002 * vin + 8 * 30e-6 for vin in inputs]
+    clean = pga_measure.dcgain(pga_measure.read_record(make_record(tmp_path / "c.txt", inputs, outputs)), VDD, 8)
+    kicked = pga_measure.dcgain(pga_measure.read_record(
+        make_record(tmp_path / "k.txt", inputs, outputs, kick_in=kick_in, kick_out=kick_out)), VDD, 8)
+    assert clean["gain_err_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert clean["vos_uv"] == pytest.approx(30, abs=1e-3)
+    assert kicked["gain_err_pct"] == pytest.approx(clean["gain_err_pct"], abs=1e-9)
+    assert kicked["vos_uv"] == pytest.approx(clean["vos_uv"], abs=1e-6)
+
+
+def test_input_is_read_before_p1e_leaves_the_rail(tmp_path):
+    record = pga_measure.read_record(make_record(tmp_path / "r.txt", [0.1, 0.1], [0.8, 0.8], kick_in=0.05))
+    found = pga_measure.samples(record, VDD)
+    assert found[0]["t_in"] == pytest.approx(PERIOD / 2 - 20e-9 + 0.05 * STEP - 2e-9, abs=1e-12)
+    assert found[0]["vin"] == pytest.approx(0.1, abs=1e-12)
 
 
 def test_dcgain_sign_of_error_and_offset(tmp_path):
