@@ -106,7 +106,7 @@ Each entry gives what was seen, the cause and the fix.
   as p2 fell. The same run at reltol 1e-4 holds the master within 9 mV of its rail and every
   sample in place, so wave runs at the configuration's reltol of 1e-4 again.
 * **ngspice read a subcircuit parameter named ``ln`` as its logarithm.** clkgen's length
-  parameters are ``lnm`` and ``lpm``.
+  parameters are ``lnmos`` and ``lpmos``.
 * **The two phase families overlapped during a supply ramp at ss_cold** in the first clkgen,
   near 0.96 V, because the slow feedback was stale. Each NAND now has a third input from a fast
   inverter on the other family's late phase.

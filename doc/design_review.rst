@@ -93,3 +93,58 @@ named here holds at every corner, and the parts not built yet stand in ``signoff
      - P2E drives at most 200 fF and leads p2 by at least 3 ns at every corner. The transient
        benches load the outputs with kit-transistor TGs on 1 pF, clocked by P2E.
      - ``clk_p2e_lead`` on the clkgen bench (250 fF load); every transient bench.
+
+Second review: simulation cost, the drawn core and the faults
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - M1
+     - The input was read at p1e's mid-rail crossing, after S3's kick had moved the pins, and
+       the output where P2E had fallen to 90 %, after the next sampler's turn-off had moved it.
+     - medium
+     - ``pga_measure.py`` reads the input 2 ns before p1e leaves 95 % of the supply and the
+       output 2 ns before P2E does. The held value is its own figure (``held_gain_err_pct``,
+       ``held_err_pct_fs``).
+     - ``test_edge_kicks_do_not_move_the_figures`` and ``test_input_is_read_before_p1e_leaves_the_rail``
+       in ``make test``. dcgain at tt, gain 8, schematic: offset 20.8 uV became 1.19 uV and gain
+       error +0.0045 % became -0.066 % (``signoff sim ... dcgain --corner tt --samples 0``).
+   * - N1
+     - The extracted core costs more a time point than the schematic.
+     - high
+     - dcgain runs three cycles from its settled start instead of five. The clock generator's
+       cost is not reduced in this revision.
+     - Extracted core: 192 MOS against 97 in the schematic core. One dcgain run at tt (3
+       cycles, both gains side by side) took 27 s of wall time on the extracted core against 41 s
+       for five cycles on the schematic. The CPU-minutes of a whole ``.ci/run`` on the extracted
+       core are not recorded yet.
+   * - N2
+     - The model misses the extracted coupling onto X.
+     - high
+     - Not built: the model is not in this revision.
+     - Open, with the model rows in ``signoff/pending``.
+   * - N3
+     - No fault moves a model figure, and lvs is no check of the models configuration.
+     - medium
+     - The layout fault stands in ``signoff/pga_core.toml`` (kind analog). The gain fault and the
+       model's own gain row come with the model.
+     - ``signoff run signoff/pga_core.toml`` (faults: a Cin unit wired to the Cf net fails lvs).
+       The gain fault is open in ``signoff/pending``.
+   * - N4
+     - OTA dummies at the pair's ends would fail LVS.
+     - medium
+     - Each input-pair dummy has gate, source and drain on the tail net, so LVS drops it.
+     - lvs of pga_core in ``signoff/pga_core.toml`` (match, 192 devices extracted).
+   * - N5
+     - Benches of the sub-blocks stay schematic once pga_core is the drawn leaf.
+     - low
+     - ``ota``, ``loops`` and ``noise`` build their networks from the sub-blocks' own files and
+       are tagged schematic. Every transient bench runs the extracted core.
+     - The tags in the README.
