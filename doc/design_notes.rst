@@ -81,7 +81,12 @@ Each entry gives what was seen, the cause and the fix.
   first full CI run), while the node itself sat still at 1.109 V. It is numerical: ngspice's
   ``rshunt`` of 1 TOhm from every node to ground, which is below the leakage of an open kit
   switch, makes every failing case we kept run through, so the configuration sets it for all
-  benches.
+  benches. It does not cure the stop: at ss_cold with 100 ns CLK edges (dcgain, both gains) the
+  run still stops with "trouble with node iref" at a CLK edge, with or without rshunt, with more
+  capacitance on IREF and with an ideal reference current. With the bias nets held by ideal
+  sources, in a diagnostic copy outside the project, the same stop moves to clkgen's first
+  inverter output, so the node that ngspice names is not the cause. The same deck runs through
+  with 20 ns edges. This stays open.
 * **The small-signal operating point put the output CM 460 to 610 mV low.** The 1 TOhm DC
   path on CMC lost to the leakage of the open CMFB switches, about 1 pA. At 1 GOhm the CM is
   within 2 mV of vcm and PM moves by 0.001 deg when the path becomes 10 GOhm.
@@ -110,6 +115,71 @@ Each entry gives what was seen, the cause and the fix.
 * **The two phase families overlapped during a supply ramp at ss_cold** in the first clkgen,
   near 0.96 V, because the slow feedback was stale. Each NAND now has a third input from a fast
   inverter on the other family's late phase.
+
+Drawn core
+----------
+
+``layout/pga_core.py`` places the kit's PCells for ota_fc, cmfb_sc, every switch and cap_array,
+and ``make layout`` writes ``build/gds/pga_core.gds``. The core is 213.6 x 336.2 um (71,812 um2)
+and is mirrored about its vertical axis, P side on the left. ``layout/floorplan.py`` fixes the
+boundary at y = 0 between the amplifier half above and the capacitor and switch half below, and
+the x position, layer and width of every net that crosses it.
+
+* The capacitor units sit on an 18 um pitch, placed from ``gen_cap_array.units()``, the table that
+  also writes ``spice/cap_array.sp``. X stays on TopMetal1 (three short TopMetal2 jumpers where the
+  checkerboard cannot be wired in one layer), bottom plates go down to Metal4 and Metal3 buses,
+  and X has a VSS Metal5 plane under it and TopMetal1 VSS shields beside it where it leaves the
+  array.
+* The input pair is two rows of ten 10u/0.5u fingers in pairs, ``DABBABAABD`` over its mirror, so
+  it is a common centroid in both directions. The four dummies have gate, source and drain on the
+  tail, so LVS drops them. Sinks, sources and cascodes are interdigitated pairs inside one tie ring.
+* The switches stand in two mirrored columns beside the array, each with its own ties.
+
+``signoff run signoff/pga_core.toml --only drc,lvs,pex`` passes: no DRC marker, LVS matches,
+and Magic extracts 192 MOS (against 97 in the schematic core, because each gate stripe is its
+own device) and 52 cap_cmim. Our own ``scripts/layout_rules.py`` finds the largest N+ distance to
+a substrate tie at 15.2 um (LU.b, 20 um) and no wide-metal space under its limit.
+
+Coupling onto X from ``signoff extract signoff/pga_core.toml``, in fF:
+
+=====  =====  =====  =====  =====  =====  =====  =====  =====  ========  =====
+net    YP     YN     ZP     ZN     OUTP   OUTN   AP     AN     other X   VSS
+=====  =====  =====  =====  =====  =====  =====  =====  =====  ========  =====
+XN     1.204  0.041  1.572  0.748  0.229  0      11.51  2.782  21.89     66.0
+XP     0.133  1.256  1.563  1.556  0      0.233  3.054  11.55  21.89     72.2
+=====  =====  =====  =====  =====  =====  =====  =====  =====  ========  =====
+
+Magic gives a lone cmim unit 0.944 fF between its top plate and its own bottom-plate margin, so
+each X to its own Y carries 0.944 fF of the Cf unit itself. The layout adds about 0.26 to 0.31 fF
+from X to its own Y and 0.23 fF from X to its own output (mostly at S3's terminals), which at
+0.4 % a fF is about -0.2 % of gain at gain 8. Same-side X to A adds about 0.5 fF a Cin unit. On
+the extracted core at tt without mismatch, dcgain reads -0.152 % gain error and 24 uV offset at
+gain 8, and -0.132 % and 39 uV at gain 2 (``signoff sim signoff/saicds_pga.toml dcgain --corner tt
+--samples 0``), against -0.066 % and 1.2 uV on the schematic. The offset comes from the layout's
+asymmetries (S2 stands in the left column only, and the two X nodes differ by about 3 fF on the
+amplifier side).
+
+Measurement instants
+--------------------
+
+The input is read 2 ns before p1e falls through 95 % of the supply, and the output 2 ns before
+P2E does, so S3's kick on the pins and the next sampler's turn-off on the output stay out of the
+figures. The value that the next sampler holds is printed beside them (``held_gain_err_pct``,
+``held_err_pct_fs``). Figures that moved (dcgain, tt, schematic, no mismatch):
+
+==========================  ===========  ==========
+figure                      before       after
+==========================  ===========  ==========
+vos_uv, gain 8              20.8         1.19
+vos_uv, gain 2              21.7         1.19
+gain_err_pct, gain 8        +0.0045      -0.066
+gain_err_pct, gain 2        +0.054       -0.015
+==========================  ===========  ==========
+
+dcgain now starts from its settled state and reads 0, +FS and -FS in its first three cycles
+instead of after two settling cycles. Over the nominal run and four mismatch samples at ss_cold
+(schematic, both gains) the three-cycle record gives the gain error within 0.002 % and the offset
+within 1 uV of the five-cycle one.
 
 Simulation cost
 ---------------
