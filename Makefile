@@ -46,6 +46,11 @@ signoff: layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# Shortest bench of each block at the crossings of the ranges, outside CI
+crossings: layout
+	$(PYTHON) scripts/crossings_config.py signoff/saicds_pga.toml -o build/crossings.toml
+	$(SIGNOFF) run build/crossings.toml --only spec -j 3
+
 netlist:
 	$(PYTHON) scripts/gen_cap_array.py
 
