@@ -55,8 +55,12 @@ XWP2E P2E 0 cparasitic c=50f
 * SETTLED START
 * The decks find cmc0 from vbcm in a first short run, then reset and start from here. The RANGE
 * latch master is set too, because its slave is transparent in the first p1. The phase nets get
-* a nodeset, since the operating point can fail at the non-overlap latch without it.
+* a nodeset, since the operating point can fail at the non-overlap latch without it. Under
+* mismatch at ss_cold that was not enough, so the latch's inner nets get their p1 state too.
 * powered=0 (start-up) zeroes every value, for a run with uic from uncharged capacitors.
+.nodeset v(xdut.xclk.clock_b)=0 v(xdut.xclk.clock_t)={vdd} v(xdut.xclk.p1_start)=0 v(xdut.xclk.p2_start)={vdd}
++ v(xdut.xclk.p1_early)={vdd} v(xdut.xclk.p2_early)=0 v(xdut.xclk.p1_late)={vdd} v(xdut.xclk.p2_late)=0
++ v(xdut.xclk.p1_feedback)=0 v(xdut.xclk.p2_feedback)={vdd} v(xdut.xclk.p1_sense)=0 v(xdut.xclk.p2_sense)={vdd}
 .nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1e)={vdd} v(xdut.p1eb)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd} v(P2E)=0 v(xdut.p2eb)={vdd}
 .ic v(xdut.xcore.cmc)={powered*cmc0} v(xdut.vcm)={powered*vdd/2} v(OUTP)={powered*vdd/2} v(OUTN)={powered*vdd/2}
 + v(SAMPP)={powered*vdd/2} v(SAMPN)={powered*vdd/2} v(xdut.rng)={powered*rangev}
