@@ -86,7 +86,14 @@ Each entry gives what was seen, the cause and the fix.
   capacitance on IREF and with an ideal reference current. With the bias nets held by ideal
   sources, in a diagnostic copy outside the project, the same stop moves to clkgen's first
   inverter output, so the node that ngspice names is not the cause. The same deck runs through
-  with 20 ns edges. This stays open.
+  with 20 ns edges. On the extracted core the same stop broke the wave and startup records at
+  tt, gain 8, in a whole ``signoff run``. Every variant that passed those three cases changed
+  how Newton's convergence is judged or perturbed the steps (abstol of 10 pA, chgtol of 1e-16,
+  100 fF on the CLK pin), while more capacitance on IREF, an ideal reference current, trap
+  integration, maxord 2 and a larger gmin did not. We read this as the device current test
+  failing at nodes that sit still while a clock edge has cut the step, so the configurations
+  now set abstol to 10 pA, far below every bias and signal current. chgtol 1e-16 was rejected
+  because it more than doubled the run time of the wave record. rshunt stays.
 * **The small-signal operating point put the output CM 460 to 610 mV low.** The 1 TOhm DC
   path on CMC lost to the leakage of the open CMFB switches, about 1 pA. At 1 GOhm the CM is
   within 2 mV of vcm and PM moves by 0.001 deg when the path becomes 10 GOhm.
