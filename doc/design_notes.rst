@@ -191,11 +191,35 @@ within 1 uV of the five-cycle one.
 Simulation cost
 ---------------
 
-One clock cycle of the whole circuit takes 6.5 s of CPU at tt with reltol 1e-4 (the 104 cycle
-``wave`` record, schematic, 11.3 min for one range on an idle machine). clkgen's internal edges
-set most of the time step: the core with ideal phases runs near 1 s a cycle. With eight runs
-in parallel a wave record takes about 20 min. The first full ``.ci/run`` on a clean clone took
-52 min of wall time on 8 cores (406 CPU min), and the 160 mismatch runs of ``dcgain`` are
-about half of it. On a 2-core machine the same run would take over three hours, past CI's
-limit, so the next step must cut clkgen's simulation cost or the dcgain record. The wall time
-of the last CI run is in the README.
+The budget is 150 CPU-minutes of simulation for a whole ``.ci/run``, and this revision does not
+meet it. The table gives each bench's runs and the sum of their wall times in the whole
+``.ci/run`` of commit a0f079e's parent on a clean clone (extracted core, 8 cores, with another
+eight simulations running beside it, so the load average stood near 16 and each run took about
+twice its CPU time). Wall time, not ngspice's ``rusage``, is what was recorded.
+
+==========  ====  ===============  ===========
+bench       runs  wall-sum, min    a run, s
+==========  ====  ===============  ===========
+dcgain      168   204.3            73
+wave        8     146.3            1097
+settle      4     14.3             214
+startup     4     13.2             198
+rangestep   4     7.3              110
+supply      1     3.8              227
+loops       8     1.5              11
+clkgen      4     1.3              19
+noise       4     1.0              15
+ota         12    0.1              0.4
+total       217   393
+==========  ====  ===============  ===========
+
+Halved for the load, that is near 195 CPU-minutes. dcgain now runs three cycles instead of five
+(see above), which took 40 % off its share. The clock generator still sets most time steps (the
+core with ideal phases runs near 1 s a cycle against 6.5 s for the whole schematic circuit at
+tt). A clkgen built from two NOR gates with ramp delays in place of the long-L inverter chains
+cut a five-cycle dcgain record at tt from about 4,800 to 3,600 time points, but it was not
+finished and is not in this revision.
+
+The extracted core has 192 MOS against 97 in the schematic core, yet one dcgain run at tt took
+about the same time a cycle on both (27 s for three cycles extracted, 41 s for five schematic,
+two runs side by side on an idle machine).
