@@ -193,7 +193,7 @@ Simulation cost
 
 The budget is 150 CPU-minutes of simulation for a whole ``.ci/run``, and this revision does not
 meet it. The table gives each bench's runs and the sum of their wall times in the whole
-``.ci/run`` of commit a0f079e's parent on a clean clone (extracted core, 8 cores, with another
+``.ci/run`` of commit ec12341 on a clean clone (extracted core, 8 cores, with another
 eight simulations running beside it, so the load average stood near 16 and each run took about
 twice its CPU time). Wall time, not ngspice's ``rusage``, is what was recorded.
 
