@@ -193,33 +193,30 @@ Simulation cost
 
 The budget is 150 CPU-minutes of simulation for a whole ``.ci/run``, and this revision does not
 meet it. The table gives each bench's runs and the sum of their wall times in the whole
-``.ci/run`` of commit ec12341 on a clean clone (extracted core, 8 cores, with another
-eight simulations running beside it, so the load average stood near 16 and each run took about
-twice its CPU time). Wall time, not ngspice's ``rusage``, is what was recorded.
+``.ci/run`` of commit 5047e56 on a clean clone (extracted core, 8 cores, nothing else running,
+load average near 8, so wall time stands close to CPU time). Wall time from the run folders, not
+ngspice's ``rusage``, is what was recorded. The whole run took 1,820 s of wall time.
 
 ==========  ====  ===============  ===========
 bench       runs  wall-sum, min    a run, s
 ==========  ====  ===============  ===========
-dcgain      168   204.3            73
-wave        8     146.3            1097
-settle      4     14.3             214
-startup     4     13.2             198
-rangestep   4     7.3              110
-supply      1     3.8              227
-loops       8     1.5              11
-clkgen      4     1.3              19
-noise       4     1.0              15
+wave        8     115.0            863
+dcgain      168   81.5             29
+startup     4     15.8             237
+rangestep   4     6.8              101
+settle      4     5.9              88
+supply      1     1.6              95
+clkgen      4     1.3              20
+loops       8     0.6              4
+noise       4     0.4              6
 ota         12    0.1              0.4
-total       217   393
+total       217   229
 ==========  ====  ===============  ===========
 
-Halved for the load, that is near 195 CPU-minutes. dcgain now runs three cycles instead of five
-(see above), which took 40 % off its share. The clock generator still sets most time steps (the
-core with ideal phases runs near 1 s a cycle against 6.5 s for the whole schematic circuit at
-tt). A clkgen built from two NOR gates with ramp delays in place of the long-L inverter chains
-cut a five-cycle dcgain record at tt from about 4,800 to 3,600 time points, but it was not
-finished and is not in this revision.
-
-The extracted core has 192 MOS against 97 in the schematic core, yet one dcgain run at tt took
-about the same time a cycle on both (27 s for three cycles extracted, 41 s for five schematic,
-two runs side by side on an idle machine).
+``signoff/pga_core.toml`` adds four dcgain runs and its DRC, LVS and PEX (about a minute), and
+each fault four more dcgain runs. A wave record costs 8.3 s a cycle on the extracted core at tt.
+dcgain now runs three cycles instead of five (see above), which took 40 % off its share. The
+clock generator still sets most time steps (the core with ideal phases runs near 1 s a cycle
+against 6.5 s for the whole schematic circuit at tt). A clkgen built from two NOR gates with
+ramp delays in place of the long-L inverter chains cut a five-cycle dcgain record at tt from
+about 4,800 to 3,600 time points, but it was not finished and is not in this revision.

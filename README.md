@@ -24,25 +24,33 @@ figure is a residual input offset of at most 300 uV (|mean|+3 sigma) with no tri
 The core (OTA, CMFB, switches and capacitor array) is drawn by `layout/pga_core.py` and is DRC
 and LVS clean (`signoff run signoff/pga_core.toml`). Every transient bench of
 `signoff/saicds_pga.toml` (dcgain, settle, supply, startup, wave, rangestep) simulates the core
-extracted by Magic with its capacitance, beside bias_casc and clkgen as schematics. The
-small-signal benches (ota, loops, noise) build their networks from the sub-blocks' own files, so
-their figures are schematic. The table of worst figures over the four corners of the last whole
-run on the extracted core is not in this revision yet; the figures below are those of the same
-benches at tt without mismatch (`signoff sim signoff/saicds_pga.toml BENCH --corner tt
---samples 0`) and of the crossing runs in `doc/crossings.rst`.
+extracted by Magic with its capacitance, beside bias_casc and clkgen as schematics, so those rows
+are tagged extracted. The small-signal benches (ota, loops, noise) build their networks from the
+sub-blocks' own files, so their figures are schematic. Figures are the worst over the four corners
+(tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ss_hot 3.0 V 85 C, ff_hot 3.6 V 85 C) of the `.ci/run` of
+commit 5047e56 on a clean clone (1,820 s of wall time on 8 cores). signoff's own table prints
+"met on the schematic" for every row, because bias_casc and clkgen have no layout.
 
-| row | figure | at | limit | tag |
+| row | worst figure | at | limit | tag |
 |---|---|---|---|---|
-| gain_error_g8 | -0.152 % | tt, no mismatch | within 1.0 % | extracted |
-| gain_error_g2 | -0.132 % | tt, no mismatch | within 1.0 % | extracted |
-| offset_g8 | 24 uV | tt, no mismatch | 300 uV | extracted |
-| gain error, crossings | -0.172 % | ff, 85 C, 3.0 V, gain 8 | within 1.0 % | extracted |
-| offset, crossings | 33.0 uV | ff, 85 C, 3.0 V, gain 8 | 300 uV | extracted |
+| gain_error_g8 | -0.366 % | ff_hot, 20 mismatch samples | within 1.0 % | extracted |
+| gain_error_g2 | -0.273 % | ff_hot, 20 mismatch samples | within 1.0 % | extracted |
+| offset_g8 | 91.8 uV | ff_hot, 20 mismatch samples | 300 uV | extracted |
+| settling_g8 | 0.0033 % | tt, gain 8 | 0.05 % | extracted |
+| pm_autozero | 71.0 deg | ss_cold, gain 8 | 60 deg | schematic |
+| pm_cmfb | 85.1 deg | ss_cold, gain 2 | 55 deg | schematic |
+| noise_g8 | 133 uV rms | ff_hot | 180 uV | schematic, estimate from .noise plus 2kT/C |
+| supply_current | 0.158 mA | tt | 0.3 mA | extracted |
+| function_tt | 0.176 % | tt, gain 8 | 1.25 % of FS | extracted |
+| function | 0.195 % | ff_hot, gain 8 | 1.25 % of FS | extracted |
+| startup | 23.0 us | ss_hot | 80 us | extracted |
 | core_area | 71,812 um2 | | reported | extracted (bounding box) |
+| model_gain_g8, model_gain_g2 | not measured | | 0.2 % | no model yet |
 
-Gain error and offset in CI are |mean| + 3 sigma over 20 fixed-seed mismatch samples. The noise
-figure is an estimate, since ngspice has no periodic noise analysis, and
-`doc/design_notes.rst` says how it is formed. The model rows stand in `signoff/pending`.
+Gain error and offset are |mean| + 3 sigma over 20 fixed-seed mismatch samples. The stretch
+offset goal of 100 uV is met (91.8 uV). The noise figure is an estimate, since ngspice has no
+periodic noise analysis, and `doc/design_notes.rst` says how it is formed. The crossings of the
+ranges are in `doc/crossings.rst`. The model rows stand in `signoff/pending`.
 
 ![The drawn core](doc/pga_core_layout.png)
 
@@ -84,4 +92,4 @@ make test    # the project's tests, our layout rules on the core, then signoff r
 
 `make sim` installs matplotlib if it is missing and `make layout` installs the klayout module if
 it is missing. `make crossings` runs each block's shortest bench at the crossings of the ranges,
-outside CI. The CI time of this revision is not recorded yet.
+outside CI.
