@@ -94,6 +94,11 @@ Each entry gives what was seen, the cause and the fix.
   failing at nodes that sit still while a clock edge has cut the step, so the configurations
   now set abstol to 10 pA, far below every bias and signal current. chgtol 1e-16 was rejected
   because it more than doubled the run time of the wave record. rshunt stays.
+* **One mismatch sample at ss_cold failed its operating point** on the extracted core (dcgain,
+  gain 2, sample 2): gmin and source stepping and the transient operating point all failed at
+  clkgen's ``p1_early``. The nodeset on the phase pins left the non-overlap latch's inner nets
+  free. ``benches/source.sp`` now also sets the p1 state of clkgen's inner nets, and the same
+  deck runs through.
 * **The small-signal operating point put the output CM 460 to 610 mV low.** The 1 TOhm DC
   path on CMC lost to the leakage of the open CMFB switches, about 1 pA. At 1 GOhm the CM is
   within 2 mV of vcm and PM moves by 0.001 deg when the path becomes 10 GOhm.

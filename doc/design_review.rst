@@ -5,8 +5,10 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 and the plan. They worked concrete cases by hand and reported faults they could show. A second
 review of the plan added two cases on start-up and on the P2E output. The table keeps each
 finding, its failing case, how bad it was, what we changed, and the test or run that covers it
-today. Status is that of the last ``.ci/run`` (schematic, all four corners, 2930 s): every row
-named here holds at every corner, and the parts not built yet stand in ``signoff/pending``.
+today. The figures in the first table are those of the ``.ci/run`` of the schematic revision
+(2930 s). The ``.ci/run`` of commit 5047e56 on the extracted core (1,820 s) holds every row
+named here at every corner, with the worst figures in the README, and the parts not built yet
+stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -72,13 +74,15 @@ named here holds at every corner, and the parts not built yet stand in ``signoff
      - CI time was not budgeted.
      - medium
      - Settled starts and five-cycle dcgain records.
-     - Recorded in the design notes and the README: 6.5 s of CPU a clock cycle (tt, schematic),
-       2930 s of wall time for the last ``.ci/run`` on 8 cores.
+     - Recorded in the design notes bench by bench: the ``.ci/run`` of 5047e56 spent about 229
+       minutes of simulation against the budget of 150, so this stays open in
+       ``signoff/pending`` (``sim-budget``).
    * - R9
      - Coupling from X to Y or OUT costs 0.4 % of gain a fF on the extracted core.
      - low
-     - Layout rule for the next step.
-     - Not built yet (``layout`` in ``signoff/pending``).
+     - X stays on TopMetal1 with VSS shields where it leaves the array, away from Y, Z and OUT.
+     - Extracted coupling in the design notes (0.23 to 0.31 fF beyond the units themselves);
+       ``gain_error_g8`` on the extracted core, worst -0.366 % at ff_hot (``.ci/run`` of 5047e56).
    * - S1
      - Start-up judged against the end of its own record passes a circuit still recovering,
        or stuck at a rail.
@@ -123,8 +127,9 @@ Second review: simulation cost, the drawn core and the faults
        cost is not reduced in this revision.
      - Extracted core: 192 MOS against 97 in the schematic core. One dcgain run at tt (3
        cycles, both gains side by side) took 27 s of wall time on the extracted core against 41 s
-       for five cycles on the schematic. The CPU-minutes of a whole ``.ci/run`` on the extracted
-       core are not recorded yet.
+       for five cycles on the schematic. The ``.ci/run`` of 5047e56 spent about 229 minutes of
+       simulation (design notes, bench by bench), over the 150 of the budget: open in
+       ``signoff/pending``.
    * - N2
      - The model misses the extracted coupling onto X.
      - high
