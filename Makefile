@@ -3,8 +3,11 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := signoff/pga_core.toml signoff/saicds_pga.toml
 WAVE_RUNS := build/signoff/saicds_pga.sim.wave/spec/wave
+MODEL_SOURCES := model/spectrum.sv model/saicds_pga.sv
+MODEL_PARAMS := tests/cases/model_params.txt
+MODEL_RUN := build/model/run
 
-.PHONY: sim layout layout-png test unit rules signoff crossings netlist clean tools-sim tools-layout
+.PHONY: sim layout layout-png test unit model-test model rules signoff crossings netlist clean tools-sim tools-layout tools-model
 
 # Wave bench at the typical corner in both ranges, with the staircase and sine plot
 sim: tools-sim layout
@@ -29,13 +32,33 @@ tools-layout:
 layout-png: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/pga_core.gds -o doc/pga_core_layout.png
 
-test: unit rules signoff
+test: unit model-test rules signoff
 
 unit:
 	mkdir -p build
 	$(PYTHON) scripts/gen_cap_array.py build/cap_array.sp
 	cmp build/cap_array.sp spice/cap_array.sp
 	$(PYTHON) -m pytest -q tests
+
+tools-model:
+	@command -v iverilog >/dev/null || { echo "model: iverilog is not on PATH" >&2; exit 1; }
+	@command -v vvp >/dev/null || { echo "model: vvp is not on PATH" >&2; exit 1; }
+
+# The model's testbench fails on a non-zero exit of vvp ($fatal) or a closing line with failures
+model-test: tools-model
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/tb $(MODEL_SOURCES) model/tb_saicds_pga.sv
+	status=0; vvp -n build/model/tb +params=$(MODEL_PARAMS) >build/model/tb.log 2>&1 || status=$$?; \
+	cat build/model/tb.log; \
+	test $$status -eq 0 || { echo "model-test: vvp exited with $$status" >&2; exit 1; }
+	grep -q '^checks passed: [1-9][0-9]* failed: 0$$' build/model/tb.log || { echo "model-test: no passing closing line" >&2; exit 1; }
+
+# Runner of the model for scripts: vvp -n $(MODEL_RUN) +params=FILE +input=FILE +output=FILE [+thd_bin=K]
+model: $(MODEL_RUN)
+
+$(MODEL_RUN): $(MODEL_SOURCES) model/run_saicds_pga.sv | tools-model
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES) model/run_saicds_pga.sv
 
 # Our own measurement of LU.b and the wide-metal spacing on the drawn core
 rules: layout

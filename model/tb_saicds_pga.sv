@@ -1,0 +1,396 @@
+// Self-checking testbench of the saicds_pga model and of the spectrum package.
+`timescale 1ns / 1ps
+
+module tb_saicds_pga;
+  import spectrum::*;
+
+  // VALUES OF tests/cases/model_params.txt
+  localparam real VCM = 1.65;
+  localparam real SWING = 1.1;
+  localparam real VOS = 50e-6;
+  localparam real TAU = 40e-9;
+  localparam real T2 = 1.9e-6;
+
+  localparam real TOLERANCE = 1e-9;  // V
+  localparam int RECORD = 4096;
+
+  typedef enum {HELD_RESET, SAMPLE, BAD} outcome_t;
+
+  logic CLK, RANGE, rst_n, valid;
+  real  inp, inn, outp, outn;
+
+  saicds_pga dut (
+    .CLK(CLK), .RANGE(RANGE), .rst_n(rst_n), .inp(inp), .inn(inn),
+    .outp(outp), .outn(outn), .valid(valid)
+  );
+
+  // EXPECTED OUTPUT
+  outcome_t expect_kind;
+  real      expect_vout;
+  logic     expect_valid;
+
+  // STATE OF THE CYCLE IN FLIGHT
+  bit  cycle_run, cycle_range, cycle_fault, cycle_reset;
+  real cycle_vin;
+  bit  fault_active, reset_active;
+  int  faults_injected;
+
+  int  passed, failed;
+  real tone_record [];
+
+  function automatic real magnitude(real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic bit finite(real value);
+    return value - value == 0.0;
+  endfunction
+
+  function automatic real not_a_number();
+    return $bitstoreal(64'h7ff8_0000_0000_0000);
+  endfunction
+
+  // REFERENCE EQUATION
+  function automatic real open_loop_gain(real vout, bit range);
+    real level [0:4], gain [0:4];
+    int points;
+    real position, weight;
+    if (range == 0) begin
+      level = '{0.0, 0.25, 0.5, 0.75, 1.0};
+      gain = '{3e4, 2.8e4, 2.2e4, 1.4e4, 5e3};
+      points = 5;
+      position = magnitude(vout);
+    end else begin
+      level = '{-1.0, 0.0, 0.5, 1.0, 1.0};
+      gain = '{6e3, 3e4, 2e4, 5e3, 5e3};
+      points = 4;
+      position = vout;
+    end
+    if (position <= level[0]) return gain[0];
+    if (position >= level[points - 1]) return gain[points - 1];
+    for (int segment = points - 2; segment >= 0; segment--)
+      if (position >= level[segment]) begin
+        weight = (position - level[segment]) / (level[segment + 1] - level[segment]);
+        return gain[segment] * (1.0 - weight) + gain[segment + 1] * weight;
+      end
+    return not_a_number();
+  endfunction
+
+  function automatic real loop_output(real vout, real vin, bit range);
+    real closed_gain, loop_gain;
+    closed_gain = range ? 2.0 : 8.0;
+    loop_gain = open_loop_gain(vout, range) * (range ? 0.35 : 0.1);
+    return closed_gain * vin * loop_gain / (1.0 + loop_gain) * (1.0 - $exp(-T2 / TAU)) + closed_gain * VOS;
+  endfunction
+
+  // Bisection instead of the model's fixed-point steps, so the two solutions stay independent
+  function automatic real expected(real vin, bit range);
+    real low, high, middle;
+    low = -4.0;
+    high = 4.0;
+    repeat (200) begin
+      middle = (low + high) / 2.0;
+      if (middle > loop_output(middle, vin, range)) high = middle;
+      else low = middle;
+    end
+    if (middle > SWING) return SWING;
+    if (middle < -SWING) return -SWING;
+    return middle;
+  endfunction
+
+  // CHECKS
+  task automatic record_check(bit good, string message);
+    if (good) passed++;
+    else begin
+      failed++;
+      $display("FAIL %s", message);
+    end
+  endtask
+
+  task automatic check(string where);
+    bit good;
+    string wanted;
+    case (expect_kind)
+      SAMPLE: begin
+        good = valid === 1'b1 && finite(outp) && finite(outn)
+               && magnitude(outp - outn - expect_vout) <= TOLERANCE
+               && magnitude((outp + outn) / 2.0 - VCM) <= TOLERANCE;
+        wanted = $sformatf("vout %.12g valid 1", expect_vout);
+      end
+      BAD: begin
+        good = valid === expect_valid && outp != outp && outn != outn;
+        wanted = $sformatf("NaN valid %b", expect_valid);
+      end
+      default: begin
+        good = valid === 1'b0 && magnitude(outp - VCM) <= TOLERANCE && magnitude(outn - VCM) <= TOLERANCE;
+        wanted = "vcm valid 0";
+      end
+    endcase
+    record_check(good, $sformatf("%s at %0t: outp %.12g outn %.12g vout %.12g valid %b, expected %s",
+                                 where, $realtime, outp, outn, outp - outn, valid, wanted));
+  endtask
+
+  // STIMULUS
+  task automatic drive(real vin);
+    inp = VCM + vin / 2.0;
+    inn = VCM - vin / 2.0;
+  endtask
+
+  task automatic fault_on;
+    if (!fault_active) faults_injected++;
+    fault_active = 1;
+    cycle_fault = 1;
+    expect_kind = BAD;
+  endtask
+
+  task automatic fault_off;
+    fault_active = 0;
+  endtask
+
+  task automatic reset_on;
+    rst_n = 0;
+    reset_active = 1;
+    cycle_reset = 1;
+    expect_kind = HELD_RESET;
+    expect_valid = 0;
+  endtask
+
+  task automatic reset_off;
+    rst_n = 1;
+    reset_active = 0;
+  endtask
+
+  // One clock period from the rising edge. The input is applied early in p1 and replaced by
+  // a decoy in p2, so a model that samples at the wrong instant fails.
+  task automatic clock_cycle(real vin);
+    if (cycle_run) begin
+      if (cycle_reset) begin
+        expect_kind = HELD_RESET;
+        expect_valid = 0;
+      end else if (cycle_fault) begin
+        expect_kind = BAD;
+        expect_valid = 1;
+      end else begin
+        expect_kind = SAMPLE;
+        expect_vout = expected(cycle_vin, cycle_range);
+        expect_valid = 1;
+      end
+    end
+    cycle_run = 1;
+    cycle_range = RANGE;
+    cycle_fault = fault_active;
+    cycle_reset = reset_active;
+    CLK = 1;
+
+    #1 check("after the rising edge");
+    #99 drive(vin);
+    #1900 cycle_vin = inp - inn;
+    CLK = 0;
+    #500 drive(-0.37);
+    #1499 check("before the rising edge");
+    #1;
+  endtask
+
+  // SCENARIOS
+  task automatic staircase(real full_scale);
+    for (int step = 0; step <= 8; step++) clock_cycle(full_scale * (step - 4) / 4.0);
+  endtask
+
+  // RANGE toggles at `offset` ns into a cycle, and the next cycle is the first in the new range.
+  // At offset 0 the change lands in the same time step as the edge, as a register driving RANGE
+  // would, so the edge still takes the old value.
+  task automatic range_change(real offset, real vin);
+    fork
+      clock_cycle(vin);
+      if (offset == 0.0) RANGE <= ~RANGE;
+      else #(offset) RANGE = ~RANGE;
+    join
+    clock_cycle(-vin);
+    clock_cycle(vin / 2.0);
+  endtask
+
+  task automatic synthesize(int bin, real offset, real first, real second, real third, real tenth);
+    real phase;
+    tone_record = new[RECORD];
+    for (int n = 0; n < RECORD; n++) begin
+      phase = 2.0 * 3.14159265358979323846 * ((bin * n) % RECORD) / RECORD;
+      tone_record[n] = offset + first * $cos(phase + 0.3) + second * $cos(2.0 * phase + 1.1)
+                       + third * $cos(3.0 * phase - 0.7) + tenth * $cos(10.0 * phase + 0.5);
+    end
+  endtask
+
+  task automatic check_thd(string name, int bin, real want_db, real want_amplitude);
+    real thd, amplitude_found;
+    thd = thd_db(tone_record, bin);
+    amplitude_found = amplitude(tone_record, bin);
+    record_check(magnitude(thd - want_db) <= 1e-6 && magnitude(amplitude_found - want_amplitude) <= 1e-9,
+                 $sformatf("spectrum %s: thd %.9g dB amplitude %.12g, expected %.9g dB and %.12g",
+                           name, thd, amplitude_found, want_db, want_amplitude));
+  endtask
+
+  task automatic check_thd_refused(string name, int bin);
+    real thd;
+    thd = thd_db(tone_record, bin);
+    record_check(thd != thd, $sformatf("spectrum %s: thd %.9g dB, expected NaN", name, thd));
+  endtask
+
+  task automatic check_spectrum;
+    synthesize(67, 0.0, 1.0, 0.0, 1e-3, 0.0);
+    check_thd("third harmonic", 67, -60.0, 1.0);
+
+    synthesize(67, 0.0, 0.5, 5e-3, 0.0, 0.0);
+    check_thd("second harmonic", 67, -40.0, 0.5);
+
+    synthesize(67, 0.0, 1.0, 1e-2, 1e-3, 0.0);
+    check_thd("second and third", 67, 10.0 * $log10(1e-4 + 1e-6), 1.0);
+
+    // 3 x 1001 folds to bin 1093
+    synthesize(1001, 0.0, 0.8, 0.0, 8e-4, 0.0);
+    check_thd("folded third", 1001, -60.0, 0.8);
+
+    synthesize(67, 0.3, 1.0, 0.0, 1e-3, 1e-2);
+    check_thd("offset and tenth ignored", 67, -60.0, 1.0);
+
+    synthesize(69, 0.0, 1.0, 0.0, 1e-3, 0.0);
+    check_thd_refused("tone outside its bin", 67);
+
+    synthesize(1024, 0.0, 1.0, 0.0, 1e-3, 0.0);
+    check_thd_refused("third harmonic folded onto the fundamental", 1024);
+
+    synthesize(67, 0.0, 1.0, 0.0, 1e-3, 0.0);
+    tone_record[100] = not_a_number();
+    check_thd_refused("NaN in the record", 67);
+  endtask
+
+  initial begin
+    CLK = 0;
+    RANGE = 0;
+    inp = VCM;
+    inn = VCM;
+    reset_on();
+
+    // RESET
+    #1 check("in reset at time zero");
+    #999;
+    clock_cycle(0.1);
+    fork
+      clock_cycle(0.1);
+      #3000 reset_off();
+    join
+
+    // STAIRCASES
+    staircase(0.125);
+    fork
+      clock_cycle(0.0);
+      #3000 RANGE = 1;
+    join
+    staircase(0.5);
+
+    // RANGE CHANGES THROUGH THE CYCLE
+    range_change(0.0, 0.1);     // with the rising edge, to gain 8
+    range_change(0.0, -0.1);    // and back to gain 2
+    range_change(10.0, 0.11);   // early in p1
+    range_change(10.0, -0.11);
+    range_change(1990.0, 0.09); // late in p1
+    range_change(1990.0, -0.09);
+    range_change(2000.0, 0.12); // with the falling edge
+    range_change(2000.0, -0.12);
+    range_change(3000.0, 0.1);  // in p2
+    range_change(3000.0, -0.1);
+    range_change(3999.0, 0.08); // just before the rising edge
+    range_change(3999.0, -0.08);
+
+    // OVER-RANGE
+    RANGE = 0;
+    clock_cycle(0.05);
+    clock_cycle(0.2);
+    clock_cycle(-0.3);
+    clock_cycle(0.05);
+    RANGE = 1;
+    clock_cycle(0.3);
+    clock_cycle(0.7);
+    clock_cycle(-0.6);
+    clock_cycle(0.3);
+    RANGE = 0;
+    clock_cycle(0.05);
+
+    // UNKNOWN CONTROLS AND NON-FINITE INPUTS
+    fork
+      clock_cycle(0.06);
+      begin #3000 CLK = 1'bx; fault_on(); #100 CLK = 0; fault_off(); end
+    join
+    clock_cycle(0.07);
+    clock_cycle(0.08);
+    fork
+      clock_cycle(-0.06);
+      begin #1000 CLK = 1'bx; fault_on(); #100 CLK = 1; fault_off(); end
+    join
+    clock_cycle(-0.07);
+    clock_cycle(-0.08);
+    fork
+      clock_cycle(0.04);
+      begin #500 RANGE = 1'bx; fault_on(); #200 RANGE = 0; fault_off(); end
+    join
+    clock_cycle(0.03);
+    clock_cycle(0.02);
+    fork
+      clock_cycle(0.04);
+      begin #3500 RANGE = 1'bz; fault_on(); end
+    join
+    fork
+      clock_cycle(0.05);
+      begin #500 RANGE = 1; fault_off(); end
+    join
+    clock_cycle(0.2);
+    clock_cycle(0.3);
+    RANGE = 0;
+    fork
+      clock_cycle(0.01);
+      begin #2800 rst_n = 1'bx; fault_on(); #100 rst_n = 1; fault_off(); end
+    join
+    clock_cycle(-0.01);
+    clock_cycle(-0.02);
+    fork
+      clock_cycle(0.09);
+      begin #500 inp = not_a_number(); fault_on(); #1000 drive(0.09); fault_off(); end
+    join
+    clock_cycle(-0.09);
+    clock_cycle(0.1);
+    fork
+      clock_cycle(0.09);
+      begin #2600 inn = -$bitstoreal(64'h7ff0_0000_0000_0000); fault_on(); #400 drive(-0.37); fault_off(); end
+    join
+    clock_cycle(0.11);
+    clock_cycle(0.12);
+    fork
+      clock_cycle(-0.1);
+      begin #1900 inp = not_a_number(); fault_on(); #200 drive(-0.1); fault_off(); end
+    join
+    clock_cycle(-0.11);
+    clock_cycle(-0.12);
+
+    // RESET WHILE RUNNING
+    fork
+      clock_cycle(0.1);
+      #1000 reset_on();
+    join
+    fork
+      clock_cycle(0.1);
+      #3000 reset_off();
+    join
+    clock_cycle(-0.1);
+    clock_cycle(0.05);
+    clock_cycle(0.0);
+
+    record_check(dut.fault_reports == faults_injected,
+                 $sformatf("model reported %0d bad-input episodes, %0d were injected", dut.fault_reports,
+                           faults_injected));
+
+    check_spectrum();
+
+    $display("checks passed: %0d failed: %0d", passed, failed);
+    if (failed > 0) $fatal(1, "tb_saicds_pga: %0d checks failed", failed);
+    $finish;
+  end
+
+endmodule
