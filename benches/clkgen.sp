@@ -156,6 +156,7 @@ print p1e_lead_ns
 print p2e_lead_ns
 print idd_ua
 print rng_ok
+rusage all
 .endc
 
 .end

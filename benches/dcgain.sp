@@ -23,5 +23,6 @@ tran 20n 12.2u
 set wr_singlescale
 set wr_vecnames
 wrdata dcgain.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(p2e) v(xdut.vcm)
+rusage all
 .endc
 .end

@@ -63,5 +63,6 @@ meas ac ph_cm find t_cm_ph when t_cm_db=0 fall=1
 let pm_az_deg = 180 + ph_az
 let pm_cmfb_deg = 180 + ph_cm
 print pm_az_deg pm_cmfb_deg
+rusage all
 .endc
 .end

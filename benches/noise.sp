@@ -57,5 +57,6 @@ noise v(OUTP,OUTN) VCA dec 20 10 1g
 setplot noise4
 let vo_sq = onoise_total^2
 print vo_sq
+rusage all
 .endc
 .end

@@ -35,5 +35,6 @@ let a = v(OUTP) - v(OUTN)
 let a_db = db(a)
 meas ac a0_db find a_db at=10
 meas ac gbw_hz when a_db=0
+rusage all
 .endc
 .end

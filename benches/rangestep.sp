@@ -28,5 +28,6 @@ tran 20n 48.2u
 set wr_singlescale
 set wr_vecnames
 wrdata rangestep.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(xdut.p1) v(p2e) v(xdut.vcm) v(range)
+rusage all
 .endc
 .end

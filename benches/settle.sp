@@ -33,5 +33,6 @@ alterparam tlow = 20u
 reset
 tran 20n 88.2u
 wrdata settle_long.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(p2e) v(xdut.vcm)
+rusage all
 .endc
 .end

@@ -29,5 +29,6 @@ alterparam powered = 0
 reset
 tran 20n 100.2u uic
 wrdata startup_powered.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(p2e) v(xdut.vcm)
+rusage all
 .endc
 .end

@@ -17,5 +17,6 @@ tran 20n 48u
 meas tran supply_avg avg i(VSUP) from=8u to=48u
 let idd_ma = -1000*supply_avg
 print idd_ma
+rusage all
 .endc
 .end
