@@ -589,6 +589,8 @@ def main(arguments=None):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if options.runner != MODEL_RUNNER:
+        print(f"model_bench: the model was run by {options.runner}, not by {MODEL_RUNNER}")
     print(f"model_bench: the simulations took {used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime:.1f} s of CPU")
     return 0
 
