@@ -65,7 +65,7 @@ rules: layout
 	$(PYTHON) scripts/layout_rules.py build/gds/pga_core.gds
 
 # Each configuration's verdict stands; the pending list is printed either way.
-signoff: layout
+signoff: layout model
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

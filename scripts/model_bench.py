@@ -577,7 +577,7 @@ def bench(runner):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runner", default=os.environ.get("MODEL_RUNNER", MODEL_RUNNER),
+    parser.add_argument("--runner", default=MODEL_RUNNER,
                         help="command that runs the model, before its plusargs")
     options = parser.parse_args(arguments)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

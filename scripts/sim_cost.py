@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+COMMAND = re.compile(r"^model_bench: the simulations took ([0-9.eE+-]+) s of CPU\s*$", re.M)
 POINTS = re.compile(r"^Accepted timepoints = ([0-9]+)\s*$", re.M)
 STOPPED = re.compile(r"Timestep too small", re.M)
 
@@ -20,7 +21,7 @@ def run_cost(log):
     if not log.is_file():
         raise CostError(f"{log}: no such log")
     text = log.read_text(errors="replace")
-    times = ELAPSED.findall(text)
+    times = ELAPSED.findall(text) or COMMAND.findall(text)
     if not times:
         raise CostError(f"{log}: no resource report")
     points = POINTS.findall(text)

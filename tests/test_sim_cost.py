@@ -59,3 +59,10 @@ def test_missing_folder_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none")], capture_output=True, text=True)
     assert result.returncode == 1
     assert "no spec folder" in result.stderr
+
+
+def test_model_bench_reports_its_own_cpu(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("gain_err_g8_pct = 0.001\nmodel_bench: the simulations took 85.4 s of CPU\n")
+    assert sim_cost.bench_costs(tmp_path)["model"] == [1, 85.4, 0, 0]
