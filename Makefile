@@ -6,13 +6,38 @@ WAVE_RUNS := build/signoff/saicds_pga.sim.wave/spec/wave
 MODEL_SOURCES := model/spectrum.sv model/saicds_pga.sv
 MODEL_PARAMS := tests/cases/model_params.txt
 MODEL_RUN := build/model/run
+DATASHEET_RUNS := build/signoff/saicds_pga.sim
+DATASHEET_MODEL ?= yes
+ifneq ($(DATASHEET_MODEL),yes)
+ifneq ($(DATASHEET_MODEL),no)
+$(error DATASHEET_MODEL must be yes or no, not '$(DATASHEET_MODEL)')
+endif
+endif
+DATASHEET_LABEL = signoff sim at $(shell git describe --always --dirty 2>/dev/null || echo "a tree outside git")
 
-.PHONY: sim layout layout-png test unit model-test model rules signoff crossings netlist clean tools-sim tools-layout tools-model
+.PHONY: sim datasheet layout layout-png test unit model-test model rules signoff crossings netlist clean tools-sim tools-layout tools-model
 
 # Wave bench at the typical corner in both ranges, with the staircase and sine plot
 sim: tools-sim layout
 	$(SIGNOFF) sim signoff/saicds_pga.toml wave --corner tt --samples 0
 	$(PYTHON) scripts/plot_wave.py $(WAVE_RUNS)/tt_gain_8/wave.txt $(WAVE_RUNS)/tt_gain_2/wave.txt --vdd 3.3 -o doc/wave_tt.png
+
+# Datasheet plots at the typical corner. DATASHEET_MODEL=no leaves out the model bench, and then
+# doc/datasheet_spectrum.png stays as it was.
+datasheet: tools-sim layout $(if $(filter yes,$(DATASHEET_MODEL)),model)
+	$(SIGNOFF) sim signoff/saicds_pga.toml wave --corner tt --samples 0
+	$(SIGNOFF) sim signoff/saicds_pga.toml settle --corner tt --samples 0
+	$(SIGNOFF) sim signoff/saicds_pga.toml loops --corner tt --samples 0
+ifeq ($(DATASHEET_MODEL),yes)
+	$(SIGNOFF) sim signoff/saicds_pga.toml model --corner tt --samples 0
+	$(PYTHON) scripts/plot_datasheet.py --wave $(DATASHEET_RUNS).wave/spec/wave --settle $(DATASHEET_RUNS).settle/spec/settle \
+		--loops $(DATASHEET_RUNS).loops/spec/loops --spectrum $(DATASHEET_RUNS).model/spec/model/tt/model_output.txt \
+		--run "$(DATASHEET_LABEL)" -o doc
+else
+	@echo "datasheet: DATASHEET_MODEL=no, so the model bench is not run and doc/datasheet_spectrum.png is not remade" >&2
+	$(PYTHON) scripts/plot_datasheet.py --wave $(DATASHEET_RUNS).wave/spec/wave --settle $(DATASHEET_RUNS).settle/spec/settle \
+		--loops $(DATASHEET_RUNS).loops/spec/loops --run "$(DATASHEET_LABEL)" -o doc
+endif
 
 tools-sim:
 	@command -v ngspice >/dev/null || { echo "sim: ngspice is not on PATH" >&2; exit 1; }

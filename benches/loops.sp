@@ -56,6 +56,10 @@ let t_az_db = db(t_az)
 let t_cm_db = db(t_cm)
 let t_az_ph = 180/pi*cph(t_az)
 let t_cm_ph = 180/pi*cph(t_cm)
+set wr_singlescale
+set wr_vecnames
+wrdata loops_az_gain.txt t_az_db t_az_ph
+wrdata loops_cm_gain.txt t_cm_db t_cm_ph
 meas ac fu_az when t_az_db=0 fall=1
 meas ac fu_cm when t_cm_db=0 fall=1
 meas ac ph_az find t_az_ph when t_az_db=0 fall=1

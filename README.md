@@ -86,10 +86,12 @@ with its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every fail
 `signoff/pending`.
 
 ```
-make sim     # draws the core, runs the wave bench at tt in both ranges, writes doc/wave_tt.png
-make test    # the project's tests, our layout rules on the core, then signoff run on both configurations
+make sim        # draws the core, runs the wave bench at tt in both ranges, writes doc/wave_tt.png
+make datasheet  # runs wave, settle, loops and model at tt, writes doc/datasheet_*.png
+make test       # the project's tests, our layout rules on the core, then signoff run on both configurations
 ```
 
-`make sim` installs matplotlib if it is missing and `make layout` installs the klayout module if
-it is missing. `make crossings` runs each block's shortest bench at the crossings of the ranges,
-outside CI.
+`make sim` and `make datasheet` install matplotlib if it is missing and `make layout` installs
+the klayout module if it is missing. `make datasheet DATASHEET_MODEL=no` leaves out the model
+bench and keeps the spectrum plot as it was. `make crossings` runs each block's shortest bench at
+the crossings of the ranges, outside CI.
