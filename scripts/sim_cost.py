@@ -34,7 +34,11 @@ def bench_costs(root):
     if not (root / "spec").is_dir():
         raise CostError(f"{root}: no spec folder")
     costs = {}
-    for log in sorted(root.glob("spec/*/*/run.log")) + sorted(root.glob("faults/*/run/spec/*/*/run.log")):
+    logs = []
+    for name in ("run.log", "command.log"):
+        logs += root.glob(f"spec/*/*/{name}")
+        logs += root.glob(f"faults/*/run/spec/*/*/{name}")
+    for log in sorted(logs):
         parts = log.relative_to(root).parts
         bench = parts[1] if parts[0] == "spec" else f"{parts[4]} ({parts[1]})"
         seconds, points, stopped = run_cost(log)

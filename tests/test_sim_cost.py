@@ -64,5 +64,5 @@ def test_missing_folder_fails(tmp_path):
 def test_model_bench_reports_its_own_cpu(tmp_path):
     folder = tmp_path / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text("gain_err_g8_pct = 0.001\nmodel_bench: the simulations took 85.4 s of CPU\n")
+    (folder / "command.log").write_text("gain_err_g8_pct = 0.001\nmodel_bench: the simulations took 85.4 s of CPU\n")
     assert sim_cost.bench_costs(tmp_path)["model"] == [1, 85.4, 0, 0]
