@@ -212,15 +212,16 @@ def ngspice(text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
+    # Notes on stderr (gmin stepping) can land inside an echoed line, so the streams stay apart.
+    log, notes = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log, "w") as handle, open(notes, "w") as errors:
         try:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=errors)
         except OSError as error:
             raise BenchError(f"{name}: ngspice does not start: {error}") from None
     output = log.read_text(errors="replace")
-    if result.returncode != 0 or FAILURE.search(output):
-        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {log}")
+    if result.returncode != 0 or FAILURE.search(output) or FAILURE.search(notes.read_text(errors="replace")):
+        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {log} and {notes}")
     return output
 
 
