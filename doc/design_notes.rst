@@ -94,6 +94,23 @@ Each entry gives what was seen, the cause and the fix.
   failing at nodes that sit still while a clock edge has cut the step, so the configurations
   now set abstol to 10 pA, far below every bias and signal current. chgtol 1e-16 was rejected
   because it more than doubled the run time of the wave record. rshunt stays.
+* **The stop "at IREF" is a NaN, and IREF is only the first node that ngspice tests.** With
+  ``set ngdebug`` in the run's ``.spiceinit`` every retry of the failing step reports "node iref
+  is nan" (settle at tt, gain 8, with reltol 3e-4, a diagnostic copy outside the project), and the
+  clkgen block bench alone reports "clock", its first node, in the same way. A resistor added
+  ahead of IREF in the deck stays finite, because it is not coupled to the rest. The kit's MOS
+  are OSDI devices, and ngspice evaluates them at the last Newton iterate, with no prediction
+  from the accepted states as its own MOS models make. Once a Newton solve fails, every retry at
+  an eighth of the step starts from the failed iterate, so a single divergence that leaves a NaN
+  runs the step down to 1e-19 s whatever the circuit does. The first failure comes at a clock
+  transition solved in one long step: CLK crossing the input inverter's threshold, the first
+  steps of a CLK edge after a breakpoint, or the RANGE latch taking a new value. The named node
+  is not the cause, and the circuit has no fault there. We keep the settings under which a whole
+  CI run has not stopped (method gear, reltol 1e-4, abstol 10 pA, a 20 ns step limit and the
+  NAND clkgen), and ``slow_clk_gain_g8`` and ``slow_clk_offset_g8`` run dcgain with 100 ns CLK
+  edges at every corner. The same deck at tt, gain 2, still stops at 3.99 us, inside a CLK
+  edge, and stands in ``signoff/pending``. Every setting that lengthens the steps through the
+  clock edges raised the rate of these stops (see the simulation cost below).
 * **One mismatch sample at ss_cold failed its operating point** on the extracted core (dcgain,
   gain 2, sample 2): gmin and source stepping and the transient operating point all failed at
   clkgen's ``p1_early``. The nodeset on the phase pins left the non-overlap latch's inner nets
@@ -193,35 +210,95 @@ instead of after two settling cycles. Over the nominal run and four mismatch sam
 (schematic, both gains) the three-cycle record gives the gain error within 0.002 % and the offset
 within 1 uV of the five-cycle one.
 
+Model
+-----
+
+``model/saicds_pga.sv`` gives one output sample a clock from
+``vout = G vin / (1 + 1/(A(vout) beta)) (1 - exp(-t2/tau)) + G vos``, clipped at the swing. The
+model bench (``scripts/model_bench.py``) makes its parameters at each corner from the netlist
+that sign-off hands it and from simulations of its own:
+
+* G and beta from the extracted core. Every capacitance between X and A, Y or OUT counts in G,
+  with the same side adding and the other side subtracting, and the cap_cmim units are measured
+  once at the corner. X to ground, the OTA's input capacitance and X to quiet nets go into beta.
+* A(vout) from a DC sweep of ``spice/ota_fc.sp`` with bias_casc (schematic), read as the DC gain
+  by .ac at 0.1 Hz at each output level. The ``ota`` bench reads about 3 dB lower, because its
+  1 MH inductors load the outputs at 10 Hz, which leaves its rows on the safe side.
+* vos and tau from a short record at gain 8 with a zero sample and a full-scale step in p2.
+
+The bench compares the model with its own whole-circuit dcgain record in both ranges. At tt
+(``signoff sim signoff/saicds_pga.toml model --corner tt --samples 0`` at d6f7a52, extracted
+core) G is 7.9905 and 1.9975, beta 0.093 and 0.288, A at full scale 90.5 dB and tau 38.0 ns. The
+model's gain is 7.9880 against 7.9878 for the transistors (+0.0016 %) and 1.9973 against 1.9974
+(-0.0013 %), and its 4096-point spectrum of a 1.04 kHz tone at 2.0 Vppd gives a THD of -100.1 dB.
+With one Cin unit left off X (the gain fault) the same run gives a model gain of 7.489 and a
+transistor gain of 7.452, and dcgain reads -6.85 % at gain 8.
+
 Simulation cost
 ---------------
 
 The budget is 150 CPU-minutes of simulation for a whole ``.ci/run``, and this revision does not
-meet it. The table gives each bench's runs and the sum of their wall times in the whole
-``.ci/run`` of commit 5047e56 on a clean clone (extracted core, 8 cores, nothing else running,
-load average near 8, so wall time stands close to CPU time). Wall time from the run folders, not
-ngspice's ``rusage``, is what was recorded. The whole run took 1,820 s of wall time.
+meet it. Every deck ends with ngspice's ``rusage``, and ``scripts/sim_cost.py`` sums the elapsed
+time of each run folder, bench by bench, with the model bench's own CPU time from its log. Each
+ngspice run is one thread, so its elapsed time is its CPU time when the machine is not
+oversubscribed. The runs of a whole CI on 8 cores share the machine, so their sum includes the
+slowdown of a loaded machine.
 
-==========  ====  ===============  ===========
-bench       runs  wall-sum, min    a run, s
-==========  ====  ===============  ===========
-wave        8     115.0            863
-dcgain      168   81.5             29
-startup     4     15.8             237
-rangestep   4     6.8              101
-settle      4     5.9              88
-supply      1     1.6              95
-clkgen      4     1.3              20
-loops       8     0.6              4
-noise       4     0.4              6
-ota         12    0.1              0.4
-total       217   229
-==========  ====  ===============  ===========
+The whole ``.ci/run`` of bdf3d5b on a clean clone (8 cores, both configurations, 2,171 s of wall
+time) gives, from ``python3 scripts/sim_cost.py build/signoff/saicds_pga build/signoff/pga_core``
+in that clone (extracted core, no run stopped):
 
-``signoff/pga_core.toml`` adds four dcgain runs and its DRC, LVS and PEX (about a minute), and
-each fault four more dcgain runs. A wave record costs 8.3 s a cycle on the extracted core at tt.
-dcgain now runs three cycles instead of five (see above), which took 40 % off its share. The
-clock generator still sets most time steps (the core with ideal phases runs near 1 s a cycle
-against 6.5 s for the whole schematic circuit at tt). A clkgen built from two NOR gates with
-ramp delays in place of the long-L inverter chains cut a five-cycle dcgain record at tt from
-about 4,800 to 3,600 time points, but it was not finished and is not in this revision.
+==============================  ====  =========  ========
+bench                           runs  minutes    s a run
+==============================  ====  =========  ========
+wave                            8     133.4      1001
+dcgain                          172   80.1       28.0
+startup                         4     17.2       257
+rangestep                       4     7.2        108
+settle                          4     5.4        81
+model                           4     5.1        77
+model, gain fault               4     5.3        80
+dcgain, offset fault            4     1.9        28.0
+dcgain, gain fault              4     1.8        27.2
+supply                          1     1.7        100
+clkgen                          4     1.3        19.4
+loops                           8     0.5        4.1
+noise                           4     0.4        5.7
+ota                             12    0.1        0.4
+dcgain, pga_core.toml           4     2.4        36.0
+total                           247   263.8
+==============================  ====  =========  ========
+
+A wave record costs about 9.6 s a cycle at that load (104 cycles). A dcgain run at tt, gain 8,
+run with little else on the machine took 33.8 s, of which about 3 s are parsing and operating points.
+
+Three attempts to cut the cost of a cycle, each measured on dcgain at tt, gain 8, extracted core,
+no mismatch (``signoff sim signoff/saicds_pga.toml dcgain --corner tt --samples 0`` and copies of
+its run folder outside the project):
+
+===============================================  ==========  ===========  ============  ==========
+settings                                         iterations  gain_err %   vos_uv        stops
+===============================================  ==========  ===========  ============  ==========
+NAND clkgen, step limit 20 ns, reltol 1e-4       13,183      -0.1520      24.4          none
+NOR clkgen with ramp delays, as above            8,961       -0.1521      29.5          1 of 8 wave
+NOR clkgen, step limit 100 ns                    8,312       -0.1521      29.5          12 of 217
+NOR clkgen, step limit 100 ns, reltol 3e-4       6,691       -0.1521      28.7          settle at tt
+===============================================  ==========  ===========  ============  ==========
+
+* The NOR clock generator sets its delays with weak PMOS ramps into NOR gates instead of long-L
+  inverter chains, and has about a quarter fewer time points a cycle. Its block bench holds every
+  clkgen row at the four corners (gap 10.4 to 15.6 ns, leads 8.9 ns or more, 2.5 to 4.6 uA). In
+  the eight wave records at a 20 ns step limit, tt at gain 8 stopped at 400 us.
+* With a 100 ns step limit the quiet part of a cycle costs a fifth of the points, but a whole
+  ``signoff run --only spec`` stopped in 4 of 168 dcgain runs, 2 of 4 start-up runs and 6 of the 8
+  wave records, each within a few ns of a CLK edge.
+* reltol 3e-4 moves no figure by more than 1 uV or 0.001 %, and stopped the settle record at tt.
+* Over 100 cycles of the clkgen block bench alone with a 100 ns step limit and reltol 1e-4, the
+  NOR design stopped in 4 of 6 cases and the NAND design in 1 of 6 (tt, 3.0 to 3.6 V, CLK edges
+  of 1, 5 and 100 ns).
+
+The stops share the cause given under design failures, a NaN left by one failed Newton solve. So
+the NAND clkgen and the 20 ns step limit stay, the NOR design is not in this revision, and the
+budget stands in ``signoff/pending`` with the figure of the last whole run. A cure needs either a
+simulator that restarts a failed step from its accepted state or a clock generator whose every
+transition is driven hard enough to converge in one long step.

@@ -6,9 +6,9 @@ and the plan. They worked concrete cases by hand and reported faults they could 
 review of the plan added two cases on start-up and on the P2E output. The table keeps each
 finding, its failing case, how bad it was, what we changed, and the test or run that covers it
 today. The figures in the first table are those of the ``.ci/run`` of the schematic revision
-(2930 s). The ``.ci/run`` of commit 5047e56 on the extracted core (1,820 s) holds every row
-named here at every corner, with the worst figures in the README, and the parts not built yet
-stand in ``signoff/pending``.
+(2930 s). The ``.ci/run`` of commit bdf3d5b on the extracted core holds every row named here
+at every corner, with the worst figures in the README and the datasheet, and what is not met
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -123,25 +123,27 @@ Second review: simulation cost, the drawn core and the faults
    * - N1
      - The extracted core costs more a time point than the schematic.
      - high
-     - dcgain runs three cycles from its settled start instead of five. The clock generator's
-       cost is not reduced in this revision.
-     - Extracted core: 192 MOS against 97 in the schematic core. One dcgain run at tt (3
-       cycles, both gains side by side) took 27 s of wall time on the extracted core against 41 s
-       for five cycles on the schematic. The ``.ci/run`` of 5047e56 spent about 229 minutes of
-       simulation (design notes, bench by bench), over the 150 of the budget: open in
-       ``signoff/pending``.
+     - dcgain runs three cycles from its settled start instead of five. A NOR clock generator
+       with ramp delays, a 100 ns step limit and reltol 3e-4 were tried and left out, because each
+       raised the rate of solver stops (design notes, simulation cost).
+     - Extracted core: 192 MOS against 97 in the schematic core. ``scripts/sim_cost.py`` sums
+       ngspice's ``rusage`` of every run of a whole ``.ci/run``: 263.8 minutes in the run of bdf3d5b, over the 150 of the
+       budget, open in ``signoff/pending``.
    * - N2
      - The model misses the extracted coupling onto X.
      - high
-     - Not built: the model is not in this revision.
-     - Open, with the model rows in ``signoff/pending``.
+     - The model bench takes G from every extracted capacitance between X and A, Y or OUT, only
+       X to ground and the OTA input into beta, and tau from a full-scale step in p2.
+     - ``model_gain_g8`` and ``model_gain_g2`` at every corner on the extracted core (run of bdf3d5b: +0.0018 % and -0.0027 % worst).
    * - N3
      - No fault moves a model figure, and lvs is no check of the models configuration.
      - medium
-     - The layout fault stands in ``signoff/pga_core.toml`` (kind analog). The gain fault and the
-       model's own gain row come with the model.
-     - ``signoff run signoff/pga_core.toml`` (faults: a Cin unit wired to the Cf net fails lvs).
-       The gain fault is open in ``signoff/pending``.
+     - The layout fault stands in ``signoff/pga_core.toml`` (kind analog). The project rows
+       ``model_own_gain_g8`` and ``model_own_gain_g2`` hold the model's own gain within 1 % of 8
+       and 2, and the gain fault (one Cin unit off X) has two entries.
+     - ``signoff run signoff/pga_core.toml`` (a Cin unit wired to the Cf net fails lvs).
+       ``signoff run signoff/saicds_pga.toml``: the gain fault fails ``gain_nominal_g8`` and
+       ``model_own_gain_g8`` (run of bdf3d5b).
    * - N4
      - OTA dummies at the pair's ends would fail LVS.
      - medium
