@@ -46,8 +46,11 @@ tools-sim:
 	@$(PYTHON) -c "import matplotlib" || { echo "sim: matplotlib could not be installed" >&2; exit 1; }
 
 # The drawn core, from the kit's PCells
+# The kit's PCell loader writes and deletes a fixed file name in the temporary folder, so two
+# builds at once (the planted faults) need a folder each.
 layout: tools-layout
-	$(LAYOUT_PYTHON) layout/pga_core.py -o build/gds/pga_core.gds
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(LAYOUT_PYTHON) layout/pga_core.py -o build/gds/pga_core.gds
 
 tools-layout:
 	@test -d "$${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.tech/klayout/python" || { echo "layout: no IHP SG13G2 KLayout PCells under PDK_ROOT" >&2; exit 1; }

@@ -111,6 +111,11 @@ Each entry gives what was seen, the cause and the fix.
   edges at every corner. The same deck at tt, gain 2, still stops at 3.99 us, inside a CLK
   edge, and stands in ``signoff/pending``. Every setting that lengthens the steps through the
   clock edges raised the rate of these stops (see the simulation cost below).
+* **A fault's layout build failed in one whole run.** The two entries of the gain fault build
+  their copies at the same time, and the kit's PCell loader writes and deletes
+  ``via_stack_code_pre.py`` in the shared temporary folder, so one build found the file gone
+  (``.ci/run`` of 1f6774c). ``make layout`` now gives each build its own ``TMPDIR`` under
+  ``build/``, and three builds at once pass.
 * **One mismatch sample at ss_cold failed its operating point** on the extracted core (dcgain,
   gain 2, sample 2): gmin and source stepping and the transient operating point all failed at
   clkgen's ``p1_early``. The nodeset on the phase pins left the non-overlap latch's inner nets
