@@ -116,6 +116,10 @@ Each entry gives what was seen, the cause and the fix.
   ``via_stack_code_pre.py`` in the shared temporary folder, so one build found the file gone
   (``.ci/run`` of 1f6774c). ``make layout`` now gives each build its own ``TMPDIR`` under
   ``build/``, and three builds at once pass.
+* **The model bench read no OTA result at ff_hot** in the whole run of d6f7a52. One operating
+  point of the sweep needed gmin stepping, and ngspice's note on stderr landed inside an echoed
+  line of stdout, so the line did not parse and the bench failed as it should. The bench now
+  keeps the two streams in separate files and still fails on an error in either.
 * **One mismatch sample at ss_cold failed its operating point** on the extracted core (dcgain,
   gain 2, sample 2): gmin and source stepping and the transient operating point all failed at
   clkgen's ``p1_early``. The nodeset on the phase pins left the non-overlap latch's inner nets

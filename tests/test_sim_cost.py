@@ -47,10 +47,14 @@ def test_total_in_minutes(tmp_path):
     assert "total_cpu_minutes = 2.0" in result.stdout
 
 
-def test_log_without_report_fails(tmp_path):
-    folder = tmp_path / "spec" / "wave" / "tt_gain_8"
+def write_text(root, bench, run, name, text):
+    folder = root / "spec" / bench / run
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text("Total elapsed time (seconds) = soon\n")
+    (folder / name).write_text(text)
+
+
+def test_log_without_report_fails(tmp_path):
+    write_text(tmp_path, "wave", "tt_gain_8", "run.log", "Total elapsed time (seconds) = soon\n")
     with pytest.raises(sim_cost.CostError):
         sim_cost.bench_costs(tmp_path)
 
@@ -62,7 +66,6 @@ def test_missing_folder_fails(tmp_path):
 
 
 def test_model_bench_reports_its_own_cpu(tmp_path):
-    folder = tmp_path / "spec" / "model" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "command.log").write_text("gain_err_g8_pct = 0.001\nmodel_bench: the simulations took 85.4 s of CPU\n")
+    write_text(tmp_path, "model", "tt", "command.log",
+               "gain_err_g8_pct = 0.001\nmodel_bench: the simulations took 85.4 s of CPU\n")
     assert sim_cost.bench_costs(tmp_path)["model"] == [1, 85.4, 0, 0]
