@@ -240,8 +240,9 @@ The bench compares the model with its own whole-circuit dcgain record in both ra
 core) G is 7.9905 and 1.9975, beta 0.093 and 0.288, A at full scale 90.5 dB and tau 38.0 ns. The
 model's gain is 7.9880 against 7.9878 for the transistors (+0.0016 %) and 1.9973 against 1.9974
 (-0.0013 %), and its 4096-point spectrum of a 1.04 kHz tone at 2.0 Vppd gives a THD of -100.1 dB.
-With one Cin unit left off X (the gain fault) the same run gives a model gain of 7.489 and a
-transistor gain of 7.452, and dcgain reads -6.85 % at gain 8.
+With one Cin unit left off X (the gain fault applied to a copy, the same two ``signoff sim``
+runs at tt, extracted) the model gain is 7.489 and the transistor gain 7.452, and dcgain reads
+-6.85 % at gain 8.
 
 Simulation cost
 ---------------
@@ -296,7 +297,8 @@ NOR clkgen, step limit 100 ns, reltol 3e-4       6,691       -0.1521      28.7  
 
 * The NOR clock generator sets its delays with weak PMOS ramps into NOR gates instead of long-L
   inverter chains, and has about a quarter fewer time points a cycle. Its block bench holds every
-  clkgen row at the four corners (gap 10.4 to 15.6 ns, leads 8.9 ns or more, 2.5 to 4.6 uA). In
+  clkgen row at the four corners (gap 10.4 to 15.6 ns, leads 8.9 ns or more, 2.5 to 4.6 uA;
+  ``signoff sim ... clkgen`` with the NOR netlist, schematic). In
   the eight wave records at a 20 ns step limit, tt at gain 8 stopped at 400 us.
 * With a 100 ns step limit the quiet part of a cycle costs a fifth of the points, but a whole
   ``signoff run --only spec`` stopped in 4 of 168 dcgain runs, 2 of 4 start-up runs and 6 of the 8
