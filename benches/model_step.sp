@@ -12,13 +12,11 @@ VSIG SIG 0 pwl(0 0 {period - period/4} 0 {period - period/4 + 10n} {fs})
 
 .control
 save v(xdut.vbcm) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(xdut.p2) v(p2e) v(xdut.vcm) v(outp) v(outn)
-* CMC settles about 9 mV above vbcm
-tran 1n 2n
-let cmc_start = v(xdut.vbcm)[0] + 0.009
-alterparam cmc0 = $&cmc_start
-reset
-tran 20n 8.2u
+* Steps of up to 100 ns where the circuit is still; every CLK edge is cut into breakpoints.
+tran 100n 8.2u
 set wr_singlescale
+* Every digit of a double, so that two time points a few fs apart stay apart.
+set numdgt=16
 set wr_vecnames
 wrdata model_step.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(xdut.p2) v(p2e) v(xdut.vcm)
 .endc

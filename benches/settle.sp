@@ -16,22 +16,19 @@ VSIG SIG 0 pwl(0 {-fs}
 .control
 save v(xdut.vbcm) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(p2e) v(xdut.vcm) v(outp) v(outn)
 set wr_singlescale
+* Every digit of a double, so that two time points a few fs apart stay apart.
+set numdgt=16
 set wr_vecnames
 
-* CMC settles about 9 mV above vbcm
-tran 1n 2n
-let cmc_start = v(xdut.vbcm)[0] + 0.009
-alterparam cmc0 = $&cmc_start
-
 * NORMAL P2
-reset
-tran 20n 16.2u
+* Steps of up to 100 ns where the circuit is still; every CLK edge is cut into breakpoints.
+tran 100n 16.2u
 wrdata settle_normal.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(p2e) v(xdut.vcm)
 
 * P2 STRETCHED TEN TIMES
 alterparam tlow = 20u
 reset
-tran 20n 88.2u
+tran 100n 88.2u
 wrdata settle_long.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(p2e) v(xdut.vcm)
 rusage all
 .endc

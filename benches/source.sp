@@ -3,11 +3,14 @@
 
 .param thigh=2u
 .param tlow=2u
-.param cmc0=0.8
 .param rangev={gain == 2 ? vdd : 0}
 .param powered=1
 .param tramp=10u
 .param tedge=5n
+
+* SOLVER
+* KLU in place of Sparse 1.3: about a fifth less time for the same time points and figures.
+.option klu
 
 * DEVICE UNDER TEST
 XDUT VDD 0 INP INN OUTP OUTN CLK RANGE IREF P2E saicds_pga
@@ -27,8 +30,20 @@ XREFO IREF REFG VBENCH VBENCH sg13_hv_pmos w=10u l=4u
 
 * CLOCK
 * CLK is high (p1) from t = 0, so the operating point is the auto-zero state. Its edges take
-* tedge from 0 to 100 %, centred on the nominal edge.
-VCLK CLKS 0 pulse({vdd} 0 {thigh - tedge/2} {tedge} {tedge} {tlow - tedge} {thigh + tlow})
+* tedge from 0 to 100 %, centred on the nominal edge, each drawn as ten straight segments. The
+* corners are breakpoints, so no time step crosses more than a tenth of an edge. A 20 ns step
+* across a 100 ns edge carried the whole clock chain through its switching in one step, and
+* Newton's solution went to NaN. The list repeats from tedge/2, one period on.
+VCLK CLKS 0 pwl(0 {vdd} {tedge/2} {vdd}
+* falling edge, p1 to p2
++ {thigh - tedge/2 + 0*tedge/10} {1*vdd} {thigh - tedge/2 + 1*tedge/10} {0.9*vdd} {thigh - tedge/2 + 2*tedge/10} {0.8*vdd} {thigh - tedge/2 + 3*tedge/10} {0.7*vdd}
++ {thigh - tedge/2 + 4*tedge/10} {0.6*vdd} {thigh - tedge/2 + 5*tedge/10} {0.5*vdd} {thigh - tedge/2 + 6*tedge/10} {0.4*vdd} {thigh - tedge/2 + 7*tedge/10} {0.3*vdd}
++ {thigh - tedge/2 + 8*tedge/10} {0.2*vdd} {thigh - tedge/2 + 9*tedge/10} {0.1*vdd} {thigh - tedge/2 + 10*tedge/10} {0}
+* rising edge, p2 to p1
++ {thigh + tlow - tedge/2 + 0*tedge/10} {0} {thigh + tlow - tedge/2 + 1*tedge/10} {0.1*vdd} {thigh + tlow - tedge/2 + 2*tedge/10} {0.2*vdd} {thigh + tlow - tedge/2 + 3*tedge/10} {0.3*vdd}
++ {thigh + tlow - tedge/2 + 4*tedge/10} {0.4*vdd} {thigh + tlow - tedge/2 + 5*tedge/10} {0.5*vdd} {thigh + tlow - tedge/2 + 6*tedge/10} {0.6*vdd} {thigh + tlow - tedge/2 + 7*tedge/10} {0.7*vdd}
++ {thigh + tlow - tedge/2 + 8*tedge/10} {0.8*vdd} {thigh + tlow - tedge/2 + 9*tedge/10} {0.9*vdd} {thigh + tlow - tedge/2 + 10*tedge/10} {1*vdd}
++ ) r={tedge/2}
 RCLK CLKS CLK 100
 
 * CHARGE AMPLIFIER MODEL
@@ -53,7 +68,9 @@ CHN SAMPN 0 1p
 XWP2E P2E 0 cparasitic c=50f
 
 * SETTLED START
-* The decks find cmc0 from vbcm in a first short run, then reset and start from here. The RANGE
+* CMC settles about 9 mV above vbcm. The operating point holds it there through BCMC, a 1 mS
+* conductance to vbcm + 9 mV that carries current only at t = 0 (time > 0 turns it off), so the
+* transient starts from the charged Castello capacitors without a first run to find vbcm. The RANGE
 * latch master is set too, because its slave is transparent in the first p1. The phase nets get
 * a nodeset, since the operating point can fail at the non-overlap latch without it. Under
 * mismatch at ss_cold that was not enough, so the latch's inner nets get their p1 state too.
@@ -62,6 +79,7 @@ XWP2E P2E 0 cparasitic c=50f
 + v(xdut.xclk.p1_early)={vdd} v(xdut.xclk.p2_early)=0 v(xdut.xclk.p1_late)={vdd} v(xdut.xclk.p2_late)=0
 + v(xdut.xclk.p1_feedback)=0 v(xdut.xclk.p2_feedback)={vdd} v(xdut.xclk.p1_sense)=0 v(xdut.xclk.p2_sense)={vdd}
 .nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1e)={vdd} v(xdut.p1eb)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd} v(P2E)=0 v(xdut.p2eb)={vdd}
-.ic v(xdut.xcore.cmc)={powered*cmc0} v(xdut.vcm)={powered*vdd/2} v(OUTP)={powered*vdd/2} v(OUTN)={powered*vdd/2}
+.ic v(xdut.vcm)={powered*vdd/2} v(OUTP)={powered*vdd/2} v(OUTN)={powered*vdd/2}
 + v(SAMPP)={powered*vdd/2} v(SAMPN)={powered*vdd/2} v(xdut.rng)={powered*rangev}
 + v(xdut.rngb)={powered*(vdd - rangev)} v(xdut.xclk.master)={powered*(vdd - rangev)}
+BCMC 0 xdut.xcore.cmc i={powered} * (time > 0 ? 0 : 1m * (v(xdut.vbcm) + 0.009 - v(xdut.xcore.cmc)))

@@ -11,14 +11,11 @@ VSIG SIG 0 {0.5*fs}
 .control
 save v(xdut.vbcm) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(p2e) v(xdut.vcm) v(outp) v(outn)
 set wr_singlescale
+* Every digit of a double, so that two time points a few fs apart stay apart.
+set numdgt=16
 set wr_vecnames
 
 * SETTLED REFERENCE
-* CMC settles about 9 mV above vbcm
-tran 1n 2n
-let cmc_start = v(xdut.vbcm)[0] + 0.009
-alterparam cmc0 = $&cmc_start
-reset
 tran 20n 16.2u
 wrdata startup_settled.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(p2e) v(xdut.vcm)
 
@@ -27,6 +24,7 @@ wrdata startup_settled.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdu
 * every capacitor uncharged.
 alterparam powered = 0
 reset
+* 20 ns steps at most while the supply ramps and the clock generator starts.
 tran 20n 100.2u uic
 wrdata startup_powered.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(p2e) v(xdut.vcm)
 rusage all

@@ -8,12 +8,8 @@ VSIG SIG 0 sin(0 {0.9*fs} 2.5k)
 
 .control
 save v(xdut.vbcm) i(VSUP) v(outp) v(outn) v(xdut.vcm)
-* CMC settles about 9 mV above vbcm
-tran 1n 2n
-let cmc_start = v(xdut.vbcm)[0] + 0.009
-alterparam cmc0 = $&cmc_start
-reset
-tran 20n 48u
+* Steps of up to 100 ns where the circuit is still; every CLK edge is cut into breakpoints.
+tran 100n 48u
 meas tran supply_avg avg i(VSUP) from=8u to=48u
 let idd_ma = -1000*supply_avg
 print idd_ma

@@ -350,7 +350,10 @@ def output_swing(table, beta):
 # WHOLE CIRCUIT
 
 def whole_circuit(bench, gain, header, netlist, provided, folder, record):
-    body = inline(ROOT / bench, provided)
+    # Sparse 1.3 in place of the KLU that benches/source.sp chooses: under KLU the operating
+    # point of some runs warns of a singular matrix at a PSP noise node before gmin stepping
+    # solves it, and this bench fails on that warning.
+    body = inline(ROOT / bench, provided) + [".option sparse"]
     ngspice(deck(f"model bench: {bench} at gain {gain}", header, netlist, body, [("gain", gain)]), folder, Path(bench).stem)
     try:
         return pga_measure.read_record(folder / record)
