@@ -43,20 +43,19 @@ The benches are:
   "schematic" because two of the cells in the bench have no layout, but the netlist that it
   simulates holds the extracted core.
 
-The run below is ``make crossings`` on commit 9f5624e, with signoff 1.6c. It took 8 min 49 s of
-wall time and 1073 s of CPU time (3 ngspice runs at a time, one thread each, on a shared 8-core
-machine). An earlier run of the same configuration, before the row descriptions were reworded,
-gave the same worst figures in 5 min 34 s and 920 s of CPU time.
-
-The clkgen figures, and the clock phases inside every dcgain run, are of ``spice/clkgen.sp`` as it
-stands at 9f5624e (last changed in 510ac35). clkgen is being reworked for simulation cost on
-another branch, and that revision has not been run at the crossings.
+The run below is ``make crossings`` on commit fe6b525 (the working tree differed from it only
+in ``doc/`` and ``signoff/pending``), with signoff 1.6c. It took about 5 min 20 s of wall time
+and 13.7 minutes of simulation (``python3 scripts/sim_cost.py build/signoff/crossings``: dcgain
+10.6, clkgen 1.9, loops 1.0, ota 0.1), 3 ngspice runs at a time, one thread each, on an 8-core
+machine with nothing else running. It holds the solver settings and the bench changes of that
+commit (design notes, simulation cost), and dcgain now also runs with 100 ns CLK edges at both
+gains.
 
 Results
 -------
 
 Every row held at every crossing. The verdict was ``SIGNOFF PARTIAL`` because ``--only spec``
-leaves the other checks out, with spec reporting 15 of 15 items passed.
+leaves the other checks out, with spec reporting every item passed. No simulation stopped.
 
 ota (schematic)
 ~~~~~~~~~~~~~~~
@@ -97,14 +96,14 @@ clkgen (schematic)
 corner         gap min (ns)  gap max (ns)  p1e lead (ns)  P2E lead (ns)  current (uA)  RANGE latch  status
 =============  ============  ============  =============  =============  ============  ===========  ======
 limit          at least 5    at most 40    at least 3     at least 3     at most 10    1
-ss_cold_lowv   7.75          7.79          5.92           5.96           2.12          1            pass
-ss_cold_highv  6.55          6.58          4.85           4.88           2.75          1            pass
-ff_hot_lowv    9.73          9.75          7.77           7.81           2.51          1            pass
-ff_cold_highv  5.40          5.41          4.54           4.57           3.10          1            pass
-sf_cold_highv  5.98          6.00          4.67           4.71           2.92          1            pass
-sf_hot_lowv    10.61         10.63         7.98           8.03           2.36          1            pass
-fs_cold_highv  5.89          5.92          4.68           4.71           2.91          1            pass
-fs_hot_lowv    10.41         10.45         8.10           8.13           2.35          1            pass
+ss_cold_lowv   7.74          7.79          5.89           5.93           2.12          1            pass
+ss_cold_highv  6.55          6.59          4.82           4.86           2.76          1            pass
+ff_hot_lowv    9.69          9.75          7.74           7.77           2.52          1            pass
+ff_cold_highv  5.40          5.42          4.51           4.54           3.12          1            pass
+sf_cold_highv  5.97          6.00          4.64           4.68           2.93          1            pass
+sf_hot_lowv    10.59         10.63         7.94           7.99           2.36          1            pass
+fs_cold_highv  5.87          5.93          4.65           4.68           2.92          1            pass
+fs_hot_lowv    10.40         10.44         8.04           8.08           2.36          1            pass
 =============  ============  ============  =============  =============  ============  ===========  ======
 
 dcgain (extracted core, schematic bias_casc and clkgen)
@@ -117,20 +116,39 @@ columns are the output CM of the first sample from vcm.
 corner            gain err g8 (%)  gain err g2 (%)  offset g8 (uV)  offset g2 (uV)  first CM g8 (mV)  first CM g2 (mV)  status
 ================  ===============  ===============  ==============  ==============  ================  ================  ======
 limit             within 1.0       within 1.0       within 300      no limit        at most 50        at most 50
-ss_cold_lowv      -0.142           -0.123           18.3            29.4            11.7              14.3              pass
-ss_cold_highv     -0.135           -0.119           20.7            32.1            12.9              15.9              pass
-ff_hot_lowv       -0.172           -0.148           33.0            47.7            19.9              20.2              pass
-ff_cold_highv     -0.160           -0.144           32.8            49.6            20.8              21.7              pass
-sf_cold_highv     -0.145           -0.130           27.4            42.5            15.8              17.8              pass
-sf_hot_lowv       -0.157           -0.134           29.0            41.4            15.9              16.9              pass
-fs_cold_highv     -0.147           -0.130           24.1            36.5            17.6              19.8              pass
-fs_hot_lowv       -0.159           -0.135           23.5            34.8            17.5              18.5              pass
-ss_bcs_cold_lowv  -0.166           -0.146           24.6            41.7            16.3              17.0              pass
-ff_wcs_hot_highv  -0.139           -0.121           24.7            36.3            17.4              19.6              pass
+ss_cold_lowv      -0.142           -0.122           17.6            29.0            11.7              14.3              pass
+ss_cold_highv     -0.136           -0.118           19.0            30.4            12.9              15.9              pass
+ff_hot_lowv       -0.172           -0.148           32.1            46.8            19.9              20.2              pass
+ff_cold_highv     -0.159           -0.144           32.9            49.4            20.8              21.7              pass
+sf_cold_highv     -0.144           -0.128           27.7            42.4            15.8              17.8              pass
+sf_hot_lowv       -0.157           -0.134           28.6            40.7            15.9              16.9              pass
+fs_cold_highv     -0.148           -0.130           22.5            34.9            17.6              19.7              pass
+fs_hot_lowv       -0.159           -0.134           23.6            34.8            17.5              18.5              pass
+ss_bcs_cold_lowv  -0.164           -0.146           23.9            41.3            16.2              17.0              pass
+ff_wcs_hot_highv  -0.139           -0.121           24.6            36.0            17.5              19.6              pass
 ================  ===============  ===============  ==============  ==============  ================  ================  ======
 
-The stretch offset row (100 uV at gain 8) was also met at every crossing, at 33.0 uV worst
-(ff_hot_lowv). These are nominal figures, and the mismatch part of the offset is not in them.
+The stretch offset row (100 uV at gain 8) was also met at every crossing, at 32.9 uV worst
+(ff_cold_highv). These are nominal figures, and the mismatch part of the offset is not in them.
+
+The same dcgain deck with 100 ns CLK edges (rows ``slow_clk_gain_g8``, ``slow_clk_gain_g2`` and
+``slow_clk_offset_g8``):
+
+================  ===============  ===============  ==============  ======
+corner            gain err g8 (%)  gain err g2 (%)  offset g8 (uV)  status
+================  ===============  ===============  ==============  ======
+limit             within 1.0       within 1.0       within 300
+ss_cold_lowv      -0.140           -0.123           17.9            pass
+ss_cold_highv     -0.136           -0.119           20.1            pass
+ff_hot_lowv       -0.172           -0.148           32.6            pass
+ff_cold_highv     -0.156           -0.142           31.7            pass
+sf_cold_highv     -0.143           -0.128           27.1            pass
+sf_hot_lowv       -0.157           -0.134           29.1            pass
+fs_cold_highv     -0.147           -0.129           23.5            pass
+fs_hot_lowv       -0.159           -0.135           23.2            pass
+ss_bcs_cold_lowv  -0.166           -0.145           23.8            pass
+ff_wcs_hot_highv  -0.139           -0.118           24.3            pass
+================  ===============  ===============  ==============  ======
 
 Failures and small margins
 --------------------------
@@ -143,7 +161,7 @@ No row failed and no simulation stopped. The smallest margins are:
 * The auto-zero phase margin at gain 8 is 67.3 deg at ss_bcs_cold_lowv against 60 deg. It is
   the lowest of the crossings, and 3.7 deg below ss_cold_lowv, which differs from it only in
   its wcs passives.
-* The early-phase leads are 4.54 ns (p1e) and 4.57 ns (P2E) at ff_cold_highv against 3 ns.
+* The early-phase leads are 4.51 ns (p1e) and 4.54 ns (P2E) at ff_cold_highv against 3 ns.
 
 Not run
 -------
@@ -153,4 +171,3 @@ Not run
 * ota and loops at the sf and fs corners, and ota and clkgen at the two passive crossings.
 * The settle, noise, supply, startup, wave and rangestep benches.
 * The typical corner and the four sign-off corners, which CI runs.
-* The reworked clkgen.

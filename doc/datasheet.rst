@@ -29,7 +29,7 @@ Operating conditions
 ============================= ====================================================
 supply                        3.0 to 3.6 V
 temperature                   -40 to 85 C
-sample rate                   250 kS/s, CLK edges of 5 ns (100 ns checked at gain 8)
+sample rate                   250 kS/s, CLK edges of 5 ns (100 ns checked at both gains)
 source                        2 kOhm a side from a charge amplifier with a 1 MHz pole
 load                          1 pF a side (the next sampler's TGs)
 full scale                    2.0 Vppd differential output
@@ -45,24 +45,24 @@ The tag says where the figure comes from: the transistors with the core extracte
 (extracted), the transistors with every block as its schematic (schematic), or the real-number
 model (model). bias_casc and clkgen stay schematics in every run. Gain error and offset are
 the absolute mean plus 3 sigma over 20 fixed-seed mismatch samples. Every figure comes from the whole
-``.ci/run`` of bdf3d5b on a clean clone, at the corners above.
+``.ci/run`` of fe6b525 on a clean clone, at the corners above.
 
 =========================== ========================== ========== ==================== =======================
 row                         limit                      worst      where                tag
 =========================== ========================== ========== ==================== =======================
 gain_error_g8               within 1.0 %               -0.366 %   ff_hot, 20 samples   extracted
 gain_error_g2               within 1.0 %               -0.273 %   ff_hot, 20 samples   extracted
-offset_g8                   within 300 uV              91.8 uV    ff_hot, 20 samples   extracted
-offset_g8_stretch (stretch) within 100 uV              91.8 uV    ff_hot, 20 samples   extracted
-settling_g8                 at most 0.05 %             0.0033 %   tt                   extracted
+offset_g8                   within 300 uV              91.4 uV    ff_hot, 20 samples   extracted
+offset_g8_stretch (stretch) within 100 uV              91.4 uV    ff_hot, 20 samples   extracted
+settling_g8                 at most 0.05 %             0.0058 %   ss_cold              extracted
 pm_autozero                 at least 60 deg            71.0 deg   ss_cold, gain 8      schematic
 pm_cmfb                     at least 55 deg            85.1 deg   ss_cold, gain 2      schematic
 noise_g8                    at most 180 uV rms         133 uV rms ff_hot               schematic, estimate
 supply_current              at most 0.3 mA             0.158 mA   tt                   extracted
-model_gain_g8               within 0.2 %               +0.0018 %  ss_cold              model against extracted
-model_gain_g2               within 0.2 %               -0.0027 %  ff_hot               model against extracted
+model_gain_g8               within 0.2 %               +0.0025 %  ss_cold              model against extracted
+model_gain_g2               within 0.2 %               -0.0009 %  ff_hot               model against extracted
 thd_model (stretch)         at most -72 dB             -93.7 dB   ss_hot               model
-function_tt                 at most 1.25 % of FS       0.176 %    tt, gain 8           extracted
+function_tt                 at most 1.25 % of FS       0.174 %    tt, gain 8           extracted
 function                    at most 1.25 % of FS       0.195 %    ff_hot, gain 8       extracted
 startup                     at most 80 us              23.0 us    ss_hot, gain 8       extracted
 rangestep                   at most 1.25 % of FS       0.084 %    ff_hot               extracted
@@ -72,18 +72,19 @@ offset_nominal_g8           within 300 uV              33.7 uV    ff_hot        
 gain_nominal_g8             within 1.0 %               -0.163 %   ff_hot               extracted
 core_gain_error_g8          within 1.0 %               -0.163 %   ff_hot               extracted
 slow_clk_gain_g8            within 1.0 %               -0.163 %   ff_hot, 100 ns edges extracted
-slow_clk_offset_g8          within 300 uV              33.7 uV    ff_hot, 100 ns edges extracted
+slow_clk_gain_g2            within 1.0 %               -0.144 %   ff_hot, 100 ns edges extracted
+slow_clk_offset_g8          within 300 uV              33.8 uV    ff_hot, 100 ns edges extracted
 first_sample_cm             at most 50 mV              22.6 mV    ff_hot, gain 2       extracted
 dcgain_first_sample_cm      at most 50 mV              22.6 mV    ff_hot, gain 2       extracted
 loops_op_cm                 at most 30 mV              8.5 mV     ss_cold, gain 2      schematic
 noise_op_cm                 at most 30 mV              7.4 mV     ss_cold              schematic
 ota_gain                    at least 80 dB             87.5 dB    ss_hot               schematic
 ota_gain_fs                 at least 74 dB             86.5 dB    ss_hot               schematic
-clk_nonoverlap_min          at least 5 ns              7.75 ns    ss_cold              schematic
+clk_nonoverlap_min          at least 5 ns              7.74 ns    ss_cold              schematic
 clk_nonoverlap_max          at most 40 ns              11.4 ns    ss_hot               schematic
-clk_p1e_lead                at least 3 ns              5.93 ns    ss_cold              schematic
-clk_p2e_lead                at least 3 ns              5.96 ns    ss_cold              schematic
-clk_current                 at most 10 uA              3.26 uA    ff_hot               schematic
+clk_p1e_lead                at least 3 ns              5.89 ns    ss_cold              schematic
+clk_p2e_lead                at least 3 ns              5.93 ns    ss_cold              schematic
+clk_current                 at most 10 uA              3.27 uA    ff_hot               schematic
 clk_range_latch             rng moves only as p1 rises holds      every corner         schematic
 core_area                   reported                   71,812 um2 bounding box         extracted
 =========================== ========================== ========== ==================== =======================

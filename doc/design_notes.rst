@@ -26,7 +26,7 @@ Sizing
 * The Castello CMFB uses Cc = 200 fF and Cs = 100 fF. CMC settles about 9 mV above vbcm (a
   10-cycle transient of pga_core at tt outside CI).
 * clkgen is a NAND non-overlap generator with long-L delay inverters, 104 devices. Its gap is
-  7.8 to 11.4 ns and the early phases lead by 5.9 ns or more across the four corners (clkgen
+  7.7 to 11.4 ns and the early phases lead by 5.89 ns or more across the four corners (clkgen
   bench, CI).
 
 Phase margins from ``loops`` (schematic, the last CI run; the same figures as a run outside CI
@@ -93,7 +93,8 @@ Each entry gives what was seen, the cause and the fix.
   integration, maxord 2 and a larger gmin did not. We read this as the device current test
   failing at nodes that sit still while a clock edge has cut the step, so the configurations
   now set abstol to 10 pA, far below every bias and signal current. chgtol 1e-16 was rejected
-  because it more than doubled the run time of the wave record. rshunt stays.
+  because it more than doubled the run time of the wave record. rshunt stays. That reading was
+  wrong: the cause, a stale pivot, is two entries below.
 * **The stop "at IREF" is a NaN, and IREF is only the first node that ngspice tests.** With
   ``set ngdebug`` in the run's ``.spiceinit`` every retry of the failing step reports "node iref
   is nan" (settle at tt, gain 8, with reltol 3e-4, a diagnostic copy outside the project), and the
@@ -105,12 +106,40 @@ Each entry gives what was seen, the cause and the fix.
   runs the step down to 1e-19 s whatever the circuit does. The first failure comes at a clock
   transition solved in one long step: CLK crossing the input inverter's threshold, the first
   steps of a CLK edge after a breakpoint, or the RANGE latch taking a new value. The named node
-  is not the cause, and the circuit has no fault there. We keep the settings under which a whole
-  CI run has not stopped (method gear, reltol 1e-4, abstol 10 pA, a 20 ns step limit and the
-  NAND clkgen), and ``slow_clk_gain_g8`` and ``slow_clk_offset_g8`` run dcgain with 100 ns CLK
-  edges at every corner. The same deck at tt, gain 2, still stops at 3.99 us, inside a CLK
-  edge, and stands in ``signoff/pending``. Every setting that lengthens the steps through the
-  clock edges raised the rate of these stops (see the simulation cost below).
+  is not the cause, and the circuit has no fault there. Until the next entry, every setting that
+  lengthened the steps through the clock edges raised the rate of these stops, and dcgain at tt,
+  gain 2, with 100 ns CLK edges stopped at 3.99 us.
+* **The NaN comes from a stale pivot in the LU factorisation.** Sparse 1.3 keeps the pivot order
+  of earlier steps while each pivot stays above pivrel (0.001 by default) times the largest
+  entry of its column, so a pivot that a switching stage has made small is kept, and the solve
+  can return node voltages far enough out for the OSDI MOS models to give NaN (one sg13_hv_nmos
+  at an operating point gives finite currents up to 1e6 V on its drain and NaN at 1e10 V). Four
+  stops were reproduced in copies outside the project: dcgain at ss_cold, sample 12, and at
+  ff_hot, sample 20, with chgtol 0.1 fC and 20 ns steps; dcgain at tt, gain 2, with 100 ns CLK
+  edges; and the clkgen block bench at tt with chgtol 0.1 fC under KLU. The first three stopped where the slow
+  ramp of a gap node hands over to clkgen's return inverter and the NAND behind it (the last
+  accepted steps were 0.4 to 1.4 ns long), the fourth as the RANGE latch took a new value. With
+  pivrel 0.1, which chooses a pivot again once it falls below a tenth of its column, each of
+  the four ran through. It costs no time points: dcgain at tt, gain 8, takes 7,685 Newton
+  iterations with it and 7,655 without (KLU, chgtol 0.1 fC). Both
+  configurations now set pivrel 0.1. The earlier mends (abstol 10 pA, rshunt) stay, as they
+  cost nothing; we read them as perturbations that moved the same failure elsewhere. No whole
+  run without them under pivrel 0.1 has been made.
+* **One time step crossed a whole 100 ns CLK edge.** With the looser charge tolerance below,
+  dcgain at tt, gain 2, with 100 ns CLK edges still stopped at 2 us under pivrel 0.1: the step
+  had grown to 20 ns along the straight edge and carried the whole clock chain through its
+  switching in one step. The CLK edges in ``benches/source.sp`` are now ten straight segments
+  whose corners are breakpoints, so no step is longer than a tenth of an edge, and
+  ``slow_clk_gain_g2`` runs dcgain at gain 2 with 100 ns edges at every corner.
+* **A wave record read "time does not increase".** Near six of the 200 CLK edges of wave at
+  ss_cold, gain 2, ngspice took steps of a few fs, and ``wrdata`` with 10 digits printed two
+  time points as one (whole ``signoff run --only spec`` of the working tree, outside CI). The
+  decks now print 16 digits, enough for every double.
+* **KLU has no noise analysis, and its operating point warns of a singular matrix** at a PSP
+  noise node (the same whole run: noise failed at every corner, 27 of 176 dcgain runs warned
+  and then solved the point by gmin stepping, and the model bench failed on the warning). The
+  transient decks choose KLU in ``benches/source.sp``; the small-signal decks and the model
+  bench's own records keep Sparse 1.3.
 * **A fault's layout build failed in one whole run.** The two entries of the gain fault build
   their copies at the same time, and the kit's PCell loader writes and deletes
   ``via_stack_code_pre.py`` in the shared temporary folder, so one build found the file gone
@@ -247,44 +276,98 @@ runs at tt, extracted) the model gain is 7.489 and the transistor gain 7.452, an
 Simulation cost
 ---------------
 
-The budget is 150 CPU-minutes of simulation for a whole ``.ci/run``, and this revision does not
-meet it. Every deck ends with ngspice's ``rusage``, and ``scripts/sim_cost.py`` sums the elapsed
-time of each run folder, bench by bench, with the model bench's own CPU time from its log. Each
-ngspice run is one thread, so its elapsed time is its CPU time when the machine is not
-oversubscribed. The runs of a whole CI on 8 cores share the machine, so their sum includes the
-slowdown of a loaded machine.
+The budget is 150 CPU-minutes of simulation for a whole ``.ci/run``, and this revision meets it.
+Every deck ends with ngspice's ``rusage``, and ``scripts/sim_cost.py`` sums the elapsed time of
+each run folder, bench by bench, with the model bench's own CPU time from its log. Each ngspice
+run is one thread, so its elapsed time is its CPU time when the machine is not oversubscribed.
+The runs of a whole CI on 8 cores share the machine, so their sum includes the slowdown of a
+loaded machine.
 
-The whole ``.ci/run`` of bdf3d5b on a clean clone (8 cores, both configurations, 2,171 s of wall
-time) gives, from ``python3 scripts/sim_cost.py build/signoff/saicds_pga build/signoff/pga_core``
-in that clone (extracted core, no run stopped):
+The whole ``.ci/run`` of fe6b525 on a clean clone (8 cores, empty HOME, both configurations,
+1,180 s of wall time, SIGNOFF PASS on both) gives, from ``python3 scripts/sim_cost.py
+build/signoff/saicds_pga build/signoff/pga_core`` in that clone (extracted core, no run
+stopped), beside the same table of the run of bdf3d5b, the revision before:
 
-==============================  ====  =========  ========
-bench                           runs  minutes    s a run
-==============================  ====  =========  ========
-wave                            8     133.4      1001
-dcgain                          172   80.1       28.0
-startup                         4     17.2       257
-rangestep                       4     7.2        108
-settle                          4     5.4        81
-model                           4     5.1        77
-model, gain fault               4     5.3        80
-dcgain, offset fault            4     1.9        28.0
-dcgain, gain fault              4     1.8        27.2
-supply                          1     1.7        100
-clkgen                          4     1.3        19.4
-loops                           8     0.5        4.1
-noise                           4     0.4        5.7
-ota                             12    0.1        0.4
-dcgain, pga_core.toml           4     2.4        36.0
-total                           247   263.8
-==============================  ====  =========  ========
+==============================  ====  ===========  =========  ===========  =========
+bench                           runs  bdf3d5b min  s a run    fe6b525 min  s a run
+==============================  ====  ===========  =========  ===========  =========
+wave                            8     133.4        1001       61.7         463
+dcgain                          176   80.1         28.0       47.9         16.3
+startup                         4     17.2         257        9.9          149
+rangestep                       4     7.2          108        3.9          58
+model                           4     5.1          77         3.3          49
+model, gain fault               4     5.3          80         3.1          47
+settle                          4     5.4          81         2.8          41
+clkgen                          4     1.3          19.4       1.0          15.7
+dcgain, gain fault              4     1.8          27.2       1.0          14.5
+dcgain, offset fault            4     1.9          28.0       0.9          13.9
+supply                          1     1.7          100        0.9          51
+loops                           8     0.5          4.1        0.7          5.2
+noise                           4     0.4          5.7        0.5          6.8
+ota                             12    0.1          0.4        0.1          0.3
+dcgain, pga_core.toml           4     2.4          36.0       1.3          19.7
+total                           251   263.8                   138.9
+==============================  ====  ===========  =========  ===========  =========
 
-A wave record costs about 9.6 s a cycle at that load (104 cycles). A dcgain run at tt, gain 8,
-run with little else on the machine took 33.8 s, of which about 3 s are parsing and operating points.
+bdf3d5b had 172 dcgain runs (the slow-edge row at gain 2 is new) and 104 cycles of wave. A
+wave cycle now costs 4.6 s at that load, against 9.6 s. The changes, each measured on dcgain at
+tt, gain 8, extracted core, no mismatch, in copies of the run folder of ``signoff sim
+signoff/saicds_pga.toml dcgain --corner tt --samples 0`` with little else on the machine
+(Newton iterations are exact; elapsed times on this machine vary by about 15 % from run to run):
 
-Three attempts to cut the cost of a cycle, each measured on dcgain at tt, gain 8, extracted core,
-no mismatch (``signoff sim signoff/saicds_pga.toml dcgain --corner tt --samples 0`` and copies of
-its run folder outside the project):
+* **No first run for CMC.** Each deck found CMC's start value from vbcm in a short first
+  transient, then reset and parsed the circuit again: 4.2 s of fixed cost a run, 12 minutes over
+  a whole CI. A source that holds CMC at vbcm + 9 mV in the operating point and carries no
+  current after t = 0 (``BCMC`` in ``benches/source.sp``) leaves 1.3 s.
+* **100 ns steps where the circuit is still.** Away from the clock edges a cycle was 190 steps
+  at the 20 ns limit. The CLK edges are now ten breakpointed segments, which costs a few points
+  at each edge, and the decks allow 100 ns steps; start-up keeps 20 ns while its supply ramps.
+  With the first item, 13,183 iterations become 12,684.
+* **chgtol 0.1 fC.** Most of a cycle's points sit in the 30 ns after each CLK edge, where
+  clkgen's nodes of a few fF switch one after another, and their truncation test was held at
+  the default charge floor of 0.01 fC. At 0.1 fC a run takes 7,655 iterations; at 1 fC the
+  offset moved by 17 uV, so the floor stays at 0.1 fC.
+* **pivrel 0.1** costs no points (7,685 iterations) and ends the NaN stops (design failures).
+* **KLU** in place of Sparse 1.3 for the transients: 15.4 and 17.7 s in two runs against 20.7
+  and 20.4 s, the same 7,670 to 7,685 iterations. The small-signal decks and the model bench's
+  own records keep Sparse 1.3 (design failures).
+* **wave over 100 cycles**, the number its row needs, not 104.
+
+Figures before and after, worst over the corners, from the two whole CI runs:
+
+=========================  ===================  ===================
+row                        bdf3d5b              fe6b525
+=========================  ===================  ===================
+gain_error_g8              -0.36609 % ff_hot    -0.36601 % ff_hot
+gain_error_g2              -0.27252 % ff_hot    -0.27240 % ff_hot
+offset_g8                  91.797 uV ff_hot     91.382 uV ff_hot
+settling_g8                0.0033 % tt          0.0058 % ss_cold
+supply_current             0.15774 mA           0.15775 mA
+model_gain_g8              +0.0018 % ss_cold    +0.0025 % ss_cold
+model_gain_g2              -0.0027 % ff_hot     -0.0009 % ff_hot
+thd_model                  -93.7 dB ss_hot      -93.67 dB ss_hot
+function_tt                0.17554 % tt         0.17422 % tt
+function                   0.19506 % ff_hot     0.19511 % ff_hot
+startup                    22.999 us ss_hot     22.999 us ss_hot
+rangestep                  0.08418 % ff_hot     0.08358 % ff_hot
+offset_nominal_g8          33.739 uV ff_hot     33.745 uV ff_hot
+gain_nominal_g8            -0.16322 % ff_hot    -0.16298 % ff_hot
+slow_clk_gain_g8           -0.16331 % ff_hot    -0.16336 % ff_hot
+slow_clk_offset_g8         33.720 uV ff_hot     33.788 uV ff_hot
+first_sample_cm            22.598 mV ff_hot     22.622 mV ff_hot
+clk_nonoverlap_min         7.754 ns ss_cold     7.736 ns ss_cold
+clk_p1e_lead               5.926 ns ss_cold     5.890 ns ss_cold
+=========================  ===================  ===================
+
+The small-signal rows (phase margins, noise, OTA gain) run the same decks under the same
+tolerances as before and print the same figures. The settling figure is the difference of two
+records at the fifth significant digit, and it sits at the solver's resolution: the settle deck
+at ss_cold gives 0.0008 % with the old settings, 0.0045 % when only pivrel 0.1 is added, 0.0010 %
+with KLU at the old step and charge floor, and 0.0058 % with every new setting (copies of the CI
+run folder). The row's limit is 0.05 %, nine times the largest of these.
+
+Earlier attempts, recorded in the revision before (dcgain at tt, gain 8, iterations; stops in
+whole runs), each of which stopped runs with NaN solutions before pivrel 0.1:
 
 ===============================================  ==========  ===========  ============  ==========
 settings                                         iterations  gain_err %   vos_uv        stops
@@ -293,23 +376,11 @@ NAND clkgen, step limit 20 ns, reltol 1e-4       13,183      -0.1520      24.4  
 NOR clkgen with ramp delays, as above            8,961       -0.1521      29.5          1 of 8 wave
 NOR clkgen, step limit 100 ns                    8,312       -0.1521      29.5          12 of 217
 NOR clkgen, step limit 100 ns, reltol 3e-4       6,691       -0.1521      28.7          settle at tt
+this revision (see above)                        7,685       -0.1519      22.2          none in CI
 ===============================================  ==========  ===========  ============  ==========
 
-* The NOR clock generator sets its delays with weak PMOS ramps into NOR gates instead of long-L
-  inverter chains, and has about a quarter fewer time points a cycle. Its block bench holds every
-  clkgen row at the four corners (gap 10.4 to 15.6 ns, leads 8.9 ns or more, 2.5 to 4.6 uA;
-  ``signoff sim ... clkgen`` with the NOR netlist, schematic). In
-  the eight wave records at a 20 ns step limit, tt at gain 8 stopped at 400 us.
-* With a 100 ns step limit the quiet part of a cycle costs a fifth of the points, but a whole
-  ``signoff run --only spec`` stopped in 4 of 168 dcgain runs, 2 of 4 start-up runs and 6 of the 8
-  wave records, each within a few ns of a CLK edge.
-* reltol 3e-4 moves no figure by more than 1 uV or 0.001 %, and stopped the settle record at tt.
-* Over 100 cycles of the clkgen block bench alone with a 100 ns step limit and reltol 1e-4, the
-  NOR design stopped in 4 of 6 cases and the NAND design in 1 of 6 (tt, 3.0 to 3.6 V, CLK edges
-  of 1, 5 and 100 ns).
-
-The stops share the cause given under design failures, a NaN left by one failed Newton solve. So
-the NAND clkgen and the 20 ns step limit stay, the NOR design is not in this revision, and the
-budget stands in ``signoff/pending`` with the figure of the last whole run. A cure needs either a
-simulator that restarts a failed step from its accepted state or a clock generator whose every
-transition is driven hard enough to converge in one long step.
+The NOR clkgen is not in this revision: the NAND design with chgtol 0.1 fC takes fewer points
+than the NOR design did at the default floor. Before pivrel 0.1 was set, ``signoff sim
+signoff/saicds_pga.toml dcgain`` at every corner with its samples stopped in 2 of 172 runs
+(chgtol 0.1 fC, 20 ns steps). With pivrel 0.1, neither a whole ``signoff run --only spec`` of
+the working tree nor the CI run of fe6b525 stopped anywhere.

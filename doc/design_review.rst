@@ -6,9 +6,9 @@ and the plan. They worked concrete cases by hand and reported faults they could 
 review of the plan added two cases on start-up and on the P2E output. The table keeps each
 finding, its failing case, how bad it was, what we changed, and the test or run that covers it
 today. The figures in the first table are those of the ``.ci/run`` of the schematic revision
-(2930 s). The ``.ci/run`` of commit bdf3d5b on the extracted core holds every row named here
-at every corner, with the worst figures in the README and the datasheet, and what is not met
-stands in ``signoff/pending``.
+(2930 s). The ``.ci/run`` of commit fe6b525 on the extracted core holds every row named here
+at every corner, with the worst figures in the README and the datasheet, and
+``signoff/pending`` is empty.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,9 @@ stands in ``signoff/pending``.
      - Planted faults that could not fail their rows.
      - high
      - Faults chosen to move their figure well past the limit.
-     - Not built yet; each fault stands in ``signoff/pending``.
+     - The offset fault (S4 returns Cf to vbcm) fails ``offset_nominal_g8``, the gain fault (one
+       Cin unit off X) fails ``gain_nominal_g8`` and ``model_own_gain_g8``, and the layout fault
+       (a Cin unit on the Cf net) fails lvs: each caught in the ``.ci/run`` of fe6b525.
    * - R6
      - The noise estimate missed the p1 noise that the X nodes freeze.
      - medium
@@ -69,20 +71,20 @@ stands in ``signoff/pending``.
      - low
      - gm of the input pair is 540 uS at ss_hot (620 uS at tt), from an operating point of
        ota_fc with bias_casc outside CI.
-     - ``settling_g8`` at every corner (worst 0.0003 %).
+     - ``settling_g8`` at every corner (worst 0.0058 % at ss_cold in the run of fe6b525, at the
+       solver's resolution; design notes, simulation cost).
    * - R8
      - CI time was not budgeted.
      - medium
      - Settled starts and five-cycle dcgain records.
-     - Recorded in the design notes bench by bench: the ``.ci/run`` of 5047e56 spent about 229
-       minutes of simulation against the budget of 150, so this stays open in
-       ``signoff/pending`` (``sim-budget``).
+     - Recorded in the design notes bench by bench: the ``.ci/run`` of fe6b525 spent 138.9
+       minutes of simulation against the budget of 150 (see N1).
    * - R9
      - Coupling from X to Y or OUT costs 0.4 % of gain a fF on the extracted core.
      - low
      - X stays on TopMetal1 with VSS shields where it leaves the array, away from Y, Z and OUT.
      - Extracted coupling in the design notes (0.23 to 0.31 fF beyond the units themselves);
-       ``gain_error_g8`` on the extracted core, worst -0.366 % at ff_hot (``.ci/run`` of 5047e56).
+       ``gain_error_g8`` on the extracted core, worst -0.366 % at ff_hot (``.ci/run`` of fe6b525).
    * - S1
      - Start-up judged against the end of its own record passes a circuit still recovering,
        or stuck at a rail.
@@ -123,18 +125,20 @@ Second review: simulation cost, the drawn core and the faults
    * - N1
      - The extracted core costs more a time point than the schematic.
      - high
-     - dcgain runs three cycles from its settled start instead of five. A NOR clock generator
-       with ramp delays, a 100 ns step limit and reltol 3e-4 were tried and left out, because each
-       raised the rate of solver stops (design notes, simulation cost).
+     - dcgain runs three cycles from its settled start instead of five. The decks hold CMC in
+       the operating point instead of finding it in a first run, take 100 ns steps where the
+       circuit is still, solve the transients with KLU and a charge floor of 0.1 fC, and choose
+       a pivot again below a tenth of its column, which ended the solver stops (design notes,
+       simulation cost and design failures).
      - Extracted core: 192 MOS against 97 in the schematic core. ``scripts/sim_cost.py`` sums
-       ngspice's ``rusage`` of every run of a whole ``.ci/run``: 263.8 minutes in the run of bdf3d5b, over the 150 of the
-       budget, open in ``signoff/pending``.
+       ngspice's ``rusage`` of every run of a whole ``.ci/run``: 138.9 minutes in the run of
+       fe6b525, within the 150 of the budget (263.8 in the run of bdf3d5b).
    * - N2
      - The model misses the extracted coupling onto X.
      - high
      - The model bench takes G from every extracted capacitance between X and A, Y or OUT, only
        X to ground and the OTA input into beta, and tau from a full-scale step in p2.
-     - ``model_gain_g8`` and ``model_gain_g2`` at every corner on the extracted core (run of bdf3d5b: +0.0018 % and -0.0027 % worst).
+     - ``model_gain_g8`` and ``model_gain_g2`` at every corner on the extracted core (run of fe6b525: +0.0025 % and -0.0009 % worst).
    * - N3
      - No fault moves a model figure, and lvs is no check of the models configuration.
      - medium
@@ -143,7 +147,7 @@ Second review: simulation cost, the drawn core and the faults
        and 2, and the gain fault (one Cin unit off X) has two entries.
      - ``signoff run signoff/pga_core.toml`` (a Cin unit wired to the Cf net fails lvs).
        ``signoff run signoff/saicds_pga.toml``: the gain fault fails ``gain_nominal_g8`` and
-       ``model_own_gain_g8`` (run of bdf3d5b).
+       ``model_own_gain_g8`` (run of fe6b525).
    * - N4
      - OTA dummies at the pair's ends would fail LVS.
      - medium

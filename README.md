@@ -28,7 +28,7 @@ core extracted by Magic with its capacitance, beside bias_casc and clkgen as sch
 rows are tagged extracted. The small-signal benches (ota, loops, noise) build their networks from
 the sub-blocks' own files, so their figures are schematic. Figures are the worst over the four
 corners (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ss_hot 3.0 V 85 C, ff_hot 3.6 V 85 C) of the
-`.ci/run` of commit bdf3d5b on a clean clone (2,171 s of wall time on 8 cores, SIGNOFF PASS on both configurations). signoff's own table prints "met on the
+`.ci/run` of commit fe6b525 on a clean clone (1,180 s of wall time on 8 cores, SIGNOFF PASS on both configurations, 139 CPU-minutes of simulation). signoff's own table prints "met on the
 schematic" for every row, because bias_casc and clkgen have no layout. The datasheet
 (`doc/datasheet.rst`) lists every row.
 
@@ -36,26 +36,26 @@ schematic" for every row, because bias_casc and clkgen have no layout. The datas
 |---|---|---|---|---|
 | gain_error_g8 | -0.366 % | ff_hot, 20 mismatch samples | within 1.0 % | extracted |
 | gain_error_g2 | -0.273 % | ff_hot, 20 mismatch samples | within 1.0 % | extracted |
-| offset_g8 | 91.8 uV | ff_hot, 20 mismatch samples | 300 uV | extracted |
-| settling_g8 | 0.0033 % | tt, gain 8 | 0.05 % | extracted |
+| offset_g8 | 91.4 uV | ff_hot, 20 mismatch samples | 300 uV | extracted |
+| settling_g8 | 0.0058 % | ss_cold, gain 8 | 0.05 % | extracted |
 | pm_autozero | 71.0 deg | ss_cold, gain 8 | 60 deg | schematic |
 | pm_cmfb | 85.1 deg | ss_cold, gain 2 | 55 deg | schematic |
 | noise_g8 | 133 uV rms | ff_hot | 180 uV | schematic, estimate from .noise plus 2kT/C |
 | supply_current | 0.158 mA | tt | 0.3 mA | extracted |
-| model_gain_g8 | +0.0018 % | ss_cold | within 0.2 % | model against extracted |
-| model_gain_g2 | -0.0027 % | ff_hot | within 0.2 % | model against extracted |
+| model_gain_g8 | +0.0025 % | ss_cold | within 0.2 % | model against extracted |
+| model_gain_g2 | -0.0009 % | ff_hot | within 0.2 % | model against extracted |
 | thd_model (stretch) | -93.7 dB | ss_hot | -72 dB | model |
-| function_tt | 0.176 % | tt, gain 8 | 1.25 % of FS | extracted |
+| function_tt | 0.174 % | tt, gain 8 | 1.25 % of FS | extracted |
 | function | 0.195 % | ff_hot, gain 8 | 1.25 % of FS | extracted |
 | startup | 23.0 us | ss_hot | 80 us | extracted |
 | core_area | 71,812 um2 | | reported | extracted (bounding box) |
 
 Gain error and offset are |mean| + 3 sigma over 20 fixed-seed mismatch samples. The stretch
-offset goal of 100 uV is met (91.8 uV). The noise figure is an estimate, since ngspice has no
+offset goal of 100 uV is met (91.4 uV). The noise figure is an estimate, since ngspice has no
 periodic noise analysis, and `doc/design_notes.rst` says how it is formed. The crossings of the
-ranges are in `doc/crossings.rst`. Two items stand in `signoff/pending`: the simulation budget (a
-whole run spends 264 minutes of simulation against 150) and dcgain at tt and gain 2 with
-100 ns CLK edges, which stops in the solver (design notes).
+ranges are in `doc/crossings.rst`. `signoff/pending` is empty. The design notes give the cost
+of each bench and what brought a whole run from 264 to 139 minutes of simulation, and dcgain
+runs with 100 ns CLK edges at both gains and every corner.
 
 ![The drawn core](doc/pga_core_layout.png)
 
