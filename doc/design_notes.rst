@@ -112,11 +112,12 @@ Each entry gives what was seen, the cause and the fix.
 * **The NaN comes from a stale pivot in the LU factorisation.** Sparse 1.3 keeps the pivot order
   of earlier steps while each pivot stays above pivrel (0.001 by default) times the largest
   entry of its column, so a pivot that a switching stage has made small is kept, and the solve
-  can return node voltages far enough out for the OSDI MOS models to give NaN (one sg13_hv_nmos
-  at an operating point gives finite currents up to 1e6 V on its drain and NaN at 1e10 V). Four
-  stops were reproduced in copies outside the project: dcgain at ss_cold, sample 12, and at
-  ff_hot, sample 20, with chgtol 0.1 fC and 20 ns steps; dcgain at tt, gain 2, with 100 ns CLK
-  edges; and the clkgen block bench at tt with chgtol 0.1 fC under KLU. The first three stopped where the slow
+  can return node voltages far enough out for the OSDI MOS models to give NaN (in a DC run of
+  one sg13_hv_nmos outside the project, its currents stay finite up to 1e6 V on the drain and
+  are NaN at 1e10 V). Four stops were reproduced in copies of run folders outside the project
+  (extracted core, schematic clkgen): dcgain at ss_cold, sample 12, and at ff_hot, sample 20,
+  with chgtol 0.1 fC and 20 ns steps; dcgain at tt, gain 2, with 100 ns CLK edges; and the
+  clkgen block bench at tt with chgtol 0.1 fC under KLU. The first three stopped where the slow
   ramp of a gap node hands over to clkgen's return inverter and the NAND behind it (the last
   accepted steps were 0.4 to 1.4 ns long), the fourth as the RANGE latch took a new value. With
   pivrel 0.1, which chooses a pivot again once it falls below a tenth of its column, each of
@@ -126,7 +127,8 @@ Each entry gives what was seen, the cause and the fix.
   cost nothing; we read them as perturbations that moved the same failure elsewhere. No whole
   run without them under pivrel 0.1 has been made.
 * **One time step crossed a whole 100 ns CLK edge.** With the looser charge tolerance below,
-  dcgain at tt, gain 2, with 100 ns CLK edges still stopped at 2 us under pivrel 0.1: the step
+  dcgain at tt, gain 2, with 100 ns CLK edges (a copy outside the project, extracted core)
+  still stopped at 2 us under pivrel 0.1: the step
   had grown to 20 ns along the straight edge and carried the whole clock chain through its
   switching in one step. The CLK edges in ``benches/source.sp`` are now ten straight segments
   whose corners are breakpoints, so no step is longer than a tenth of an edge, and
@@ -284,30 +286,31 @@ The runs of a whole CI on 8 cores share the machine, so their sum includes the s
 loaded machine.
 
 The whole ``.ci/run`` of fe6b525 on a clean clone (8 cores, empty HOME, both configurations,
-1,180 s of wall time, SIGNOFF PASS on both) gives, from ``python3 scripts/sim_cost.py
-build/signoff/saicds_pga build/signoff/pga_core`` in that clone (extracted core, no run
-stopped), beside the same table of the run of bdf3d5b, the revision before:
+1,180 s of wall time, SIGNOFF PASS on both) and that of abcfdc3 (the same code with these notes,
+1,131 s, SIGNOFF PASS on both) give, from ``python3 scripts/sim_cost.py build/signoff/saicds_pga
+build/signoff/pga_core`` in each clone (extracted core, no run stopped), beside the same table
+of the run of bdf3d5b, the revision before:
 
-==============================  ====  ===========  =========  ===========  =========
-bench                           runs  bdf3d5b min  s a run    fe6b525 min  s a run
-==============================  ====  ===========  =========  ===========  =========
-wave                            8     133.4        1001       61.7         463
-dcgain                          176   80.1         28.0       47.9         16.3
-startup                         4     17.2         257        9.9          149
-rangestep                       4     7.2          108        3.9          58
-model                           4     5.1          77         3.3          49
-model, gain fault               4     5.3          80         3.1          47
-settle                          4     5.4          81         2.8          41
-clkgen                          4     1.3          19.4       1.0          15.7
-dcgain, gain fault              4     1.8          27.2       1.0          14.5
-dcgain, offset fault            4     1.9          28.0       0.9          13.9
-supply                          1     1.7          100        0.9          51
-loops                           8     0.5          4.1        0.7          5.2
-noise                           4     0.4          5.7        0.5          6.8
-ota                             12    0.1          0.4        0.1          0.3
-dcgain, pga_core.toml           4     2.4          36.0       1.3          19.7
-total                           251   263.8                   138.9
-==============================  ====  ===========  =========  ===========  =========
+==============================  ====  ===========  =======  ===========  =======  ===========
+bench                           runs  bdf3d5b min  s a run  fe6b525 min  s a run  abcfdc3 min
+==============================  ====  ===========  =======  ===========  =======  ===========
+wave                            8     133.4        1001     61.7         463      59.7
+dcgain                          176   80.1         28.0     47.9         16.3     44.0
+startup                         4     17.2         257      9.9          149      9.8
+rangestep                       4     7.2          108      3.9          58       3.8
+model                           4     5.1          77       3.3          49       2.9
+model, gain fault               4     5.3          80       3.1          47       3.7
+settle                          4     5.4          81       2.8          41       2.6
+clkgen                          4     1.3          19.4     1.0          15.7     1.1
+dcgain, gain fault              4     1.8          27.2     1.0          14.5     1.2
+dcgain, offset fault            4     1.9          28.0     0.9          13.9     1.2
+supply                          1     1.7          100      0.9          51       0.7
+loops                           8     0.5          4.1      0.7          5.2      0.6
+noise                           4     0.4          5.7      0.5          6.8      0.5
+ota                             12    0.1          0.4      0.1          0.3      0.1
+dcgain, pga_core.toml           4     2.4          36.0     1.3          19.7     0.9
+total                           251   263.8                 138.9                 132.7
+==============================  ====  ===========  =======  ===========  =======  ===========
 
 bdf3d5b had 172 dcgain runs (the slow-edge row at gain 2 is new) and 104 cycles of wave. A
 wave cycle now costs 4.6 s at that load, against 9.6 s. The changes, each measured on dcgain at
@@ -333,7 +336,9 @@ signoff/saicds_pga.toml dcgain --corner tt --samples 0`` with little else on the
   own records keep Sparse 1.3 (design failures).
 * **wave over 100 cycles**, the number its row needs, not 104.
 
-Figures before and after, worst over the corners, from the two whole CI runs:
+Figures before and after, worst over the corners, from the whole CI runs of bdf3d5b and
+fe6b525. The transient rows are extracted (the core as Magic extracts it, bias_casc and clkgen
+schematic), the model rows model against extracted, and the clkgen rows schematic:
 
 =========================  ===================  ===================
 row                        bdf3d5b              fe6b525

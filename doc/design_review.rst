@@ -6,9 +6,9 @@ and the plan. They worked concrete cases by hand and reported faults they could 
 review of the plan added two cases on start-up and on the P2E output. The table keeps each
 finding, its failing case, how bad it was, what we changed, and the test or run that covers it
 today. The figures in the first table are those of the ``.ci/run`` of the schematic revision
-(2930 s). The ``.ci/run`` of commit fe6b525 on the extracted core holds every row named here
-at every corner, with the worst figures in the README and the datasheet, and
-``signoff/pending`` is empty.
+(2930 s) where no other run is named. The ``.ci/run`` of commit fe6b525 on the extracted core
+holds every row named here at every corner, with the worst figures in the README and the
+datasheet, and ``signoff/pending`` is empty.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,8 @@ at every corner, with the worst figures in the README and the datasheet, and
      - ``loops`` at every corner in both ranges, run once outside CI (tt, ss_cold, ss_hot,
        ff_hot): pm_az_deg from 71 to 96 deg. In CI at every corner through ``pm_autozero``
        (worst 71.0 deg at ss_cold, gain 8). ``offset_g8`` with 20 mismatch samples holds at
-       every corner (worst 146 uV at ff_hot).
+       every corner (worst 146 uV at ff_hot on the schematic; 91.4 uV on the extracted core in
+       the ``.ci/run`` of fe6b525).
    * - R2
      - CMC, X and A reach only capacitors in the small-signal benches, so the operating point
        fails or the output CM sits at a rail, and .ac reads a dead stage.
@@ -43,10 +44,12 @@ at every corner, with the worst figures in the README and the datasheet, and
    * - R3
      - A transient that starts unsettled clips the first staircase samples.
      - high
-     - Transient decks start from ``.ic`` on CMC, the outputs, vcm and the RANGE latch, with
-       CMC taken from vbcm in a first short run. Only ``startup`` starts uncharged.
-     - Project rows ``first_sample_cm`` and ``dcgain_first_sample_cm`` (50 mV); the first
-       sample is part of ``function_tt``.
+     - Transient decks start from ``.ic`` on the outputs, vcm and the RANGE latch, and CMC is
+       held at vbcm + 9 mV in the operating point by a bench source that carries no current
+       after t = 0 (``BCMC`` in ``benches/source.sp``). Only ``startup`` starts uncharged.
+     - Project rows ``first_sample_cm`` and ``dcgain_first_sample_cm`` (50 mV; worst 22.6 mV
+       at ff_hot, gain 2, extracted, ``.ci/run`` of fe6b525); the first sample is part of
+       ``function_tt``.
    * - R4
      - A RANGE edge late in p1 joins Cx to X without its offset charge.
      - medium

@@ -28,7 +28,8 @@ core extracted by Magic with its capacitance, beside bias_casc and clkgen as sch
 rows are tagged extracted. The small-signal benches (ota, loops, noise) build their networks from
 the sub-blocks' own files, so their figures are schematic. Figures are the worst over the four
 corners (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ss_hot 3.0 V 85 C, ff_hot 3.6 V 85 C) of the
-`.ci/run` of commit fe6b525 on a clean clone (1,180 s of wall time on 8 cores, SIGNOFF PASS on both configurations, 139 CPU-minutes of simulation). signoff's own table prints "met on the
+`.ci/run` of commit fe6b525 on a clean clone (1,180 s of wall time on 8 cores, SIGNOFF PASS on
+both configurations, 139 CPU-minutes of simulation). signoff's own table prints "met on the
 schematic" for every row, because bias_casc and clkgen have no layout. The datasheet
 (`doc/datasheet.rst`) lists every row.
 
