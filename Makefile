@@ -5,6 +5,7 @@ CONFIGS := signoff/pga_core.toml signoff/saicds_pga.toml
 WAVE_RUNS := build/signoff/saicds_pga.sim.wave/spec/wave
 MODEL_SOURCES := model/spectrum.sv model/saicds_pga.sv
 MODEL_PARAMS := tests/cases/model_params.txt
+STEEP_PARAMS := tests/cases/model_params_steep.txt
 MODEL_RUN := build/model/run
 DATASHEET_RUNS := build/signoff/saicds_pga.sim
 DATASHEET_MODEL ?= yes
@@ -76,7 +77,7 @@ tools-model:
 model-test: tools-model
 	mkdir -p build/model
 	iverilog -g2012 -o build/model/tb $(MODEL_SOURCES) model/tb_saicds_pga.sv
-	status=0; vvp -n build/model/tb +params=$(MODEL_PARAMS) >build/model/tb.log 2>&1 || status=$$?; \
+	status=0; vvp -n build/model/tb +params=$(MODEL_PARAMS) +steep_params=$(STEEP_PARAMS) >build/model/tb.log 2>&1 || status=$$?; \
 	cat build/model/tb.log; \
 	test $$status -eq 0 || { echo "model-test: vvp exited with $$status" >&2; exit 1; }
 	grep -q '^checks passed: [1-9][0-9]* failed: 0$$' build/model/tb.log || { echo "model-test: no passing closing line" >&2; exit 1; }

@@ -1,7 +1,9 @@
 // Real-number model of saicds_pga that settles one differential output sample a clock.
 `timescale 1ns / 1ps
 
-module saicds_pga (
+module saicds_pga #(
+  parameter string PARAMS_KEY = "params"  // plusarg that names the parameter file
+) (
   input  logic CLK,    // p1 high, p2 low
   input  logic RANGE,  // low for gain 8, high for gain 2
   input  logic rst_n,
@@ -12,16 +14,19 @@ module saicds_pga (
   output logic valid
 );
 
-  localparam int ITERATIONS = 8;
-  localparam int TABLE_SIZE = 64;
-  localparam int SCALARS = 9;
+  localparam int TABLE_SIZE = 80;
+  localparam int SCALARS = 11;
+  localparam real RESOLUTION = 1e-12;  // V, where the bisection stops
 
   // PARAMETERS, INDEX 0 AT GAIN 8 AND 1 AT GAIN 2
   real gain [0:1];
   real beta [0:1];
-  real vos, tau, t2, swing, vcm;
+  real vos [0:1];
+  real tau, dead_time, clip_high, clip_low, vcm;
   real table_vout [0:1][0:TABLE_SIZE-1];
   real table_a [0:1][0:TABLE_SIZE-1];
+  real table_error [0:1][0:TABLE_SIZE-1];  // integral of dv/A from the first point
+  real error_at_zero [0:1];
   int  table_count [0:1];
   bit  table_even [0:1];  // no negative vout, read at |vout|
 
@@ -29,7 +34,7 @@ module saicds_pga (
   logic clock_was;
   bit   armed, pending, spoiled, fault;
   bit   range_p1, sample_range;
-  real  sample_vin;
+  real  sample_vin, p2_start;
   int   fault_reports;
 
   // PARAMETER FILE
@@ -50,10 +55,12 @@ module saicds_pga (
       1: return "g2";
       2: return "beta8";
       3: return "beta2";
-      4: return "vos";
-      5: return "tau";
-      6: return "t2";
-      7: return "swing";
+      4: return "vos8";
+      5: return "vos2";
+      6: return "tau";
+      7: return "dead_time";
+      8: return "clip_high";
+      9: return "clip_low";
       default: return "vcm";
     endcase
   endfunction
@@ -95,8 +102,8 @@ module saicds_pga (
     bit seen [0:SCALARS-1];
     int file, tokens, hash, index, side;
 
-    if (!$value$plusargs("params=%s", params_file))
-      $fatal(1, "saicds_pga: no parameter file, give +params=FILE");
+    if (!$value$plusargs({PARAMS_KEY, "=%s"}, params_file))
+      $fatal(1, "saicds_pga: no parameter file, give +%s=FILE", PARAMS_KEY);
     file = $fopen(params_file, "r");
     if (file == 0)
       $fatal(1, "saicds_pga: cannot open parameter file '%s'", params_file);
@@ -133,8 +140,14 @@ module saicds_pga (
         $fatal(1, "%s:%0d: '%s' is given twice", params_file, line_number, key);
       value[index] = number(first);
       seen[index] = 1;
-      if (value[index] <= 0.0 && key != "vos" && key != "vcm")
-        $fatal(1, "%s:%0d: '%s' must be above zero", params_file, line_number, key);
+      if (index <= 3 || index == 6 || index == 8) begin
+        if (value[index] <= 0.0)
+          $fatal(1, "%s:%0d: '%s' must be above zero", params_file, line_number, key);
+      end else if (index == 7) begin
+        if (value[index] < 0.0)
+          $fatal(1, "%s:%0d: '%s' must not be below zero", params_file, line_number, key);
+      end else if (index == 9 && value[index] >= 0.0)
+        $fatal(1, "%s:%0d: '%s' must be below zero", params_file, line_number, key);
     end
     $fclose(file);
 
@@ -145,12 +158,22 @@ module saicds_pga (
 
     gain = '{value[0], value[1]};
     beta = '{value[2], value[3]};
-    vos = value[4];
-    tau = value[5];
-    t2 = value[6];
-    swing = value[7];
-    vcm = value[8];
-    for (side = 0; side < 2; side++) table_even[side] = table_vout[side][0] >= 0.0;
+    vos = '{value[4], value[5]};
+    tau = value[6];
+    dead_time = value[7];
+    clip_high = value[8];
+    clip_low = value[9];
+    vcm = value[10];
+
+    // running integral of dv/A at each point
+    for (side = 0; side < 2; side++) begin
+      table_even[side] = table_vout[side][0] >= 0.0;
+      table_error[side][0] = 0.0;
+      for (index = 1; index < table_count[side]; index++)
+        table_error[side][index] = table_error[side][index - 1]
+                                   + segment_error(side, index - 1, table_vout[side][index] - table_vout[side][index - 1]);
+      error_at_zero[side] = from_first(side, 0.0);
+    end
   endtask
 
   initial begin
@@ -160,29 +183,61 @@ module saicds_pga (
     valid = 0;
   end
 
-  // CLOSED-LOOP SAMPLE
-  function automatic real open_loop(real vout, bit range);
-    real level;
-    int index;
-    level = table_even[range] && vout < 0.0 ? -vout : vout;
-    if (level <= table_vout[range][0]) return table_a[range][0];
-    for (index = 1; index < table_count[range]; index++)
-      if (level <= table_vout[range][index])
-        return table_a[range][index - 1] + (table_a[range][index] - table_a[range][index - 1])
-               * (level - table_vout[range][index - 1])
-               / (table_vout[range][index] - table_vout[range][index - 1]);
-    return table_a[range][table_count[range] - 1];
+  // OTA INPUT ERROR
+  // A is taken as log-linear between the points of a table and as constant beyond its ends.
+  function automatic real segment_error(int side, int index, real distance);
+    real first, rate;
+    first = table_a[side][index];
+    if (table_a[side][index + 1] == first) return distance / first;
+    rate = $ln(table_a[side][index + 1] / first) / (table_vout[side][index + 1] - table_vout[side][index]);
+    return (1.0 - $exp(-rate * distance)) / (rate * first);
   endfunction
 
-  // A depends on the output, so a fixed count of fixed-point steps solves for it
-  function automatic real settled(real vin, bit range);
+  function automatic real from_first(int side, real level);
+    int low, high, middle, last;
+    last = table_count[side] - 1;
+    if (level <= table_vout[side][0]) return (level - table_vout[side][0]) / table_a[side][0];
+    if (level >= table_vout[side][last])
+      return table_error[side][last] + (level - table_vout[side][last]) / table_a[side][last];
+    low = 0;
+    high = last;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (table_vout[side][middle] <= level) low = middle;
+      else high = middle;
+    end
+    return table_error[side][low] + segment_error(side, low, level - table_vout[side][low]);
+  endfunction
+
+  // Differential OTA input that holds the output at vout, the integral of dv/A from zero
+  function automatic real input_error(real vout, bit range);
+    if (table_even[range] && vout < 0.0) return error_at_zero[range] - from_first(range, -vout);
+    return from_first(range, vout) - error_at_zero[range];
+  endfunction
+
+  // CLOSED-LOOP SAMPLE
+  // The static output solves vout (1 + 1/(A(vout) beta)) = G vin with the large-signal
+  // A(vout) = vout / error(vout), that is vout + error(vout) / beta = G vin. The left side rises
+  // with vout, so bisection between 0 and G vin finds the one root.
+  function automatic real static_output(real vin, bit range);
+    real target, low, high, middle;
+    target = gain[range] * vin;
+    low = target < 0.0 ? target : 0.0;
+    high = target < 0.0 ? 0.0 : target;
+    while (high - low > RESOLUTION) begin
+      middle = (low + high) / 2.0;
+      if (middle + input_error(middle, range) / beta[range] > target) high = middle;
+      else low = middle;
+    end
+    return (low + high) / 2.0;
+  endfunction
+
+  // t2 is the part of the model's own p2 that the OTA has for settling
+  function automatic real settled(real vin, bit range, real t2);
     real vout;
-    vout = 0.0;
-    repeat (ITERATIONS)
-      vout = gain[range] * vin / (1.0 + 1.0 / (open_loop(vout, range) * beta[range]))
-             * (1.0 - $exp(-t2 / tau)) + gain[range] * vos;
-    if (vout > swing) return swing;
-    if (vout < -swing) return -swing;
+    vout = static_output(vin, range) * (t2 > 0.0 ? 1.0 - $exp(-t2 / tau) : 0.0) + gain[range] * vos[range];
+    if (vout > clip_high) return clip_high;
+    if (vout < clip_low) return clip_low;
     return vout;
   endfunction
 
@@ -220,7 +275,9 @@ module saicds_pga (
         // end of p2: deliver, then take RANGE for the new p1
         if (rising) begin
           if (pending) begin
-            vout = spoiled ? not_a_number() : settled(sample_vin, sample_range);
+            // $realtime counts ns in this module
+            vout = spoiled ? not_a_number()
+                   : settled(sample_vin, sample_range, ($realtime - p2_start) * 1e-9 - dead_time);
             outp = vcm + vout / 2.0;
             outn = vcm - vout / 2.0;
             valid = 1;
@@ -235,6 +292,7 @@ module saicds_pga (
         if (falling && armed) begin
           sample_vin = inp - inn;
           sample_range = range_p1;
+          p2_start = $realtime;
           pending = 1;
           armed = 0;
         end

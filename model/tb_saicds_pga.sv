@@ -6,10 +6,16 @@ module tb_saicds_pga;
 
   // VALUES OF tests/cases/model_params.txt
   localparam real VCM = 1.65;
-  localparam real SWING = 1.1;
-  localparam real VOS = 50e-6;
+  localparam real CLIP_HIGH = 1.1;
+  localparam real CLIP_LOW = -1.05;
+  localparam real VOS8 = 50e-6;
+  localparam real VOS2 = -30e-6;
   localparam real TAU = 40e-9;
-  localparam real T2 = 1.9e-6;
+  localparam real DEAD_TIME = 50e-9;
+
+  // STEEP TABLE OF tests/cases/model_params_steep.txt
+  localparam real STEEP_GAIN = 7.99;
+  localparam real STEEP_CLIP = 3.0;
 
   localparam real TOLERANCE = 1e-9;  // V
   localparam int RECORD = 4096;
@@ -24,6 +30,14 @@ module tb_saicds_pga;
     .outp(outp), .outn(outn), .valid(valid)
   );
 
+  logic steep_clock, steep_valid;
+  real  steep_inp, steep_inn, steep_outp, steep_outn;
+
+  saicds_pga #(.PARAMS_KEY("steep_params")) steep (
+    .CLK(steep_clock), .RANGE(1'b0), .rst_n(1'b1), .inp(steep_inp), .inn(steep_inn),
+    .outp(steep_outp), .outn(steep_outn), .valid(steep_valid)
+  );
+
   // EXPECTED OUTPUT
   outcome_t expect_kind;
   real      expect_vout;
@@ -31,7 +45,8 @@ module tb_saicds_pga;
 
   // STATE OF THE CYCLE IN FLIGHT
   bit  cycle_run, cycle_range, cycle_fault, cycle_reset;
-  real cycle_vin;
+  real cycle_vin, cycle_t2;
+  real p2_length = 2000.0;  // ns
   bit  fault_active, reset_active;
   int  faults_injected;
 
@@ -51,51 +66,100 @@ module tb_saicds_pga;
   endfunction
 
   // REFERENCE EQUATION
-  function automatic real open_loop_gain(real vout, bit range);
-    real level [0:4], gain [0:4];
+  // Points of the two tables, the gain 8 one read at |vout|
+  function automatic real point_level(bit range, int index);
+    case ({range, 3'(index)})
+      {1'b0, 3'd0}: return 0.0;
+      {1'b0, 3'd1}: return 0.25;
+      {1'b0, 3'd2}: return 0.5;
+      {1'b0, 3'd3}: return 0.75;
+      {1'b0, 3'd4}: return 1.0;
+      {1'b1, 3'd0}: return -1.0;
+      {1'b1, 3'd1}: return 0.0;
+      {1'b1, 3'd2}: return 0.5;
+      {1'b1, 3'd3}: return 1.0;
+      default: return not_a_number();
+    endcase
+  endfunction
+
+  function automatic real point_gain(bit range, int index);
+    case ({range, 3'(index)})
+      {1'b0, 3'd0}: return 3e4;
+      {1'b0, 3'd1}: return 2.8e4;
+      {1'b0, 3'd2}: return 2.2e4;
+      {1'b0, 3'd3}: return 1.4e4;
+      {1'b0, 3'd4}: return 5e3;
+      {1'b1, 3'd0}: return 6e3;
+      {1'b1, 3'd1}: return 3e4;
+      {1'b1, 3'd2}: return 2e4;
+      {1'b1, 3'd3}: return 5e3;
+      default: return not_a_number();
+    endcase
+  endfunction
+
+  function automatic real open_loop_gain(real position, bit range);
     int points;
-    real position, weight;
-    if (range == 0) begin
-      level = '{0.0, 0.25, 0.5, 0.75, 1.0};
-      gain = '{3e4, 2.8e4, 2.2e4, 1.4e4, 5e3};
-      points = 5;
-      position = magnitude(vout);
-    end else begin
-      level = '{-1.0, 0.0, 0.5, 1.0, 1.0};
-      gain = '{6e3, 3e4, 2e4, 5e3, 5e3};
-      points = 4;
-      position = vout;
-    end
-    if (position <= level[0]) return gain[0];
-    if (position >= level[points - 1]) return gain[points - 1];
+    points = range ? 4 : 5;
+    if (position <= point_level(range, 0)) return point_gain(range, 0);
+    if (position >= point_level(range, points - 1)) return point_gain(range, points - 1);
     for (int segment = points - 2; segment >= 0; segment--)
-      if (position >= level[segment]) begin
-        weight = (position - level[segment]) / (level[segment + 1] - level[segment]);
-        return gain[segment] * (1.0 - weight) + gain[segment + 1] * weight;
-      end
+      if (position >= point_level(range, segment))
+        return point_gain(range, segment) * (point_gain(range, segment + 1) / point_gain(range, segment))
+               ** ((position - point_level(range, segment))
+                   / (point_level(range, segment + 1) - point_level(range, segment)));
     return not_a_number();
   endfunction
 
-  function automatic real loop_output(real vout, real vin, bit range);
-    real closed_gain, loop_gain;
-    closed_gain = range ? 2.0 : 8.0;
-    loop_gain = open_loop_gain(vout, range) * (range ? 0.35 : 0.1);
-    return closed_gain * vin * loop_gain / (1.0 + loop_gain) * (1.0 - $exp(-T2 / TAU)) + closed_gain * VOS;
+  // Integral of 1/A from left to right inside one piece, where log A is a straight line
+  function automatic real piece_integral(real left, real right, bit range);
+    real first, last;
+    first = open_loop_gain(left, range);
+    last = open_loop_gain(right, range);
+    if (first == last) return (right - left) / first;
+    return (right - left) * (1.0 / first - 1.0 / last) / $ln(last / first);
   endfunction
 
-  // Bisection instead of the model's fixed-point steps, so the two solutions stay independent
-  function automatic real expected(real vin, bit range);
-    real low, high, middle;
+  // OTA input error for the output vout, summed piece by piece outward from zero
+  function automatic real reference_error(real vout, bit range);
+    real edges [0:5];
+    real sign, total, left, right, low_end, high_end;
+    int points;
+    points = range ? 4 : 5;
+    sign = 1.0;
+    if (range == 0 && vout < 0.0) begin
+      sign = -1.0;
+      vout = -vout;
+    end
+    edges[0] = -1e9;
+    for (int index = 0; index < points; index++) edges[index + 1] = point_level(range, index);
+    edges[points + 1] = 1e9;
+    low_end = vout < 0.0 ? vout : 0.0;
+    high_end = vout < 0.0 ? 0.0 : vout;
+    total = 0.0;
+    for (int piece = 0; piece <= points; piece++) begin
+      left = edges[piece] > low_end ? edges[piece] : low_end;
+      right = edges[piece + 1] < high_end ? edges[piece + 1] : high_end;
+      if (right > left) total += piece_integral(left, right, range);
+    end
+    return sign * (vout < 0.0 ? -total : total);
+  endfunction
+
+  // Plain bisection over a wide interval, apart from the model's own bracket
+  function automatic real expected(real vin, bit range, real t2);
+    real closed_gain, beta, low, high, middle, vout;
+    closed_gain = range ? 2.0 : 8.0;
+    beta = range ? 0.35 : 0.1;
     low = -4.0;
     high = 4.0;
     repeat (200) begin
       middle = (low + high) / 2.0;
-      if (middle > loop_output(middle, vin, range)) high = middle;
+      if (middle + reference_error(middle, range) / beta > closed_gain * vin) high = middle;
       else low = middle;
     end
-    if (middle > SWING) return SWING;
-    if (middle < -SWING) return -SWING;
-    return middle;
+    vout = middle * (1.0 - $exp(-t2 / TAU)) + closed_gain * (range ? VOS2 : VOS8);
+    if (vout > CLIP_HIGH) return CLIP_HIGH;
+    if (vout < CLIP_LOW) return CLIP_LOW;
+    return vout;
   endfunction
 
   // CHECKS
@@ -172,7 +236,7 @@ module tb_saicds_pga;
         expect_valid = 1;
       end else begin
         expect_kind = SAMPLE;
-        expect_vout = expected(cycle_vin, cycle_range);
+        expect_vout = expected(cycle_vin, cycle_range, cycle_t2);
         expect_valid = 1;
       end
     end
@@ -185,9 +249,10 @@ module tb_saicds_pga;
     #1 check("after the rising edge");
     #99 drive(vin);
     #1900 cycle_vin = inp - inn;
+    cycle_t2 = p2_length * 1e-9 - DEAD_TIME;
     CLK = 0;
-    #500 drive(-0.37);
-    #1499 check("before the rising edge");
+    #(p2_length / 4.0) drive(-0.37);
+    #(p2_length * 3.0 / 4.0 - 1.0) check("before the rising edge");
     #1;
   endtask
 
@@ -207,6 +272,53 @@ module tb_saicds_pga;
     join
     clock_cycle(-vin);
     clock_cycle(vin / 2.0);
+  endtask
+
+  // A p2 of 150 ns leaves 100 ns for settling, 2.5 tau, against about 50 tau at 2 us
+  task automatic faster_clock;
+    real slow, fast;
+    RANGE = 0;
+    clock_cycle(0.1);
+    clock_cycle(0.1);
+    p2_length = 150.0;
+    clock_cycle(0.1);
+    slow = outp - outn;
+    clock_cycle(0.1);
+    fast = outp - outn;
+    clock_cycle(0.1);
+    p2_length = 2000.0;
+    clock_cycle(0.05);
+    record_check(fast < 0.95 * slow && fast > 0.9 * slow,
+                 $sformatf("faster clock: %.9g V at a 150 ns p2 against %.9g V at 2 us", fast, slow));
+  endtask
+
+  // The steep table at gain 8 from -3 to +3 times full scale: every output must rise with the
+  // input, stay between zero and G vin, and reach the clip only beyond 2 times full scale.
+  task automatic steep_sweep;
+    real vin, vout, last, at_twice;
+    int rising, bounded;
+    steep_clock = 1;
+    last = -1e9;
+    rising = 0;
+    bounded = 0;
+    for (int step = -150; step <= 150; step++) begin
+      vin = 0.375 * step / 150.0;
+      steep_inp = VCM + vin / 2.0;
+      steep_inn = VCM - vin / 2.0;
+      #2000 steep_clock = 0;
+      #2000 steep_clock = 1;
+      #1 vout = steep_outp - steep_outn;
+      if (vout > last) rising++;
+      else $display("steep table: %.9g V at %.6g V in, not above %.9g V", vout, vin, last);
+      if (magnitude(vout) <= magnitude(STEEP_GAIN * vin) + 1e-9 && vout * vin >= 0.0) bounded++;
+      else $display("steep table: %.9g V at %.6g V in, outside 0 to G vin", vout, vin);
+      if (step == 100) at_twice = vout;
+      last = vout;
+    end
+    record_check(rising == 301, $sformatf("steep table: %0d of 301 outputs rise with the input", rising));
+    record_check(bounded == 301, $sformatf("steep table: %0d of 301 outputs between 0 and G vin", bounded));
+    record_check(magnitude(at_twice - 2.0 * STEEP_GAIN * 0.125) < 0.01 && last < STEEP_CLIP,
+                 $sformatf("steep table: %.9g V at twice full scale, %.9g V at three times", at_twice, last));
   endtask
 
   task automatic synthesize(int bin, real offset, real first, real second, real third, real tenth);
@@ -267,6 +379,9 @@ module tb_saicds_pga;
     RANGE = 0;
     inp = VCM;
     inn = VCM;
+    steep_clock = 0;
+    steep_inp = VCM;
+    steep_inn = VCM;
     reset_on();
 
     // RESET
@@ -382,11 +497,15 @@ module tb_saicds_pga;
     clock_cycle(0.05);
     clock_cycle(0.0);
 
+    // FASTER CLOCK
+    faster_clock();
+
     record_check(dut.fault_reports == faults_injected,
                  $sformatf("model reported %0d bad-input episodes, %0d were injected", dut.fault_reports,
                            faults_injected));
 
     check_spectrum();
+    steep_sweep();
 
     $display("checks passed: %0d failed: %0d", passed, failed);
     if (failed > 0) $fatal(1, "tb_saicds_pga: %0d checks failed", failed);

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 TESTS = Path(__file__).resolve().parent
 PARAMS = TESTS / "cases" / "model_params.txt"
+STEEP_PARAMS = TESTS / "cases" / "model_params_steep.txt"
 SOURCES = ["spectrum.sv", "saicds_pga.sv"]
 FAULTS = ["model_range_at_p1_end.patch", "model_vos_sign.patch"]
 
@@ -17,10 +18,12 @@ g8 8.0
 g2 2.0
 beta8 0.1
 beta2 0.35
-vos 1e-3
+vos8 1e-3
+vos2 -2e-3
 tau 0.5e-6
-t2 1.9e-6
-swing 1.1
+dead_time 0.1e-6
+clip_high 1.1
+clip_low -1.2
 vcm 1.5
 a8 0.0 2e4
 a8 1.0 4e3
@@ -57,15 +60,27 @@ def run(runner, folder, lines, params=RUN_PARAMS, *extra):
                f"+output={folder / 'output.txt'}", *extra)
 
 
+def input_error(level, vout):
+    """Integral of dv/A from 0 to vout for RUN_PARAMS: A = 2e4 * 0.2 ** |v| up to 1 V at gain 8, 1e3 at gain 2."""
+    if level:
+        return vout / 1e3
+    rate, size = math.log(5.0), abs(vout)
+    total = (math.exp(rate * min(size, 1.0)) - 1) / (rate * 2e4) + max(size - 1.0, 0.0) / 4e3
+    return math.copysign(total, vout)
+
+
 def expected(level, vin):
-    """The model's equation for RUN_PARAMS, solved by plain fixed-point steps."""
-    gain, beta = (2.0, 0.35) if level else (8.0, 0.1)
-    settling = 1.0 - math.exp(-1.9e-6 / 0.5e-6)
-    vout = 0.0
-    for _ in range(50):
-        a = 1e3 if level else 2e4 + (4e3 - 2e4) * min(abs(vout), 1.0)
-        vout = gain * vin / (1.0 + 1.0 / (a * beta)) * settling + gain * 1e-3
-    return max(-1.1, min(1.1, vout))
+    """The model's equation for RUN_PARAMS, solved by bisection, with its 2 us p2."""
+    gain, beta, vos = (2.0, 0.35, -2e-3) if level else (8.0, 0.1, 1e-3)
+    low, high = -10.0, 10.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if middle + input_error(level, middle) / beta > gain * vin:
+            high = middle
+        else:
+            low = middle
+    vout = middle * (1.0 - math.exp(-1.9e-6 / 0.5e-6)) + gain * vos
+    return max(-1.2, min(1.1, vout))
 
 
 def thd_db(record, bin):
@@ -88,7 +103,7 @@ def test_testbench_catches_the_faults(tmp_path, fault):
         first = (TESTS / "faults" / fault).read_text().splitlines()[0]
         assert first.startswith("# Deliberate test bug")
         subprocess.run(["patch", "-p1", "-i", str(TESTS / "faults" / fault)], cwd=tmp_path, check=True)
-    result = vvp(build(tmp_path, "tb_saicds_pga.sv"), f"+params={PARAMS}")
+    result = vvp(build(tmp_path, "tb_saicds_pga.sv"), f"+params={PARAMS}", f"+steep_params={STEEP_PARAMS}")
     closing = re.search(r"^checks passed: (\d+) failed: (\d+)$", result.stdout, re.MULTILINE)
     assert closing, result.stdout[-2000:]
     if fault:
@@ -98,7 +113,7 @@ def test_testbench_catches_the_faults(tmp_path, fault):
 
 
 def test_runner_known_answer(runner, tmp_path):
-    lines = [(0, 0.1), (0, -0.05), (1, 0.2), (1, -0.45), (0, 0.125), (0, 0.3), (1, 0.0), (0, -0.01)]
+    lines = [(0, 0.1), (0, -0.05), (1, 0.2), (1, -0.7), (0, 0.125), (0, 0.3), (1, 0.0), (0, -0.01)]
     result = run(runner, tmp_path, [f"{level} {vin}" for level, vin in lines])
     assert result.returncode == 0, result.stdout
     rows = [line.split() for line in (tmp_path / "output.txt").read_text().splitlines()]
@@ -106,8 +121,9 @@ def test_runner_known_answer(runner, tmp_path):
     for (level, vin), row in zip(lines, rows):
         assert int(row[0]) == level
         assert float(row[1]) == pytest.approx(vin, abs=1e-12)
-        assert float(row[2]) == pytest.approx(expected(level, vin), abs=1e-6)
+        assert float(row[2]) == pytest.approx(expected(level, vin), abs=1e-9)
     assert float(rows[5][2]) == pytest.approx(1.1, abs=1e-12)
+    assert float(rows[3][2]) == pytest.approx(-1.2, abs=1e-12)
 
 
 def test_runner_thd_of_the_last_record(runner, tmp_path):
@@ -119,7 +135,7 @@ def test_runner_thd_of_the_last_record(runner, tmp_path):
     found = re.search(r"^thd_db = (\S+)$", result.stdout, re.MULTILINE)
     assert found, result.stdout
     want = thd_db([expected(0, float(f"{vin:.15e}")) for vin in tone], bin)
-    assert -70 < want < -20
+    assert -90 < want < -30
     assert float(found.group(1)) == pytest.approx(want, abs=1e-3)
 
     result = run(runner, tmp_path, lines, RUN_PARAMS, f"+thd_bin={bin + 2}")
@@ -136,9 +152,13 @@ def test_runner_fails_without_its_params_file(runner, tmp_path):
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("tau 0.5e-6\n", ""), "'tau' is missing"),
+    (lambda text: text.replace("vos2 -2e-3\n", ""), "'vos2' is missing"),
+    (lambda text: text.replace("clip_low -1.2", "clip_low 0.2"), "'clip_low' must be below zero"),
+    (lambda text: text.replace("clip_high 1.1", "clip_high -1.1"), "'clip_high' must be above zero"),
+    (lambda text: text.replace("dead_time 0.1e-6", "dead_time -1e-9"), "'dead_time' must not be below zero"),
     (lambda text: text.replace("beta8 0.1", "beta8 0.1 0.2"), "expected 'beta8 value'"),
     (lambda text: text.replace("g8 8.0", "g8 eight"), "is not a number"),
-    (lambda text: text.replace("vos 1e-3", "vos 1e999"), "is not finite"),
+    (lambda text: text.replace("vos8 1e-3", "vos8 1e999"), "is not finite"),
     (lambda text: text.replace("vcm 1.5", "vcm 1.5x"), "is not a number"),
     (lambda text: text + "gain 8\n", "unknown key"),
     (lambda text: text.replace("a2 0.0 1e3\n", ""), "no 'a2' line"),
