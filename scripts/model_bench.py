@@ -17,15 +17,32 @@ import pga_measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 FULL_SCALE = 1.0                # differential output peak, V
 INNER_LEVELS = [round(0.1 * step, 1) for step in range(-11, 12)]
-OUTER_STEP = 0.2                # OTA sweep beyond full scale, V
+OUTER_STEP = 0.1                # OTA sweep beyond full scale, V
+OUTER_MARGIN = 0.15             # the sweep stops this far below vdd, V
 CM_LIMIT = 0.030                # operating-point output CM from vcm, V
+CM_STEADY = 0.001               # output CM change over the last settling cycles, V
+STEADY_CYCLES = 4
 DC_PHASE = 1e-3                 # largest imag/real of the OTA gain that still reads DC
 TAU_WINDOW = (0.1, 0.002)       # share of the step left over which tau is fitted
 THD_BIN = 17
 THD_POINTS = 4096
 THD_LEAD = 8                    # tone samples ahead of the analysed record
+PERIOD = 4e-6
+EDGE = 10e-9                    # SIG and RANGE steps, in the middle of p2
 MODEL_RUNNER = "vvp build/model/run"
 RANGE_CODE = {8: 0, 2: 1}
+
+# The transistor record as (gain, output level in full scales, group). Fourteen zeros let the
+# output CM settle from the deck's start. The two clip levels come last, so that no sample
+# is taken after the OTA has been driven into its rails.
+IN_RANGE = (1.0, -1.0, 0.5, -0.5)
+OVER_RANGE = (1.5, -1.5, 2.0, -2.0)
+CLIP_LEVEL = 4.0
+RECORD = ([(8, 0.0, "settle")] * 14
+          + [(8, level, "in") for level in IN_RANGE] + [(8, level, "over") for level in OVER_RANGE]
+          + [(2, 0.0, "settle")] * 2
+          + [(2, level, "in") for level in IN_RANGE] + [(2, level, "over") for level in OVER_RANGE]
+          + [(8, CLIP_LEVEL, "clip"), (8, -CLIP_LEVEL, "clip")])
 
 # Nets of the flat extracted core. The P output's summing node is xn: S3 joins xn to OUTP in p1,
 # Cin runs from ap to xn, Cf from xn to yp, and S5 joins yp to OUTP in p2. The range TG joins zp
@@ -79,7 +96,7 @@ def read_subckt(path, name):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            body, inside = [], True
+            body, inside = [line], True
         elif keyword == ".ends" and inside:
             inside = False
         elif inside:
@@ -90,30 +107,61 @@ def read_subckt(path, name):
 
 
 def core_elements(lines):
-    """The MIM capacitors as (top, bottom, (w, l)) and the extracted capacitances as (a, b, farad)."""
-    units, parasitics = [], []
+    """The MIM capacitors as (top, bottom, (w, l)), the extracted capacitances as (a, b, farad),
+    and the nets that reach a port or a device terminal."""
+    units, parasitics, driven = [], [], set()
     for line in lines:
         words = line.split()
-        first = words[0][0].lower()
-        if first == "c":
+        first = words[0].lower()
+        if first == ".subckt":
+            driven |= {word.lower() for word in words[2:] if "=" not in word}
+        elif first[0] == "c":
             if len(words) < 4:
                 raise BenchError(f"capacitor with no value: {line}")
             parasitics.append((words[1].lower(), words[2].lower(), spice_number(words[3])))
-        elif first == "x" and any(word.lower() == "cap_cmim" for word in words):
+        elif first[0] == "x" and any(word.lower() == "cap_cmim" for word in words):
             model = [word.lower() for word in words].index("cap_cmim")
             settings = dict(word.lower().split("=", 1) for word in words[model + 1:] if "=" in word)
             if model != 3 or "w" not in settings or "l" not in settings:
                 raise BenchError(f"cap_cmim without two nodes, w and l: {line}")
             size = (round(spice_number(settings["w"]), 9), round(spice_number(settings["l"]), 9))
             units.append((words[1].lower(), words[2].lower(), size))
+        else:
+            # nodes stand between the name and the model, ahead of the first setting
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            driven |= set(nodes[:-1] if first[0] == "x" else nodes[:4 if first[0] == "m" else 2])
     if not units:
         raise BenchError("the core holds no cap_cmim")
-    return units, parasitics
+    return units, parasitics, driven
 
 
-def capacitances(units, parasitics, unit_value):
-    """Every capacitance of the core as (a, b, farad)."""
-    return [(top, bottom, unit_value[size]) for top, bottom, size in units] + parasitics
+def capacitances(units, parasitics, unit_value, driven=None):
+    """Every capacitance of the core as (a, b, farad), with nets that float folded away.
+
+    A net that reaches no port, device or node of the network (the plate of a unit left off its
+    net) is removed by its series equivalent, C_ik C_jk / C_kk between each pair of its neighbours.
+    """
+    caps = [(top, bottom, unit_value[size]) for top, bottom, size in units] + parasitics
+    if driven is None:
+        return caps
+    kept = driven | {net for side in SIDES for net in side.values()}
+    links = {}
+    for a, b, value in caps:
+        if a != b:
+            links[(a, b) if a < b else (b, a)] = links.get((a, b) if a < b else (b, a), 0.0) + value
+    floating = sorted({net for pair in links for net in pair} - kept)
+    for net in floating:
+        neighbours = {}
+        for pair in [pair for pair in links if net in pair]:
+            other = pair[0] if pair[1] == net else pair[1]
+            neighbours[other] = links.pop(pair)
+        total = sum(neighbours.values())
+        others = sorted(neighbours)
+        for index, first in enumerate(others):
+            for second in others[index + 1:]:
+                pair = (first, second)
+                links[pair] = links.get(pair, 0.0) + neighbours[first] * neighbours[second] / total
+    return [(a, b, value) for (a, b), value in links.items()]
 
 
 def phase2_net(net, gain):
@@ -133,12 +181,15 @@ def feedback_network(caps, gain, gate=0.0):
     to the other A against it, likewise to its own and the other output (Y included) for Cf.
     Every capacitance on X counts in the total, and one to the other X twice, since that node
     moves the opposite way. gate is the OTA's input capacitance on each X.
+
+    When S2 joins the two A nodes they share their charge, so AP moves by vin C_AN / (C_AP + C_AN)
+    and AN by vin C_AP / (C_AP + C_AN). Each side's Cin/Cf is weighted by the other A's share.
     """
     nets = {net for a, b, _ in caps for net in (a, b)}
     missing = sorted({net for side in SIDES for net in side.values()} - nets)
     if missing:
         raise BenchError(f"the core netlist has no net {', '.join(missing)}")
-    gains, betas = [], []
+    gains, betas, plates = [], [], []
     for side, other in ((SIDES[0], SIDES[1]), (SIDES[1], SIDES[0])):
         cin = cf = total = 0.0
         for a, b, value in caps:
@@ -163,7 +214,8 @@ def feedback_network(caps, gain, gate=0.0):
         total += gate
         gains.append(cin / cf)
         betas.append(cf / total)
-    return sum(gains) / 2, sum(betas) / 2
+        plates.append(sum(value for a, b, value in caps if side["a"] in (a, b) and other["a"] not in (a, b) and a != b))
+    return (gains[0] * plates[1] + gains[1] * plates[0]) / (plates[0] + plates[1]), sum(betas) / 2
 
 
 # DECKS
@@ -274,7 +326,7 @@ CON OUTN 0 2.5p
 
 def ota_levels(vdd):
     outer, level = [], 1.1 + OUTER_STEP
-    while level < vdd - 0.05:
+    while level < vdd - OUTER_MARGIN:
         outer.append(round(level, 3))
         level += OUTER_STEP
     return [-level for level in reversed(outer)] + INNER_LEVELS + outer
@@ -332,33 +384,83 @@ def read_sweep(output, levels):
     return table, float(gate[0])
 
 
-def output_swing(table, beta):
-    """Differential level, each way from zero, at which the loop gain A beta falls to 1."""
-    ends = []
-    for sign in (1, -1):
-        points = sorted((sign * vout, gain) for vout, gain in table if sign * vout > 0)
-        for (inner, inner_gain), (outer, outer_gain) in zip(points, points[1:]):
-            if outer_gain * beta < 1 <= inner_gain * beta:
-                share = math.log(inner_gain * beta) / math.log(inner_gain / outer_gain)
-                ends.append(inner + share * (outer - inner))
-                break
-        else:
-            raise BenchError("ota: the loop gain stays above 1 up to the largest level swept")
-    return min(ends)
+def input_error(table, vout):
+    """Integral of dv/A from 0 to vout, with log(A) straight between the points and A constant beyond them."""
+    points = sorted(table)
+    if vout < 0 and points[0][0] >= 0:
+        return -input_error(table, -vout)
+
+    def gain_at(level):
+        if level <= points[0][0]:
+            return points[0][1]
+        for (left, left_gain), (right, right_gain) in zip(points, points[1:]):
+            if level <= right:
+                return left_gain * (right_gain / left_gain) ** ((level - left) / (right - left))
+        return points[-1][1]
+
+    low, high = sorted((0.0, vout))
+    edges = [low] + [level for level, _ in points if low < level < high] + [high]
+    total = 0.0
+    for left, right in zip(edges, edges[1:]):
+        first, last = gain_at(left), gain_at(right)
+        total += (right - left) / first if first == last else (right - left) * (1 / first - 1 / last) / math.log(last / first)
+    return total if vout >= 0 else -total
+
+
+def large_signal_gain(table, vout):
+    return vout / input_error(table, vout)
 
 
 # WHOLE CIRCUIT
 
-def whole_circuit(bench, gain, header, netlist, provided, folder, record):
+def pwl(name, points):
+    pairs = [f"{moment:.10g} {value:.10g}" for moment, value in points]
+    lines = [f"{name} pwl({pairs[0]}"]
+    lines += [f"+ {' '.join(pairs[index:index + 4])}" for index in range(1, len(pairs), 4)]
+    return lines + ["+ )"]
+
+
+def stimulus(vdd, plan=RECORD):
+    """SIG and RANGE for the record. Each cycle's level and range arrive in the middle of the p2 before its p1."""
+    if plan[0][0] != 8:
+        raise BenchError("the record must open at gain 8, the range the deck starts in")
+    signal, pin = [(0.0, plan[0][1] * FULL_SCALE / 8)], [(0.0, 0.0)]
+    for index, ((gain, level, _), (before, _, _)) in enumerate(zip(plan[1:], plan), start=1):
+        moment = index * PERIOD - PERIOD / 4
+        vin, last = level * FULL_SCALE / gain, signal[-1][1]
+        if vin != last:
+            signal += [(moment, last), (moment + EDGE, vin)]
+        if gain != before:
+            pin += [(moment, pin[-1][1]), (moment + EDGE, vdd if gain == 2 else 0.0)]
+    return pwl("VSIG SIG 0", signal) + pwl("VRANGE RANGE 0", pin)
+
+
+def whole_circuit(bench, gain, header, netlist, provided, folder, record, extra=()):
     # Sparse 1.3 in place of the KLU that benches/source.sp chooses: under KLU the operating
     # point of some runs warns of a singular matrix at a PSP noise node before gmin stepping
     # solves it, and this bench fails on that warning.
-    body = inline(ROOT / bench, provided) + [".option sparse"]
+    body = inline(ROOT / bench, provided) + [".option sparse", *extra]
     ngspice(deck(f"model bench: {bench} at gain {gain}", header, netlist, body, [("gain", gain)]), folder, Path(bench).stem)
     try:
         return pga_measure.read_record(folder / record)
     except pga_measure.MeasureError as error:
         raise BenchError(str(error)) from None
+
+
+def record_samples(record, vdd, plan=RECORD):
+    """One sample a cycle, each checked against the level and range that the record asked for."""
+    try:
+        found = pga_measure.samples(record, vdd)
+        latched = pga_measure.nominal_gains(record, found, vdd, None)
+    except pga_measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    if len(found) != len(plan):
+        raise BenchError(f"the record holds {len(found)} samples for {len(plan)} cycles")
+    for number, (sample, gain_found, (gain, level, _)) in enumerate(zip(found, latched, plan), start=1):
+        want = level * FULL_SCALE / gain
+        if gain_found != gain or abs(sample["vin"] - want) > 1e-3 * FULL_SCALE / gain:
+            raise BenchError(f"sample {number} is {sample['vin']:.6g} V at gain {gain_found}, not {want:.6g} V at gain {gain}")
+    return found
 
 
 def fit_tau(time, values, start, stop):
@@ -390,63 +492,103 @@ def fit_tau(time, values, start, stop):
     return -1 / slope
 
 
-def step_figures(record, vdd, gain):
-    """Residual offset from the zero sample, tau and t2 from the full-scale p2 step that follows it."""
+def last_index(group, gain, plan=RECORD):
+    found = [index for index, entry in enumerate(plan) if entry[2] == group and entry[0] == gain]
+    if not found:
+        raise BenchError(f"the record has no {group} sample at gain {gain}")
+    return found[-1]
+
+
+def level_index(gain, level, plan=RECORD):
+    for index, entry in enumerate(plan):
+        if entry[0] == gain and entry[1] == level and entry[2] != "settle":
+            return index
+    raise BenchError(f"the record has no {level:+g} FS sample at gain {gain}")
+
+
+def record_figures(record, found, vdd, gains, plan=RECORD):
+    """vcm, vos in each range, tau and the dead time of p2, and the clip, from the transistor record.
+
+    vos is read on the last zero of each range once the output CM has settled. tau is fitted to
+    the first +FS sample's p2, and the dead time is the part of CLK's low phase that is not
+    spent settling (non-overlap, the P2E lead and the read before it).
+    """
     try:
-        found = pga_measure.samples(record, vdd)
         time = record[next(iter(record))]
         outp, outn = pga_measure.column(record, "v(outp)"), pga_measure.column(record, "v(outn)")
-        p2 = pga_measure.column(record, "v(xdut.p2)")
+        p2, clock = pga_measure.column(record, "v(xdut.p2)"), pga_measure.column(record, "v(clk)")
         vcm = pga_measure.column(record, "v(xdut.vcm)")
     except pga_measure.MeasureError as error:
         raise BenchError(str(error)) from None
-    if len(found) < 2:
-        raise BenchError("the step record holds fewer than two samples")
-    zero, step = found[0], found[1]
-    if abs(zero["vin"]) > 1e-3 or step["vin"] < FULL_SCALE / 8 / 2:
-        raise BenchError("the step record is not a zero sample followed by a full-scale one")
+    figures = {}
+
+    # SETTLED ZEROS
+    settle = [index for index, entry in enumerate(plan) if entry[2] == "settle" and entry[0] == 8]
+    cm = [found[index]["cm"] for index in settle[-STEADY_CYCLES:]]
+    figures["cm_drift"] = max(cm) - min(cm)
+    if len(cm) < STEADY_CYCLES or figures["cm_drift"] > CM_STEADY:
+        raise BenchError(f"the output CM moves by {1000 * figures['cm_drift']:.2f} mV over the last zeros at gain 8")
+    for gain in (8, 2):
+        zero = found[last_index("settle", gain, plan)]
+        figures[f"vos{gain}"] = zero["vout"] / gains[gain] - zero["vin"]
+    figures["vcm"] = pga_measure.value_at(time, vcm, found[settle[-1]]["t_out"])
+
+    # SETTLING
+    index = level_index(8, 1.0, plan)
+    step = found[index]
     starts = [moment for moment in pga_measure.crossings(time, p2, vdd / 2, "rise") if moment < step["t_out"]]
-    if not starts or starts[-1] < zero["t_out"]:
+    if not starts or starts[-1] < found[index - 1]["t_out"]:
         raise BenchError("no p2 start before the full-scale sample")
     start = starts[-1]
+    falls = [moment for moment in pga_measure.crossings(time, clock, vdd / 2, "fall") if moment < start]
+    rises = [moment for moment in pga_measure.crossings(time, clock, vdd / 2, "rise") if moment > step["t_out"]]
+    if not falls or not rises:
+        raise BenchError("no CLK edges around the full-scale sample's p2")
     output = [high - low for high, low in zip(outp, outn)]
-    return {
-        "vos": zero["vout"] / gain - zero["vin"],
-        "tau": fit_tau(time, output, start, step["t_out"]),
-        "t2": step["t_out"] - start,
-        "vcm": pga_measure.value_at(time, vcm, zero["t_out"]),
-    }
+    figures["tau"] = fit_tau(time, output, start, step["t_out"])
+    figures["dead_time"] = (rises[0] - falls[-1]) - (step["t_out"] - start)
+    if figures["dead_time"] < 0:
+        raise BenchError("p2 settles for longer than CLK is low")
 
-
-def dc_samples(record, vdd, nominal):
-    """(vin, vout) of the 0, +FS and -FS samples of a dcgain record."""
-    try:
-        found = pga_measure.samples(record, vdd)
-    except pga_measure.MeasureError as error:
-        raise BenchError(str(error)) from None
-    pairs = [(sample["vin"], sample["vout"]) for sample in found]
-    check_dc_inputs([vin for vin, _ in pairs], nominal)
-    return pairs
-
-
-def check_dc_inputs(inputs, nominal):
-    threshold = FULL_SCALE / nominal / 2
-    if len(inputs) != 3 or not (abs(inputs[0]) < threshold / 100 and inputs[1] > threshold and inputs[2] < -threshold):
-        raise BenchError(f"gain {nominal}: expected the samples 0, +FS and -FS, found {', '.join(f'{vin:.4g}' for vin in inputs)}")
+    # CLIP
+    for name, level in (("clip_high", CLIP_LEVEL), ("clip_low", -CLIP_LEVEL)):
+        sample = found[level_index(8, level, plan)]
+        if not abs(sample["vout"]) < 0.95 * abs(sample["vin"]) * gains[8]:
+            raise BenchError(f"the output does not clip at {level:+g} FS ({sample['vout']:.4g} V)")
+        figures[name] = sample["vout"]
+    return figures
 
 
 def gain_of(pairs):
-    (_, _), (high_in, high_out), (low_in, low_out) = pairs
+    (high_in, high_out), (low_in, low_out) = pairs
     return (high_out - low_out) / (high_in - low_in)
+
+
+def full_scale_gain(found, gain, plan=RECORD, value="vout"):
+    return gain_of([(found[level_index(gain, level, plan)]["vin"], found[level_index(gain, level, plan)][value])
+                    for level in (1.0, -1.0)])
+
+
+def model_params(corner, caps, gate, record, found, vdd, plan=RECORD):
+    params = {"corner": corner}
+    params["g8"], params["beta8"] = feedback_network(caps, 8, gate)
+    params["g2"], params["beta2"] = feedback_network(caps, 2, gate)
+    params.update(record_figures(record, found, vdd, {8: params["g8"], 2: params["g2"]}, plan))
+    return params
 
 
 # MODEL
 
+PARAMS = ("g8", "g2", "beta8", "beta2", "vos8", "vos2", "tau", "dead_time", "clip_high", "clip_low", "vcm")
+
+
 def write_params(path, params, table):
     lines = [f"# saicds_pga model at {params['corner']}"]
-    for key in ("g8", "g2", "beta8", "beta2", "vos", "tau", "t2", "swing", "vcm"):
+    for key in PARAMS:
         lines.append(f"{key} {params[key]:.10g}")
-    inside = [(vout, gain) for vout, gain in table if abs(vout) <= params["swing"] + OUTER_STEP]
+    # two sweep steps beyond the clip, so that A is interpolated up to it
+    reach = max(params["clip_high"], -params["clip_low"]) + 2 * OUTER_STEP
+    inside = [(vout, gain) for vout, gain in table if abs(vout) <= reach]
     for key in ("a8", "a2"):
         lines += [f"{key} {vout:.10g} {gain:.10g}" for vout, gain in inside]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -529,6 +671,16 @@ def check_runner(runner):
             raise BenchError(f"build/model/run is older than {', '.join(newer)}: rebuild it")
 
 
+def compare(found, rows, plan=RECORD):
+    """Largest |model - transistors| of each group and gain, in % of the 2.0 Vppd full scale."""
+    worst = {}
+    for (gain, _, group), sample, (_, _, vout) in zip(plan, found, rows):
+        if group in ("in", "over"):
+            key = (group, gain)
+            worst[key] = max(worst.get(key, 0.0), 100 * abs(vout - sample["vout"]) / (2 * FULL_SCALE))
+    return worst
+
+
 def bench(runner):
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR"))
@@ -536,46 +688,49 @@ def bench(runner):
     check_runner(runner)
 
     # CAPACITORS
-    units, parasitics = core_elements(read_subckt(netlist, CORE))
+    units, parasitics, driven = core_elements(read_subckt(netlist, CORE))
     unit_value = measure_units({size for _, _, size in units}, header, folder / "units")
-    caps = capacitances(units, parasitics, unit_value)
+    caps = capacitances(units, parasitics, unit_value, driven)
     provided = provided_cells(netlist)
 
     # OTA
     table, gate = ota_sweep(header, netlist, provided, vdd, folder / "ota")
-    params = {"corner": corner}
-    params["g8"], params["beta8"] = feedback_network(caps, 8, gate)
-    params["g2"], params["beta2"] = feedback_network(caps, 2, gate)
-    params["swing"] = output_swing(table, params["beta8"])
 
-    # OFFSET AND SETTLING
-    record = whole_circuit("benches/model_step.sp", 8, header, netlist, provided, folder / "step", "model_step.txt")
-    params.update(step_figures(record, vdd, params["g8"]))
-
-    # TRANSISTOR GAIN
-    transistor = {}
-    for gain in (8, 2):
-        record = whole_circuit("benches/dcgain.sp", gain, header, netlist, provided, folder / f"gain_{gain}", "dcgain.txt")
-        transistor[gain] = dc_samples(record, vdd, gain)
+    # TRANSISTOR RECORD
+    record = whole_circuit("benches/model_step.sp", 8, header, netlist, provided, folder / "record",
+                           "model_step.txt", [*stimulus(vdd), f".param cycles={len(RECORD)}"])
+    found = record_samples(record, vdd)
 
     # MODEL
+    params = model_params(corner, caps, gate, record, found, vdd)
     write_params(folder / "model.params", params, table)
-    inputs = [(RANGE_CODE[gain], vin) for gain in (8, 2) for vin, _ in transistor[gain]]
+    inputs = [(RANGE_CODE[gain], sample["vin"]) for (gain, _, _), sample in zip(RECORD, found)]
     inputs += [(RANGE_CODE[8], vin) for vin in tone()]
     rows, thd = run_model(runner, folder / "model.params", inputs, folder)
+    modelled = [{"vin": vin, "vout": vout} for _, vin, vout in rows[:len(RECORD)]]
+
+    # FIGURES
     figures = {}
-    for index, gain in enumerate((8, 2)):
-        model_gain = gain_of([(vin, vout) for _, vin, vout in rows[3 * index:3 * index + 3]])
-        figures[f"gain_err_g{gain}_pct"] = 100 * (model_gain / gain_of(transistor[gain]) - 1)
+    worst = compare(found, rows)
+    for group, name in (("in", "inrange"), ("over", "overrange")):
+        figures[f"model_{name}_err_pct_fs"] = max(worst[(group, gain)] for gain in (8, 2))
+        for gain in (8, 2):
+            figures[f"model_{name}_err_g{gain}_pct_fs"] = worst[(group, gain)]
+    for gain in (8, 2):
+        model_gain, transistor_gain = full_scale_gain(modelled, gain), full_scale_gain(found, gain)
+        figures[f"gain_err_g{gain}_pct"] = 100 * (model_gain / transistor_gain - 1)
         figures[f"model_gain_g{gain}"] = model_gain
-        figures[f"transistor_gain_g{gain}"] = gain_of(transistor[gain])
+        figures[f"transistor_gain_g{gain}"] = transistor_gain
     figures["thd_db"] = thd
     figures["cap_gain_g8"], figures["cap_gain_g2"] = params["g8"], params["g2"]
     figures["beta_g8"], figures["beta_g2"] = params["beta8"], params["beta2"]
-    figures["vos_uv"] = 1e6 * params["vos"]
+    figures["vos_g8_uv"], figures["vos_g2_uv"] = 1e6 * params["vos8"], 1e6 * params["vos2"]
+    figures["cm_drift_mv"] = 1e3 * params["cm_drift"]
     figures["tau_ns"] = 1e9 * params["tau"]
-    figures["swing_v"] = params["swing"]
+    figures["dead_time_ns"] = 1e9 * params["dead_time"]
+    figures["clip_high_v"], figures["clip_low_v"] = params["clip_high"], params["clip_low"]
     figures["a_fs_db"] = 20 * math.log10(min(gain for vout, gain in table if abs(vout) <= FULL_SCALE + 1e-6))
+    figures["a_large_fs_db"] = 20 * math.log10(min(large_signal_gain(table, level) for level in (FULL_SCALE, -FULL_SCALE)))
     return figures
 
 

@@ -12,9 +12,12 @@ UNIT = 250e-15
 FEMTO = 1e-15
 
 
-def core_caps(path=CASES / "model_core.spice"):
-    units, parasitics = model_bench.core_elements(model_bench.read_subckt(path, "pga_core"))
-    return model_bench.capacitances(units, parasitics, {(12.86e-6, 12.86e-6): UNIT})
+def core_caps(path=CASES / "model_core.spice", text=None):
+    if text is not None:
+        path = Path(text[0]) / "core.spice"
+        path.write_text(text[1])
+    units, parasitics, driven = model_bench.core_elements(model_bench.read_subckt(path, "pga_core"))
+    return model_bench.capacitances(units, parasitics, {(12.86e-6, 12.86e-6): UNIT}, driven)
 
 
 # CAPACITANCE SUMS
@@ -49,6 +52,26 @@ def test_coupling_to_the_other_side_lowers_the_gain():
     assert more_own < plain < more_other
 
 
+def test_the_a_nodes_share_charge(tmp_path):
+    # One Cin unit of the P side on a plate of its own: AP keeps 7 units plus 10 + 4 + 3 fF and
+    # the floating plate's 250 fF in series with its 2 fF to VSS, AN keeps 8 units plus 14 fF.
+    text = (CASES / "model_core.spice").read_text().replace("X14 xn ap", "X14 xfloat ap") + ""
+    text = text.replace(".ends pga_core", "Cw21 xfloat VSS 2f\n.ends pga_core")
+    gain, _ = model_bench.feedback_network(core_caps(text=(tmp_path, text)), 8)
+    plate = 250 * 2 / 252.0
+    cap_ap, cap_an = 1750 + 17 + plate, 2014.0
+    p_gain, n_gain = (1750 + 10 - 4) / 251.0, 2006 / 251.0
+    assert gain == pytest.approx((p_gain * cap_an + n_gain * cap_ap) / (cap_ap + cap_an), rel=1e-9)
+    assert gain < (p_gain + n_gain) / 2
+
+
+def test_a_floating_net_folds_into_its_neighbours():
+    caps = model_bench.capacitances([], [("a", "f", 3.0), ("f", "b", 6.0), ("a", "b", 1.0), ("f", "vss", 2.0)],
+                                    {}, {"a", "b", "vss"})
+    found = {tuple(sorted((a, b))): value for a, b, value in caps}
+    assert found == pytest.approx({("a", "b"): 1.0 + 18 / 11, ("a", "vss"): 6 / 11, ("b", "vss"): 12 / 11})
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(BenchError, match="no such netlist"):
         model_bench.read_subckt(tmp_path / "none.spice", "pga_core")
@@ -64,8 +87,7 @@ def test_garbled_netlist_fails(tmp_path, change, message):
     path = tmp_path / "core.spice"
     path.write_text(change((CASES / "model_core.spice").read_text()))
     with pytest.raises(BenchError, match=message):
-        units, parasitics = model_bench.core_elements(model_bench.read_subckt(path, "pga_core"))
-        model_bench.feedback_network(model_bench.capacitances(units, parasitics, {(12.86e-6, 12.86e-6): UNIT}), 8)
+        model_bench.feedback_network(core_caps(path), 8)
 
 
 def test_spice_numbers():
@@ -96,55 +118,6 @@ def approach(tau, step, slew=60e-9, start=1e-6, stop=3e-6, count=400):
 def test_tau_of_a_synthetic_approach(tau, step):
     time, values = approach(tau, step)
     assert model_bench.fit_tau(time, values, 1e-6, 3e-6) == pytest.approx(tau, rel=0.01)
-
-
-def pulse(moment, rise, fall, vdd=3.3, edge=2e-9):
-    """vdd from rise to fall in every 4 us period, with linear edges."""
-    phase = moment % 4e-6
-    if phase < rise or phase > fall + edge:
-        return 0.0
-    return vdd * min(1.0, (phase - rise) / edge, (fall + edge - phase) / edge)
-
-
-def step_record(vos=30e-6, tau=40e-9, vdd=3.3):
-    """Two cycles at gain 8: a zero sample, then +FS whose p2 output approaches 1 V with tau."""
-    names = ["time", "v(outp)", "v(outn)", "v(sampp)", "v(sampn)", "v(inp)", "v(inn)",
-             "v(xdut.p1e)", "v(xdut.p2)", "v(p2e)", "v(xdut.vcm)"]
-    record = {name: [] for name in names}
-    start = 6.011e-6
-    for index in range(1, 4101):
-        moment = index * 2e-9
-        vin = 0.125 if moment > 3e-6 else 0.0
-        if moment < 2e-6 or 4e-6 <= moment < 6e-6:
-            vout = 0.0
-        elif moment < 4e-6:
-            vout = 8 * vos
-        else:
-            vout = 8 * vos + (1.0 if moment > start else 0.0) * (1 - math.exp(-(moment - start) / tau))
-        values = [moment, 1.65 + vout / 2, 1.65 - vout / 2, 1.65, 1.65, 1.65 + vin / 2, 1.65 - vin / 2,
-                  pulse(moment, -1e-9, 1.98e-6), pulse(moment, 2.01e-6, 3.99e-6), pulse(moment, 2.01e-6, 3.98e-6), 1.651]
-        for name, value in zip(names, values):
-            record[name].append(value)
-    return record
-
-
-def test_step_record_gives_offset_tau_and_t2():
-    figures = model_bench.step_figures(step_record(), 3.3, 8.0)
-    assert figures["vos"] == pytest.approx(30e-6, rel=1e-6)
-    assert figures["tau"] == pytest.approx(40e-9, rel=0.01)
-    assert figures["t2"] == pytest.approx(7.98e-6 + 2e-9 * 0.05 - 2e-9 - 6.011e-6, abs=2e-9)
-    assert figures["vcm"] == pytest.approx(1.651)
-
-
-def test_step_record_with_a_negative_offset():
-    assert model_bench.step_figures(step_record(vos=-45e-6), 3.3, 8.0)["vos"] == pytest.approx(-45e-6, rel=1e-6)
-
-
-def test_step_record_without_p2_fails():
-    record = step_record()
-    del record["v(xdut.p2)"]
-    with pytest.raises(BenchError, match="xdut.p2"):
-        model_bench.step_figures(record, 3.3, 8.0)
 
 
 def test_tau_fails_on_a_flat_output():
@@ -185,17 +158,20 @@ def test_sweep_fails_on_a_missing_level():
         model_bench.read_sweep(sweep_output([(0.0, 0.0, 0.001, 37000, 0.0)]), [0.0, 0.1])
 
 
-@pytest.mark.parametrize("positive, negative, swing", [(2.0, 1.8, 1.9), (1.8, 2.0, 1.9)])
-def test_swing_takes_the_narrower_side(positive, negative, swing):
-    # A falls from 1000 to 10 over 0.2 V, so A beta = 1 at beta = 0.01 lies halfway in log
-    table = [(0.0, 30000.0)]
-    table += [(positive, 1000.0), (positive + 0.2, 10.0), (-negative, 1000.0), (-negative - 0.2, 10.0)]
-    assert model_bench.output_swing(table, 0.01) == pytest.approx(swing, abs=1e-9)
+def test_input_error_of_a_constant_gain():
+    table = [(-1.0, 500.0), (0.0, 500.0), (1.0, 500.0)]
+    assert model_bench.input_error(table, 0.8) == pytest.approx(0.8 / 500)
+    assert model_bench.input_error(table, -1.6) == pytest.approx(-1.6 / 500)
+    assert model_bench.large_signal_gain(table, 1.6) == pytest.approx(500)
 
 
-def test_swing_fails_when_the_gain_never_falls():
-    with pytest.raises(BenchError, match="stays above 1"):
-        model_bench.output_swing([(-1.0, 30000.0), (0.0, 30000.0), (1.0, 30000.0)], 0.1)
+def test_large_signal_gain_lies_above_the_incremental_one():
+    # 1/A = exp(v ln 10)/1e4 between 0 and 1 V, integral (10 - 1) / (1e4 ln 10) at 1 V
+    table = [(0.0, 1e4), (1.0, 1e3)]
+    assert model_bench.input_error(table, 1.0) == pytest.approx(9 / (1e4 * math.log(10)), rel=1e-9)
+    assert model_bench.input_error(table, -1.0) == pytest.approx(-9 / (1e4 * math.log(10)), rel=1e-9)
+    assert model_bench.large_signal_gain(table, 1.0) == pytest.approx(1e4 * math.log(10) / 9, rel=1e-9)
+    assert model_bench.input_error(table, 1.5) == pytest.approx(9 / (1e4 * math.log(10)) + 0.5 / 1e3, rel=1e-9)
 
 
 # MODEL RUNS
@@ -215,17 +191,6 @@ def test_runner_must_be_built_after_the_model(tmp_path, monkeypatch):
         model_bench.check_runner(model_bench.MODEL_RUNNER)
     os.utime(runner, (3000, 3000))
     model_bench.check_runner(model_bench.MODEL_RUNNER)
-
-
-def test_gain_from_the_dc_samples():
-    pairs = [(0.0, 0.0002), (0.125, 1.0002), (-0.125, -0.9998)]
-    model_bench.check_dc_inputs([vin for vin, _ in pairs], 8)
-    assert model_bench.gain_of(pairs) == pytest.approx(2.0 / 0.25)
-
-
-def test_dc_samples_out_of_order_fail():
-    with pytest.raises(BenchError, match="0, \\+FS and -FS"):
-        model_bench.check_dc_inputs([0.125, 0.0, -0.125], 8)
 
 
 def test_model_output_is_read_against_its_input(tmp_path):
