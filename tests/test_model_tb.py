@@ -11,7 +11,7 @@ TESTS = Path(__file__).resolve().parent
 PARAMS = TESTS / "cases" / "model_params.txt"
 STEEP_PARAMS = TESTS / "cases" / "model_params_steep.txt"
 SOURCES = ["spectrum.sv", "saicds_pga.sv"]
-FAULTS = ["model_range_at_p1_end.patch", "model_vos_sign.patch"]
+FAULTS = ["model_range_at_p1_end.patch", "model_vos_sign.patch", "model_table_swap.patch"]
 
 RUN_PARAMS = """\
 g8 8.0
