@@ -598,11 +598,12 @@ def tone():
     return [amplitude * math.sin(2 * math.pi * THD_BIN * index / THD_POINTS) for index in range(-THD_LEAD, THD_POINTS)]
 
 
-def run_model(runner, params, inputs, folder):
-    """Model outputs as (range code, vin, vout), and thd_db of its last 4096 samples."""
+def run_model(runner, params, inputs, folder, spectrum=True):
+    """Model outputs as (range code, vin, vout), and thd_db of its last 4096 samples when asked."""
     stimulus, response = folder / "model_input.txt", folder / "model_output.txt"
     stimulus.write_text("".join(f"{code} {vin:.12g}\n" for code, vin in inputs))
-    command = shlex.split(runner) + [f"+params={params}", f"+input={stimulus}", f"+output={response}", f"+thd_bin={THD_BIN}"]
+    command = shlex.split(runner) + [f"+params={params}", f"+input={stimulus}", f"+output={response}"]
+    command += [f"+thd_bin={THD_BIN}"] if spectrum else []
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
@@ -610,7 +611,7 @@ def run_model(runner, params, inputs, folder):
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"the model runner failed (exit {result.returncode}), see {folder / 'model.log'}")
-    return read_model_output(response, inputs), read_thd(result.stdout)
+    return read_model_output(response, inputs), read_thd(result.stdout) if spectrum else None
 
 
 def read_model_output(path, inputs):
@@ -680,20 +681,50 @@ def compare(found, rows, plan=RECORD):
     return worst
 
 
-def bench(runner):
+def corner_setting():
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR"))
-    corner, vdd = environment("SIGNOFF_CORNER"), float(environment("SIGNOFF_VDD"))
-    check_runner(runner)
+    return header, netlist, folder, environment("SIGNOFF_CORNER"), float(environment("SIGNOFF_VDD"))
 
-    # CAPACITORS
+
+def network(header, netlist, vdd, folder):
+    """The core's capacitances with the cells its netlist provides, and the OTA's gain table and gate capacitance."""
     units, parasitics, driven = core_elements(read_subckt(netlist, CORE))
     unit_value = measure_units({size for _, _, size in units}, header, folder / "units")
     caps = capacitances(units, parasitics, unit_value, driven)
     provided = provided_cells(netlist)
-
-    # OTA
     table, gate = ota_sweep(header, netlist, provided, vdd, folder / "ota")
+    return caps, provided, table, gate
+
+
+def own_gain(runner):
+    """The model's gain from the capacitors and A(vout) alone, without the transistor record.
+
+    The offset is zero, tau is 1 ps so that every sample has settled, and the clip lies beyond
+    any level, so the runner gives the static output of G, beta and A.
+    """
+    header, netlist, folder, corner, vdd = corner_setting()
+    check_runner(runner)
+    caps, _, table, gate = network(header, netlist, vdd, folder)
+    params = {"corner": corner, "vos8": 0.0, "vos2": 0.0, "tau": 1e-12, "dead_time": 0.0,
+              "clip_high": 2 * vdd, "clip_low": -2 * vdd, "vcm": vdd / 2}
+    params["g8"], params["beta8"] = feedback_network(caps, 8, gate)
+    params["g2"], params["beta2"] = feedback_network(caps, 2, gate)
+    write_params(folder / "model_own.params", params, table)
+    inputs = [(RANGE_CODE[gain], sign * FULL_SCALE / gain) for gain in (8, 2) for sign in (1, -1)]
+    rows, _ = run_model(runner, folder / "model_own.params", inputs, folder, spectrum=False)
+    figures = {}
+    for index, gain in enumerate((8, 2)):
+        figures[f"model_gain_g{gain}"] = gain_of([(vin, vout) for _, vin, vout in rows[2 * index:2 * index + 2]])
+        figures[f"cap_gain_g{gain}"] = params[f"g{gain}"]
+    return figures
+
+
+def bench(runner):
+    header, netlist, folder, corner, vdd = corner_setting()
+    check_runner(runner)
+
+    caps, provided, table, gate = network(header, netlist, vdd, folder)
 
     # TRANSISTOR RECORD
     record = whole_circuit("benches/model_step.sp", 8, header, netlist, provided, folder / "record",
@@ -737,10 +768,12 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runner", default=MODEL_RUNNER,
                         help="command that runs the model, before its plusargs")
+    parser.add_argument("--own-gain", action="store_true",
+                        help="only the model's gain from the capacitors and A(vout), without the transistor record")
     options = parser.parse_args(arguments)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        figures = bench(options.runner)
+        figures = own_gain(options.runner) if options.own_gain else bench(options.runner)
     except BenchError as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

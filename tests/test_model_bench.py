@@ -447,3 +447,18 @@ def test_compare_keeps_the_worst_of_each_group(first, second):
     rows = [(0, 0.0, 1.0 + first), (0, 0.0, -1.0 - second), (0, 0.0, 2.02), (1, 0.0, 0.9999), (0, 0.0, 2.0)]
     worst = model_bench.compare(found, rows, plan)
     assert worst == pytest.approx({("in", 8): 100 * 0.004 / 2, ("over", 8): 100 * 0.02 / 2, ("in", 2): 100 * 1e-4 / 2})
+
+
+def test_own_gain_from_made_up_capacitors_and_table(tmp_path, monkeypatch, built_runner):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", str(CASES / "model_core.spice")),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "made_up"), ("SIGNOFF_VDD", "3.3")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(model_bench, "measure_units", lambda sizes, header, folder: {size: UNIT for size in sizes})
+    monkeypatch.setattr(model_bench, "ota_sweep", lambda *arguments: (MADE_UP_TABLE, MADE_UP_GATE))
+    monkeypatch.setattr(model_bench, "whole_circuit", lambda *arguments: pytest.fail("no record for the own gain"))
+    figures = model_bench.own_gain(built_runner)
+    for gain in (8, 2):
+        full_scale = 1.0 / gain
+        want = (made_up_output(full_scale, gain) - made_up_output(-full_scale, gain)) / (2 * full_scale)
+        assert figures[f"model_gain_g{gain}"] == pytest.approx(want, rel=1e-8)
+        assert figures[f"model_gain_g{gain}"] < 0.99 * MADE_UP_NETWORK[gain][0]
