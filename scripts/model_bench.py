@@ -257,9 +257,7 @@ def deck(title, header, netlist, body, params=()):
     return "\n".join(lines + [".end", ""])
 
 
-# Under KLU an operating point can warn of a singular matrix at a PSP noise node and then solve
-# it by gmin stepping. That warning is no failure, and a point left unsolved aborts the run.
-FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
+FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
 
 
 def ngspice(text, folder, name):
@@ -438,7 +436,10 @@ def stimulus(vdd, plan=RECORD):
 
 
 def whole_circuit(bench, gain, header, netlist, provided, folder, record, extra=()):
-    body = inline(ROOT / bench, provided) + list(extra)
+    # Sparse 1.3 in place of the KLU that benches/source.sp chooses: under KLU the operating
+    # point of some runs warns of a singular matrix at a PSP noise node before gmin stepping
+    # solves it, and this bench fails on that warning.
+    body = inline(ROOT / bench, provided) + [".option sparse", *extra]
     ngspice(deck(f"model bench: {bench} at gain {gain}", header, netlist, body, [("gain", gain)]), folder, Path(bench).stem)
     try:
         return pga_measure.read_record(folder / record)
