@@ -438,7 +438,8 @@ def stimulus(vdd, plan=RECORD):
 def whole_circuit(bench, gain, header, netlist, provided, folder, record, extra=()):
     # Sparse 1.3 in place of the KLU that benches/source.sp chooses: under KLU the operating
     # point of some runs warns of a singular matrix at a PSP noise node before gmin stepping
-    # solves it, and this bench fails on that warning.
+    # solves it, and this bench fails on that warning. Neither solver is a cure for the NaN
+    # stop that the record can meet while the output slews to a gain-2 over-range level.
     body = inline(ROOT / bench, provided) + [".option sparse", *extra]
     ngspice(deck(f"model bench: {bench} at gain {gain}", header, netlist, body, [("gain", gain)]), folder, Path(bench).stem)
     try:
