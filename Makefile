@@ -15,7 +15,7 @@ endif
 endif
 DATASHEET_LABEL = signoff sim at $(shell git describe --always --dirty 2>/dev/null || echo "a tree outside git")
 
-.PHONY: sim datasheet layout layout-png test unit model-test model rules signoff crossings netlist clean tools-sim tools-layout tools-model
+.PHONY: sim datasheet layout layout-png pn-table test unit model-test model rules signoff crossings netlist clean tools-sim tools-layout tools-model
 
 # Wave bench at the typical corner in both ranges, with the staircase and sine plot
 sim: tools-sim layout
@@ -59,6 +59,11 @@ tools-layout:
 
 layout-png: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/pga_core.gds -o doc/pga_core_layout.png
+
+# P/N balance of the extracted core
+pn-table: layout
+	$(SIGNOFF) extract signoff/pga_core.toml
+	$(PYTHON) scripts/pn_table.py build/extracted/pga_core.spice --run "$(shell git describe --always --dirty 2>/dev/null || echo "a tree outside git")" -o doc/pn_table.rst
 
 test: unit model-test rules signoff
 
