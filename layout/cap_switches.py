@@ -50,16 +50,23 @@ def channel(column):
 Y_VDD, Y_VSS, Y_OUT = -2.2, -4.6, -6.5
 Y_BUS = {"p2b": -7.7, "p2": -9.1, "p1b": -10.5, "p1": -11.9, "vcm": -13.5}
 Y_Z = -15.3
-Y_XP, Y_XN = ARRAY_TOP + 1.0, ARRAY_TOP + 6.0      # centres of the two X lines above the ring
+Y_UPPER, Y_SHIELD, Y_LOWER = -17.7, -21.35, -25.0   # the two X lines above the ring and their shield
+Y_HOP = ARRAY_TOP - 2.65
+X_CROSS = 5.0
+TWIST = 9.0
+SHIELD_END = 12.0
 PLANE_X = 81.0
 
 # BOTTOM REGION
-Y_CORRIDOR = {"YP": ARRAY_BOTTOM - 1.0, "YN": ARRAY_BOTTOM - 2.2, "AN": ARRAY_BOTTOM - 3.4,
-              "AP": ARRAY_BOTTOM - 4.6}
-Y_PORT = {"p1e": ARRAY_BOTTOM - 6.0, "p1eb": ARRAY_BOTTOM - 7.2, "rng": ARRAY_BOTTOM - 8.4,
-          "rngb": ARRAY_BOTTOM - 9.6}
-Y_VDD_LOW = ARRAY_BOTTOM - 11.0
-Y_EDGE = ARRAY_BOTTOM - 12.0
+# Every corridor bus lies between two VSS lines, and the last of these keeps the ports apart.
+Y_CORRIDOR = {"YP": ARRAY_BOTTOM - 1.0, "YN": ARRAY_BOTTOM - 3.0, "AP": ARRAY_BOTTOM - 5.0,
+              "AN": ARRAY_BOTTOM - 7.0}
+Y_CORRIDOR_SHIELDS = [ARRAY_BOTTOM - 2.0, ARRAY_BOTTOM - 4.0, ARRAY_BOTTOM - 6.0, ARRAY_BOTTOM - 8.0]
+CORRIDOR_SHIELD_X = 72.0
+Y_PORT = {"p1e": ARRAY_BOTTOM - 9.4, "p1eb": ARRAY_BOTTOM - 10.6, "rng": ARRAY_BOTTOM - 11.8,
+          "rngb": ARRAY_BOTTOM - 13.0}
+Y_VDD_LOW = ARRAY_BOTTOM - 14.4
+Y_EDGE = ARRAY_BOTTOM - 15.4
 
 # SWITCH COLUMNS
 # Written for the P side (x < 0). The N side is its mirror image with the nets renamed.
@@ -82,11 +89,11 @@ SWITCHES = [
     Switch("XS5P", "OUTP", "YP", "p2", "p2b", 2.0, 4.0, -70.0),
     Switch("XS4P", "vcm", "YP", "p1", "p1b", 2.0, 4.0, -82.0),
     Switch("XS1P", "INP", "AP", "p1", "p1b", 4.0, 8.0, -102.0),
-    Switch("XS2", "AP", "AN", "p2", "p2b", 4.0, 8.0, -120.0),
+    Switch("XS2", "AP", "AN", "p2", "p2b", 2.0, 4.0, -120.0),
 ]
 MIRROR = {"OUTP": "OUTN", "XN": "XP", "ZP": "ZN", "YP": "YN", "INP": "INN", "AP": "AN", "AN": "AP"}
 Side = namedtuple("Side", "sign names switches")
-SIDES = [Side(1, {}, SWITCHES), Side(-1, MIRROR, [s for s in SWITCHES if s.name != "XS2"])]
+SIDES = [Side(1, {}, SWITCHES), Side(-1, MIRROR, SWITCHES)]
 
 
 class Pen:
@@ -213,89 +220,91 @@ def draw_array(pen):
         pen.box("Metal5", x - 1.0, yr(0) + M5_HALF, x + 1.0, ARRAY_TOP - 1.2)
 
 
+def mirrored(net):
+    return {"XN": "XP", "XP": "XN", "ZP": "ZN", "ZN": "ZP"}.get(net, net)
+
+
 def draw_top_plates(pen):
     tm1 = "TopMetal1"
 
     # X BUSES IN THE CHANNELS
-    # Only the channels between input units carry X. The centre columns hold Cx and Cf.
-    buses = [(0, "XN", Y_XN + 1.0, [(1, 1), (4, 1)]),
-             (1, "XP", Y_XP + 1.0, [(1, 2), (2, 1), (3, 1), (4, 2)]),
-             (5, "XN", ARRAY_TOP - 1.7, [(2, 5), (3, 5), (1, 6), (4, 6)]),
-             (6, "XP", Y_XP + 1.0, [(2, 6), (3, 6)])]
-    for left, net, top, touched in buses:
-        x = channel(left)
-        bottom = min(yr(row) for row, _ in touched) - 2.0
-        for row, column in touched:
-            unit_at(row, column, net)
-            plate = xc(column) + (TOP_HALF - 1.0 if column <= left else 1.0 - TOP_HALF)
-            pen.box(tm1, plate, yr(row) - 2.0, x, yr(row) + 2.0)
-        pen.vline(tm1, x, bottom, top, 2.0)
-
-    # P SIDE GROUP ENCLOSED BY XP
-    # Cf and the two middle Cin units of column 2 are ringed by XP plates, so a TopMetal2
-    # jumper takes them over the XP bus to the XN bus.
-    for row, column in ((2, 2), (3, 2), (2, 3)):
-        unit_at(row, column, "XN")
-    pen.box(tm1, xc(2) + TOP_HALF - 1.0, yr(2) - 1.0, xc(3) - TOP_HALF + 1.0, yr(2) + 1.0)
-    pen.box(tm1, xc(2) - 2.0, yr(3), xc(2) + 2.0, yr(2))
-    middle = (yr(2) + yr(3)) / 2
-    pen.hline("TopMetal2", middle, channel(0) - 1.0, xc(2) + 1.0, 2.0)
-    for x in (channel(0), xc(2)):
-        pen.square("TopVia2", x, middle, 0.9)
-
-    # N SIDE UNITS OF COLUMN 5
-    for row, column in ((1, 5), (3, 4), (4, 5)):
-        unit_at(row, column, "XP")
-    x = channel(4)
-    pen.box(tm1, x - 1.0, yr(1) + TOP_HALF, xc(5) - TOP_HALF + 2.0, yr(1) + TOP_HALF + 2.0)
-    pen.box(tm1, xc(5) - TOP_HALF, yr(1) + TOP_HALF - 1.0, xc(5) - TOP_HALF + 2.0, yr(1) + TOP_HALF)
-    pen.vline(tm1, x, yr(1) + TOP_HALF, Y_XP + 1.0, 2.0)
-    # Cf of the N side reaches its neighbour down the channel, past one corner of a Cx plate.
-    pen.box(tm1, xc(4) + TOP_HALF - 1.0, yr(3) - TOP_HALF, x - 1.0, yr(3) - TOP_HALF + 2.0)
-    pen.vline(tm1, x, yr(4) + TOP_HALF - 2.0, yr(3) - TOP_HALF + 2.0, 2.0)
-    pen.box(tm1, x + 1.0, yr(4) + TOP_HALF - 2.0, xc(5) - TOP_HALF + 1.0, yr(4) + TOP_HALF)
-    pen.box(tm1, xc(5) + 2.0, yr(4) - 8.0, xc(5) + 4.0, yr(4) - TOP_HALF + 1.0)
-    pen.box(tm1, xc(5) + 2.0, yr(4) - 10.0, channel(6) + 1.0, yr(4) - 8.0)
-    pen.vline(tm1, channel(6), yr(4) - 10.0, yr(3), 2.0)
+    # The P half (columns 1 to 3) is drawn and mirrored with the nets swapped. A plate joins the
+    # bus of its net in the channel beside it.
+    left_buses = {0: "XP", 1: "XN", 2: "XP"}
+    for sign in (-1, 1):
+        for left, base in left_buses.items():
+            channel_index = left if sign < 0 else COLUMNS - 2 - left
+            net = base if sign < 0 else mirrored(base)
+            x = channel(channel_index)
+            touched = [(unit.row, unit.column) for unit in UNITS
+                       if unit.top == net and unit.column in (channel_index, channel_index + 1)]
+            bottom = min(yr(row) for row, _ in touched) - 2.0
+            for row, column in touched:
+                unit_at(row, column, net)
+                plate = xc(column) + (TOP_HALF - 1.0 if column <= channel_index else 1.0 - TOP_HALF)
+                pen.box(tm1, plate, yr(row) - 2.0, x, yr(row) + 2.0)
+            if net == ("XN" if sign < 0 else "XP"):
+                # The bus of the upper line hops the lower line and the shield in TopMetal2.
+                pen.vline(tm1, x, bottom, Y_HOP + 0.95, 2.0)
+                pen.vline("TopMetal2", x, Y_HOP - 0.95, Y_UPPER + 0.95, 2.0)
+                pen.square("TopVia2", x, Y_HOP, 0.9)
+                pen.square("TopVia2", x, Y_UPPER, 0.9)
+            else:
+                pen.vline(tm1, x, bottom, Y_LOWER + 1.0, 2.0)
 
     # X LINES ABOVE THE RING
-    # XN runs above XP. XN from column 5 and the XP crossing each hop the other line in TopMetal2.
-    pen.hline(tm1, Y_XP, channel(1) - 1.0, -COLUMN_X - INNER["XN"] + 0.82, 2.0)
-    pen.hline(tm1, Y_XN, COLUMN_X + INNER["XN"] - 0.82, channel(5) + 1.0, 2.0)
-    for x, low, high in ((channel(5), ARRAY_TOP - 2.65, Y_XN), (5.0, Y_XP, -16.3)):
-        pen.vline("TopMetal2", x, low - 0.95, high + 0.95, 2.0)
-        pen.square("TopVia2", x, low, 0.9)
-        pen.square("TopVia2", x, high, 0.9)
+    # Each half has its own X on the upper line and the other X on the lower line, with a VSS
+    # shield between. XP changes sides in TopMetal1 and XN in TopMetal2 where they cross.
+    drop = -(COLUMN_X + INNER["XN"])
+    for sign in (-1, 1):
+        pen.hline(tm1, Y_UPPER, sign * (drop + 0.82), sign * (X_CROSS - 1.0), 2.0)
+        pen.hline(tm1, Y_LOWER, sign * (channel(COLUMNS - 2) + 1.0), sign * (TWIST - 1.0), 2.0)
+        pen.hline(tm1, Y_SHIELD, sign * (drop + 0.82), sign * SHIELD_END, 2.0)
+        for x in (sign * 30.0, sign * 60.0):
+            pen.via(x, Y_SHIELD, "Metal5", "TopMetal1")
+    pen.vline(tm1, X_CROSS, Y_SHIELD - 1.0, Y_UPPER, 2.0)
+    pen.hline(tm1, Y_SHIELD, -TWIST - 1.0, X_CROSS + 1.0, 2.0)
+    pen.vline(tm1, -TWIST, Y_LOWER, Y_SHIELD, 2.0)
+    pen.vline("TopMetal2", -X_CROSS, Y_LOWER - 1.0, Y_UPPER + 0.95, 2.0)
+    pen.hline("TopMetal2", Y_LOWER, -X_CROSS - 1.0, TWIST + 1.0, 2.0)
+    pen.square("TopVia2", -X_CROSS, Y_UPPER, 0.9)
+    pen.square("TopVia2", TWIST, Y_LOWER, 0.9)
 
     # CENTRE CAPACITORS (Cx TOP PLATES)
-    # Each Cx plate drops through a tab and a Metal5 island to a Metal4 track in the centre gap,
-    # which climbs to the Z buses. (row, column, net, tab direction, via height, jog layer)
+    # Each Cx plate drops through a tab and a Metal5 island to the Metal4 track of its net in the
+    # centre gap, which climbs to the Z buses. Row 3 crosses the other track in Metal3, the P half
+    # below the row and the N half above it. (row, net on the P half, tab direction, via height,
+    # jog layer)
     tracks = {"ZP": -0.9, "ZN": 0.9}
-    drops = [(1, 3, "ZP", 1, yr(1) + 9.0, "Metal4"), (1, 4, "ZN", 1, yr(1) + 9.0, "Metal4"),
-             (3, 3, "ZP", -1, yr(3) - 9.0, "Metal4"), (4, 3, "ZN", -1, yr(4) - 8.3, "Metal3"),
-             (4, 4, "ZP", -1, yr(4) - 9.2, "Metal3")]
-    for row, column, net, direction, y, jog in drops:
-        unit_at(row, column, net)
-        x = 4.0 if column > (COLUMNS - 1) / 2 else -4.0
-        pen.box(tm1, x - 1.0, yr(row) + direction * (TOP_HALF - 1.0), x + 1.0, y + direction * 0.63)
-        pen.via(x, y, jog, "TopMetal1")
-        pen.hline(jog, y, x, tracks[net], 0.6 if jog == "Metal4" else 0.3)
-        if jog == "Metal3":
-            pen.via(tracks[net], y, "Metal3", "Metal4")
-    unit_at(2, 4, "ZN")
-    pen.box(tm1, xc(4) - 2.0, yr(2), xc(4) + 2.0, yr(1))
+    drops = [(1, "ZP", 1, yr(1) + 9.0, "Metal4"), (4, "ZP", -1, yr(4) - 9.0, "Metal4"),
+             (3, "ZN", -1, yr(3) - 9.0, "Metal3")]
+    lows = {}
+    for sign, column in ((-1, (COLUMNS - 1) // 2), (1, COLUMNS // 2)):
+        for row, base, direction, y, jog in drops:
+            net = base if sign < 0 else mirrored(base)
+            if jog == "Metal3" and sign > 0:
+                direction, y = 1, yr(row) + 9.0
+            unit_at(row, column, net)
+            x = sign * 4.0
+            pen.box(tm1, x - 1.0, yr(row) + direction * (TOP_HALF - 1.0), x + 1.0, y + direction * 0.63)
+            pen.via(x, y, jog, "TopMetal1")
+            pen.hline(jog, y, x, tracks[net], 0.6 if jog == "Metal4" else 0.3)
+            if jog == "Metal3":
+                pen.via(tracks[net], y, "Metal3", "Metal4")
+            lows[net] = min(lows.get(net, y), y)
     for net, x in tracks.items():
-        low = min(y for _, _, n, _, y, _ in drops if n == net)
-        pen.vline("Metal4", x, low - 0.3, Y_Z + 0.3, 0.6)
+        pen.vline("Metal4", x, lows[net] - 0.3, Y_Z + 0.3, 0.6)
 
 
 # TOP REGION
 
 def draw_top_region(pen):
     # CROSSING WIRES AND THEIR BUSES
-    ends = {"XN": Y_XN, "XP": -17.3, "OUTP": Y_OUT - 0.5, "OUTN": Y_OUT - 0.5,
+    ends = {"XN": Y_UPPER, "XP": Y_UPPER, "OUTP": Y_OUT - 0.5, "OUTN": Y_OUT - 0.5,
             "VSS": Y_VSS - 1.0, "VDD": Y_VDD - 1.0, **{net: y for net, y in Y_BUS.items()}}
     for net, x, layer, width in CROSSINGS:
+        if layer == "TopMetal1" and net == "VSS":
+            continue
         pen.vline(layer, x, ends[net], BOUNDARY_Y, width)
         sign = -1 if x < 0 else 1
         if net in Y_BUS:
@@ -316,19 +325,22 @@ def draw_top_region(pen):
 
     # VSS PLANE
     # Metal5 under the X lines shields them from every bus of this region.
+    drop = COLUMN_X + INNER["XN"]
     plane = region(-PLANE_X, ARRAY_TOP - 1.32, PLANE_X, -KEEPOUT_METAL)
-    for x, y in ((COLUMN_X + INNER["XN"], Y_XN), (-(COLUMN_X + INNER["XN"]), Y_XP)):
-        plane -= region(x - 0.91, y - 0.91, x + 0.91, y + 0.91)
+    for x in (drop, -drop):
+        plane -= region(x - 0.91, Y_UPPER - 0.91, x + 0.91, Y_UPPER + 0.91)
     pen.cell.shapes(pen.layer("Metal5")).insert(plane)
 
     # X drops into the switch columns
-    pen.via(COLUMN_X + INNER["XN"], Y_XN, "Metal3", "TopMetal1")
-    pen.via(-(COLUMN_X + INNER["XN"]), Y_XP, "Metal3", "TopMetal1")
+    for x in (drop, -drop):
+        pen.via(x, Y_UPPER, "Metal3", "TopMetal1")
 
-    # TopMetal1 VSS shields beside the X crossings
-    for x in (-8.7, 0.0, 8.7):
-        pen.vline("TopMetal1", x, -17.3, -KEEPOUT_METAL, 2.0)
-        pen.via(x, -16.4, "Metal5", "TopMetal1")
+    # TopMetal1 VSS shields beside the X crossings, on up to the input pair
+    for _, x, layer, width in CROSSINGS:
+        if layer == "TopMetal1" and _ == "VSS":
+            low = Y_UPPER - 1.0 if x == 0.0 else Y_UPPER + 2.7
+            pen.vline(layer, x, low, BOUNDARY_Y, width)
+            pen.via(x, low + 1.2 if x == 0.0 else low + 1.0, "Metal5", "TopMetal1")
 
 
 # SWITCH COLUMNS
@@ -354,12 +366,19 @@ def draw_column(pen, side):
         draw_switch(pen, side, gx, box, hline, switch, points)
 
     # TRACKS
-    sources = {"OUTP": Y_OUT, "INP": Y_EDGE, "XN": Y_XN if side.sign > 0 else Y_XP, "ZP": Y_Z,
+    sources = {"OUTP": Y_OUT, "INP": Y_EDGE, "XN": Y_UPPER, "ZP": Y_Z,
                **Y_BUS, **Y_PORT}
     for net, ys in points.items():
         local = OUTER.get(net, INNER.get(net))
         corridor = Y_CORRIDOR.get(name(net))
         source = corridor if net in ("YP", "AP", "AN") else sources[net]
+        if net == "AN":
+            # The inner A track passes the outer A bus in Metal4.
+            step = Y_CORRIDOR["AP"] + 1.0
+            vline("Metal4", local, source - 0.3, step + 0.3, 0.6)
+            pen.via(gx(local), step, "Metal3", "Metal4")
+            pen.via(gx(local), source, "Metal3", "Metal4")
+            source = step
         vline("Metal3", local, min(ys + [source]) - 0.2, max(ys + [source]) + 0.2, 0.4)
         if net in Y_BUS or net in Y_PORT or net == "ZP":
             pen.via(gx(local), source, "Metal3", "Metal4")
@@ -445,6 +464,14 @@ def draw_bottom_region(pen):
         ends[net].append(x)
     for net, xs in ends.items():
         pen.hline("Metal3", Y_CORRIDOR[net], min(xs) - 0.5, max(xs) + 0.5, 0.6)
+
+    # CORRIDOR SHIELDS
+    # VSS lines in Metal3 under a Metal5 plane, tied at the channel centres, where no track runs.
+    for y in Y_CORRIDOR_SHIELDS:
+        pen.hline("Metal3", y, -CORRIDOR_SHIELD_X, CORRIDOR_SHIELD_X, 0.4)
+        for column in range(COLUMNS - 1):
+            pen.via(channel(column), y, "Metal3", "Metal5")
+    pen.box("Metal5", -PLANE_X, yr(ROWS - 1) - M5_HALF, PLANE_X, min(Y_CORRIDOR_SHIELDS) - 0.5)
 
     # PORT BUSES
     for net, y in Y_PORT.items():

@@ -13,7 +13,7 @@ KEEPOUT_DEVICE = 3.0   # um, wells, active, poly and implants
 
 # NET CROSSINGS
 # (net, x centre in um, layer, width in um). The supplies cross on both sides, so each half can
-# feed both of its sides.
+# feed both of its sides. The TopMetal1 VSS lines are the shields beside the X crossings.
 CROSSINGS = [
     ("XN", -5.0, "TopMetal1", 2.0),
     ("XP", 5.0, "TopMetal1", 2.0),
@@ -28,4 +28,7 @@ CROSSINGS = [
     ("VSS", 60.0, "Metal2", 4.0),
     ("VDD", -70.0, "Metal2", 4.0),
     ("VDD", 70.0, "Metal2", 4.0),
+    ("VSS", -8.7, "TopMetal1", 2.0),
+    ("VSS", 0.0, "TopMetal1", 2.0),
+    ("VSS", 8.7, "TopMetal1", 2.0),
 ]

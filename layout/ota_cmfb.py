@@ -255,6 +255,8 @@ def draw(layout, cell):
     # the rows can pass under the VSS rail to reach VDD.
     for net in ["VSS", "VDD"]:
         for x, layer, width in cross[net]:
+            if layer == "TopMetal1":
+                continue
             half.metal(layer, x - width / 2, y, x + width / 2, y + 4.3)
             half.via(x, y + 2.5, "Metal2", "Metal3", columns=8, rows=4)
     phase_lines = {}
@@ -272,36 +274,39 @@ def draw(layout, cell):
     half.tap_strip("ptap1", "VSS", -ring_x, ring_x, 3.5)
 
     # INPUT PAIR
-    # Two rows, ABBA BAAB over ABBA swapped, in a well of its own tied to the tail. The end
-    # dummies have gate, source and drain on the tail, so LVS drops them. The tail bus runs in
-    # the middle of each row, so each X track lies beside the drain bus of its own side only.
+    # Two rows, ABBA BAAB over its P/N swap, in a well of its own tied to the tail. The end
+    # dummies have gate, source and drain on the tail, so LVS drops them. XN gates meet below
+    # each row and XP gates above it, so each X has one outer and one middle track, and each
+    # track lies beside the drain bus of its own side.
     well_y1 = 5.5
     half.tap_strip("ntap1", "tail", -14.2, 14.2, 6.0)
     pair = {
         "A": ("XN", "tail", "foldp", -1),
         "B": ("XP", "tail", "foldn", 1),
-        "a": ("XN", "tail", "foldp", 1),
-        "b": ("XP", "tail", "foldn", -1),
         "D": ("tail", "tail", "tail", 0),
     }
     y_row1 = 9.5
     half.row("pmosHV", 0.5, 20.0, 2, y_row1, "DABBABAABD", pair, ["foldp", "tail", "foldn"])
-    y_row2 = y_row1 + 10.0 + ROW_GAP
-    half.row("pmosHV", 0.5, 20.0, 2, y_row2, "DbaababbaD", pair, ["foldn", "tail", "foldp"])
+    y_row2 = y_row1 + 10.0 + ROW_GAP + 0.8
+    half.row("pmosHV", 0.5, 20.0, 2, y_row2, "DBAABABBAD", pair, ["foldp", "tail", "foldn"])
     y_tap = y_row2 + 10.0 + TRACK_OFFSET + 1.2
     half.tap_strip("ntap1", "tail", -14.2, 14.2, y_tap)
     half.rect(NWELL, -14.6, well_y1, 14.6, y_tap + 1.24)
 
-    # XP and XN come down from TopMetal1 next to the pair and stop at its gate tracks.
-    xn_low = y_row1 - TRACK_OFFSET
-    xn_high = y_row2 + 10.0 + TRACK_OFFSET
-    xp_mid = y_row1 + 10.0 + TRACK_OFFSET
-    for net, top, stops in [("XN", xn_high, [xn_low, xn_high]), ("XP", xp_mid, [xp_mid])]:
+    # XP and XN come up in TopMetal1 beside the pair and stop at its gate tracks. Both risers
+    # reach the top track, so they pass over the same buses.
+    top = y_row2 + 10.0 + TRACK_OFFSET
+    stops = {"XN": [y_row1 - TRACK_OFFSET, y_row2 - TRACK_OFFSET],
+             "XP": [y_row1 + 10.0 + TRACK_OFFSET, top]}
+    for net in ("XN", "XP"):
         x, layer, width = cross[net][0]
         half.metal(layer, x - width / 2, y, x + width / 2, top + 0.82)
-        for stop in stops:
+        for stop in stops[net]:
             half.via(x, stop, "Metal2", "TopMetal1", columns=2, rows=1)
             half.bus(net, stop, 0.4, [x], trunk=False)
+    for x, layer, width in cross["VSS"]:
+        if layer == "TopMetal1":
+            half.metal(layer, x - width / 2, y, x + width / 2, top + 0.82)
 
     # TAIL, PMOS SOURCES AND CASCODES
     # One well on VDD. The 30 um rows take a tie above and below for LU.a.

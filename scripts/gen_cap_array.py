@@ -9,12 +9,14 @@ UNIT_UM = 12.86  # 250 fF of cap_cmim with its edge term
 
 # PLACEMENT
 # Rows top to bottom. I: Cin, F: Cf, X: Cx; p and n name the output side that the unit serves.
-# The pattern is point-symmetric, and Fp and Fn sit on either side of the centre.
+# Each row is its own mirror image with p and n swapped, as the core is, and every group shares
+# its centroid with its partner: Cin at the array's centre, Cf with Cx at the centre of the
+# middle columns.
 ACTIVE = [
-    "Ip In Xp Xn In Ip",
-    "In Ip Fp Xn Ip In",
-    "In Ip Xp Fn Ip In",
-    "Ip In Xn Xp In Ip",
+    "Ip In Xp Xn Ip In",
+    "In Ip Fn Fp In Ip",
+    "In Ip Xn Xp In Ip",
+    "Ip In Xp Xn Ip In",
 ]
 
 # Top plate (PLUS) on the OTA input side, bottom plate on the driven node.
