@@ -262,13 +262,13 @@ def draw_top_plates(pen):
         pen.hline(tm1, Y_SHIELD, sign * (drop + 0.82), sign * SHIELD_END, 2.0)
         for x in (sign * 30.0, sign * 60.0):
             pen.via(x, Y_SHIELD, "Metal5", "TopMetal1")
-    pen.vline(tm1, X_CROSS, Y_SHIELD - 1.0, Y_UPPER, 2.0)
+    pen.vline("TopMetal2", X_CROSS, Y_SHIELD - 0.95, Y_UPPER + 0.95, 2.0)
     pen.hline(tm1, Y_SHIELD, -TWIST - 1.0, X_CROSS + 1.0, 2.0)
     pen.vline(tm1, -TWIST, Y_LOWER, Y_SHIELD, 2.0)
-    pen.vline("TopMetal2", -X_CROSS, Y_LOWER - 1.0, Y_UPPER + 0.95, 2.0)
-    pen.hline("TopMetal2", Y_LOWER, -X_CROSS - 1.0, TWIST + 1.0, 2.0)
-    pen.square("TopVia2", -X_CROSS, Y_UPPER, 0.9)
-    pen.square("TopVia2", TWIST, Y_LOWER, 0.9)
+    pen.vline("TopMetal2", -X_CROSS, Y_LOWER - 0.95, Y_UPPER + 0.95, 2.0)
+    pen.hline(tm1, Y_LOWER, -X_CROSS - 1.0, TWIST, 2.0)
+    for x, y in ((X_CROSS, Y_UPPER), (X_CROSS, Y_SHIELD), (-X_CROSS, Y_UPPER), (-X_CROSS, Y_LOWER)):
+        pen.square("TopVia2", x, y, 0.9)
 
     # CENTRE CAPACITORS (Cx TOP PLATES)
     # Each Cx plate drops through a tab and a Metal5 island to the Metal4 track of its net in the
