@@ -63,8 +63,9 @@ Y_CORRIDOR = {"YP": ARRAY_BOTTOM - 1.0, "YN": ARRAY_BOTTOM - 3.0, "AP": ARRAY_BO
               "AN": ARRAY_BOTTOM - 7.0}
 Y_CORRIDOR_SHIELDS = [ARRAY_BOTTOM - 2.0, ARRAY_BOTTOM - 4.0, ARRAY_BOTTOM - 6.0, ARRAY_BOTTOM - 8.0]
 CORRIDOR_SHIELD_X = 72.0
-Y_PORT = {"p1e": ARRAY_BOTTOM - 9.4, "p1eb": ARRAY_BOTTOM - 10.6, "rng": ARRAY_BOTTOM - 11.8,
-          "rngb": ARRAY_BOTTOM - 13.0}
+# The range lines are static, so they lie next to the corridors and the p1e pair beyond them.
+Y_PORT = {"rng": ARRAY_BOTTOM - 9.4, "rngb": ARRAY_BOTTOM - 10.6, "p1eb": ARRAY_BOTTOM - 11.8,
+          "p1e": ARRAY_BOTTOM - 13.0}
 Y_VDD_LOW = ARRAY_BOTTOM - 14.4
 Y_EDGE = ARRAY_BOTTOM - 15.4
 
