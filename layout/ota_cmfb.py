@@ -137,22 +137,30 @@ class Half:
                    edge + side * (BAR_START + BAR_HEIGHT / 2 + 0.08))
 
     def row(self, kind, l, w, ng, y0, pattern, nets, buses, gap=0.8, x_center=0.0):
-        """Draws a row of equal instances centred on x_center.
+        """Draws a row of instances centred on x_center.
 
         pattern holds one key an instance into nets, which maps it to (gate, source, drain,
-        gate side), with side +1 for a bar above the row, -1 below and 0 for a dummy. buses
-        lists the nets whose Metal2 buses run over the active, from the bottom up.
+        gate side), with side +1 for a bar above the row, -1 below and 0 for a dummy. A dummy
+        is one finger of the unit. buses lists the nets whose Metal2 buses run over the
+        active, from the bottom up.
         """
-        pcell = self.pcell(kind, w=w * 1e-6, l=l * 1e-6, ng=ng)
-        width = pcell.dbbox_per_layer(self.layer(ACTIV)).right
-        total = len(pattern) * width + (len(pattern) - 1) * gap
+        def size(key):
+            return (w / ng, 1) if nets[key][3] == 0 else (w, ng)
+
+        def extent(key):
+            pcell = self.pcell(kind, w=size(key)[0] * 1e-6, l=l * 1e-6, ng=size(key)[1])
+            return pcell.dbbox_per_layer(self.layer(ACTIV)).right
+
+        total = sum(extent(key) for key in pattern) + (len(pattern) - 1) * gap
         x = x_center - total / 2
         height = w / ng
         strips = {}
         gates = {}
         for key in pattern:
             gate, source, drain, side = nets[key]
-            device = self.device(kind, w, l, ng, x, y0)
+            width = extent(key)
+            finger_width, fingers = size(key)
+            device = self.device(kind, finger_width, l, fingers, x, y0)
             for index, strip in enumerate(device["strips"]):
                 net = source if index % 2 == 0 else drain
                 strips.setdefault(net, []).append(strip.center().x)
@@ -270,7 +278,7 @@ def draw(layout, cell):
         half.extend_trunk(net, x, y, y + 4.0)
 
     # RING, BOTTOM EDGE
-    ring_x = 34.0
+    ring_x = 38.0
     half.tap_strip("ptap1", "VSS", -ring_x, ring_x, 3.5)
 
     # INPUT PAIR
@@ -318,41 +326,47 @@ def draw(layout, cell):
     y_tap = y_tail + 30.0 + TRACK_OFFSET + 1.0
     half.tap_strip("ntap1", "VDD", -26.0, 26.0, y_tap)
     y_src = y_tap + 1.0 + TRACK_OFFSET + 1.0
-    half.row("pmosHV", 6.0, 30.0, 1, y_src, "ABAB",
-             {"A": ("vbp", "VDD", "srcp", -1), "B": ("vbp", "VDD", "srcn", -1)},
+    half.row("pmosHV", 6.0, 30.0, 1, y_src, "DABBAD",
+             {"A": ("vbp", "VDD", "srcp", -1), "B": ("vbp", "VDD", "srcn", -1),
+              "D": ("VDD", "VDD", "VDD", 0)},
              ["VDD", "srcp", "srcn"])
     y_tap = y_src + 30.0 + 1.0
     half.tap_strip("ntap1", "VDD", -26.0, 26.0, y_tap)
     y_casc = y_tap + 1.0 + TRACK_OFFSET + 1.0
-    half.row("pmosHV", 1.0, 20.0, 2, y_casc, "ABABABAB",
-             {"A": ("vbpc", "srcp", "OUTP", -1), "B": ("vbpc", "srcn", "OUTN", -1)},
+    half.row("pmosHV", 1.0, 20.0, 2, y_casc, "EABBAABBAF",
+             {"A": ("vbpc", "srcp", "OUTP", -1), "B": ("vbpc", "srcn", "OUTN", -1),
+              "E": ("srcp", "srcp", "srcp", 0), "F": ("srcn", "srcn", "srcn", 0)},
              ["OUTP", "srcp", "srcn", "OUTN"])
     well_y2 = y_casc + 10.0 + 1.0
     half.rect(NWELL, -26.5, well_y1, 26.5, well_y2)
 
     # NMOS CASCODES AND SINKS
-    # The sinks are three rows of interdigitated pairs; the middle row mixes the vbn and CMC
-    # halves so that each half keeps three units a side.
+    # Every row holds one unit of each sink half, and the two vbn halves share their centroid,
+    # as do the two CMC halves. The middle row is turned over, so the rows meet on a shared
+    # CMC track and a shared vbn track.
     y_tap = well_y2 + 2.0
     half.tap_strip("ptap1", "VSS", -ring_x + 1.5, ring_x - 1.5, y_tap)
     y_ncasc = y_tap + 1.0 + TRACK_OFFSET + 1.0
-    half.row("nmosHV", 2.0, 20.0, 2, y_ncasc, "ABABABAB",
-             {"A": ("vbnc", "foldp", "OUTP", -1), "B": ("vbnc", "foldn", "OUTN", -1)},
+    half.row("nmosHV", 2.0, 20.0, 2, y_ncasc, "EABBAABBAF",
+             {"A": ("vbnc", "foldp", "OUTP", -1), "B": ("vbnc", "foldn", "OUTN", -1),
+              "E": ("foldp", "foldp", "foldp", 0), "F": ("foldn", "foldn", "foldn", 0)},
              ["OUTP", "foldp", "foldn", "OUTN"])
     sinks = {
         "P": ("vbn", "VSS", "foldp", -1),
         "N": ("vbn", "VSS", "foldn", -1),
         "p": ("CMC", "VSS", "foldp", 1),
         "n": ("CMC", "VSS", "foldn", 1),
+        "Q": ("vbn", "VSS", "foldp", 1),
+        "M": ("vbn", "VSS", "foldn", 1),
         "q": ("CMC", "VSS", "foldp", -1),
         "m": ("CMC", "VSS", "foldn", -1),
+        "D": ("VSS", "VSS", "VSS", 0),
     }
     y_sink = y_ncasc + 10.0 + ROW_GAP
-    half.row("nmosHV", 6.0, 6.0, 2, y_sink, "PNPN", sinks, ["VSS", "foldp", "foldn"])
-    y_sink += 3.0 + ROW_GAP
-    half.row("nmosHV", 6.0, 6.0, 2, y_sink, "PpnN", sinks, ["VSS", "foldp", "foldn"])
-    y_sink += 3.0 + ROW_GAP
-    half.row("nmosHV", 6.0, 6.0, 2, y_sink, "qmqm", sinks, ["VSS", "foldp", "foldn"])
+    for pattern in ("DPNpnD", "DmQMqD", "DpNnPD"):
+        half.row("nmosHV", 6.0, 6.0, 2, y_sink, pattern, sinks, ["VSS", "foldp", "foldn"])
+        y_sink += 3.0 + ROW_GAP
+    y_sink -= 3.0 + ROW_GAP
 
     # RING, TOP EDGE AND SIDES
     ring_top = y_sink + 3.0 + 2.0
