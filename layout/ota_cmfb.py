@@ -9,6 +9,7 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
+PSD = (14, 0)
 METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
 LABEL_DATATYPE = 25
 
@@ -371,8 +372,12 @@ def draw(layout, cell):
     # RING, TOP EDGE AND SIDES
     ring_top = y_sink + 3.0 + 2.0
     half.tap_strip("ptap1", "VSS", -ring_x, ring_x, ring_top)
+    # Active bridges close the ring in diffusion at its corners.
     for x in [-ring_x, ring_x - 1.0]:
         half.tap_column(x, 5.0, ring_top - 0.5)
+        for y1, y2 in ((4.5, 5.0), (ring_top - 0.5, ring_top)):
+            half.rect(ACTIV, x, y1, x + 1.0, y2)
+            half.rect(PSD, x - 0.03, y1 - 0.03, x + 1.03, y2 + 0.03)
         half.metal("Metal1", x + 0.08, 3.6, x + 0.92, ring_top + 0.9)
 
     # CMFB SWITCHES
