@@ -80,7 +80,8 @@ OUTER = {"OUTP": -1.1, "vcm": -2.3, "INP": -3.5, "p1": -4.7, "p1b": -5.9, "p2": 
          "p1e": -9.5, "p1eb": -10.7, "rng": -11.9, "rngb": -13.1}
 INNER = {"XN": 14.4, "AP": 14.4, "ZP": 17.4, "AN": 17.4, "YP": 20.4}
 SHIELDS = (15.9, 18.9)
-Y_SHIELD_TIE = -21.8   # between the XN drop and the first switch
+Y_SHIELD_TIE = -19.8   # between the XN drop and the column's ring
+RING = (0.0, 13.8)     # local x of the two tie columns of the ring
 
 Switch = namedtuple("Switch", "name a b en enb wn wp y0")
 SWITCHES = [
@@ -393,14 +394,35 @@ def draw_column(pen, side):
         pen.via(gx(local), Y_SHIELD_TIE, "Metal2", "Metal3")
     hline("Metal2", Y_SHIELD_TIE, VSS_RAIL[0], SHIELDS[1] + 0.2, 0.4)
     pen.via(gx(0.5), Y_SHIELD_TIE, "Metal1", "Metal2")
-    box("Metal1", VSS_RAIL[0], bottom, VSS_RAIL[1], Y_VSS + 0.3)
-    pen.via(gx(0.5), Y_VSS, "Metal1", "Metal2")
-    box("Metal1", VDD_RAIL[0], Y_VDD_LOW - 0.4, VDD_RAIL[1], Y_VDD + 0.3)
-    pen.via(gx(12.0), Y_VDD, "Metal1", "Metal2")
-    pen.via(gx(12.0), Y_VDD_LOW, "Metal1", "Metal2")
     highest = max(s.y0 + max(s.wn, s.wp) for s in side.switches) + 3.5
     box("NWell", NWELL_BAND[0], bottom, NWELL_BAND[1], highest)
     box("ThickGateOx", OXIDE_BAND[0], bottom, OXIDE_BAND[1], highest)
+
+    # TIE RING
+    # Substrate ties around the column, closed in diffusion by active bridges at the corners.
+    low, high = bottom - 2.0, highest + 1.0
+    for local in RING:
+        pen.place("ptap1", {"w": 1e-6, "l": (high - low - 2.0) * 1e-6}, gx(local), low + 1.5, side.sign < 0)
+    for y in (low, high):
+        pen.place("ptap1", {"w": (RING[1] + 1.0 - RING[0]) * 1e-6, "l": 1e-6}, gx(RING[0]), y, side.sign < 0)
+    for local in RING:
+        for y1, y2 in ((low + 1.0, low + 1.5), (high - 0.5, high)):
+            box("Activ", local, y1, local + 1.0, y2)
+            box("pSD", local - 0.03, y1 - 0.03, local + 1.03, y2 + 0.03)
+    box("Metal1", VSS_RAIL[0], low, VSS_RAIL[1], Y_VSS + 0.3)
+    pen.via(gx(0.5), Y_VSS, "Metal1", "Metal2")
+
+    # VDD RAIL
+    # The rail changes to Metal2 where it passes the ring's edges.
+    box("Metal1", VDD_RAIL[0], Y_VDD_LOW - 0.4, VDD_RAIL[1], low - 0.2)
+    box("Metal1", VDD_RAIL[0], low + 1.5, VDD_RAIL[1], high - 0.5)
+    box("Metal1", VDD_RAIL[0], high + 1.2, VDD_RAIL[1], Y_VDD + 0.3)
+    for y1, y2 in ((low - 0.5, low + 1.8), (high - 0.8, high + 1.5)):
+        vline("Metal2", 12.0, y1 - 0.2, y2 + 0.2, 0.4)
+        pen.via(gx(12.0), y1, "Metal1", "Metal2")
+        pen.via(gx(12.0), y2, "Metal1", "Metal2")
+    pen.via(gx(12.0), Y_VDD, "Metal1", "Metal2")
+    pen.via(gx(12.0), Y_VDD_LOW, "Metal1", "Metal2")
 
 
 def draw_switch(pen, side, gx, box, hline, switch, points):
@@ -437,7 +459,6 @@ def draw_switch(pen, side, gx, box, hline, switch, points):
 
     # TAPS
     y_tap = y0 + height / 2 - 0.5
-    pen.place("ptap1", {"w": 1e-6, "l": 1e-6}, gx(0.0), y_tap, side.sign < 0)
     pen.place("ntap1", {"w": 1e-6, "l": 1e-6}, gx(11.5), y_tap, side.sign < 0)
 
     # LINES TO THE TRACKS
