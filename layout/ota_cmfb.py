@@ -330,14 +330,14 @@ def draw(layout, cell):
     half.row("pmosHV", 6.0, 30.0, 1, y_src, "DABBAD",
              {"A": ("vbp", "VDD", "srcp", -1), "B": ("vbp", "VDD", "srcn", -1),
               "D": ("VDD", "VDD", "VDD", 0)},
-             ["VDD", "srcp", "srcn"])
+             ["srcp", "VDD", "srcn"])
     y_tap = y_src + 30.0 + 1.0
     half.tap_strip("ntap1", "VDD", -26.0, 26.0, y_tap)
     y_casc = y_tap + 1.0 + TRACK_OFFSET + 1.0
     half.row("pmosHV", 1.0, 20.0, 2, y_casc, "EABBAABBAF",
              {"A": ("vbpc", "srcp", "OUTP", -1), "B": ("vbpc", "srcn", "OUTN", -1),
               "E": ("srcp", "srcp", "srcp", 0), "F": ("srcn", "srcn", "srcn", 0)},
-             ["OUTP", "srcp", "srcn", "OUTN"])
+             ["srcp", "OUTP", "OUTN", "srcn"])
     well_y2 = y_casc + 10.0 + 1.0
     half.rect(NWELL, -26.5, well_y1, 26.5, well_y2)
 
@@ -351,7 +351,7 @@ def draw(layout, cell):
     half.row("nmosHV", 2.0, 20.0, 2, y_ncasc, "EABBAABBAF",
              {"A": ("vbnc", "foldp", "OUTP", -1), "B": ("vbnc", "foldn", "OUTN", -1),
               "E": ("foldp", "foldp", "foldp", 0), "F": ("foldn", "foldn", "foldn", 0)},
-             ["OUTP", "foldp", "foldn", "OUTN"])
+             ["foldp", "OUTP", "OUTN", "foldn"])
     sinks = {
         "P": ("vbn", "VSS", "foldp", -1),
         "N": ("vbn", "VSS", "foldn", -1),
@@ -364,8 +364,9 @@ def draw(layout, cell):
         "D": ("VSS", "VSS", "VSS", 0),
     }
     y_sink = y_ncasc + 10.0 + ROW_GAP
-    for pattern in ("DPNpnD", "DmQMqD", "DpNnPD"):
-        half.row("nmosHV", 6.0, 6.0, 2, y_sink, pattern, sinks, ["VSS", "foldp", "foldn"])
+    for pattern, buses in (("DPNpnD", ["foldp", "VSS", "foldn"]), ("DmQMqD", ["foldn", "VSS", "foldp"]),
+                           ("DpNnPD", ["foldp", "VSS", "foldn"])):
+        half.row("nmosHV", 6.0, 6.0, 2, y_sink, pattern, sinks, buses)
         y_sink += 3.0 + ROW_GAP
     y_sink -= 3.0 + ROW_GAP
 
