@@ -61,8 +61,16 @@ PLANE_X = 81.0
 # Every corridor bus lies between two VSS lines, and the last of these keeps the ports apart.
 Y_CORRIDOR = {"YP": ARRAY_BOTTOM - 1.0, "YN": ARRAY_BOTTOM - 3.0, "AP": ARRAY_BOTTOM - 5.0,
               "AN": ARRAY_BOTTOM - 7.0}
-Y_CORRIDOR_SHIELDS = [ARRAY_BOTTOM - 2.0, ARRAY_BOTTOM - 4.0, ARRAY_BOTTOM - 6.0, ARRAY_BOTTOM - 8.0]
+Y_CORRIDOR_SHIELDS = [ARRAY_BOTTOM, ARRAY_BOTTOM - 2.0, ARRAY_BOTTOM - 4.0, ARRAY_BOTTOM - 6.0,
+                      ARRAY_BOTTOM - 8.0]
 CORRIDOR_SHIELD_X = 72.0
+
+
+def floor(net):
+    """Lowest corridor of the pair that net belongs to. Both nets of a pair run their tracks
+    down to it, so each track is as long as its mirror image."""
+    pair = ("AP", "AN") if net in ("AP", "AN") else ("YP", "YN")
+    return min(Y_CORRIDOR[name] for name in pair)
 # The range lines are static, so they lie next to the corridors and the p1e pair beyond them.
 Y_PORT = {"rng": ARRAY_BOTTOM - 9.4, "rngb": ARRAY_BOTTOM - 10.6, "p1eb": ARRAY_BOTTOM - 11.8,
           "p1e": ARRAY_BOTTOM - 13.0}
@@ -198,7 +206,7 @@ def draw_array(pen):
             pen.square("Via4", tracks[column, net], yr(row) + 0.8 * step, 0.19)
     for (column, net), x in tracks.items():
         top = max(yr(row) for c, row, n in taps if (c, n) == (column, net))
-        pen.vline("Metal4", x, Y_CORRIDOR[net] - 0.3, top + 3.5, 1.0)
+        pen.vline("Metal4", x, floor(net) - 0.3, top + 3.5, 1.0)
         pen.via(x, Y_CORRIDOR[net], "Metal3", "Metal4")
 
     # DUMMY RING
@@ -377,11 +385,12 @@ def draw_column(pen, side):
         if net == "AN":
             # The inner A track passes the outer A bus in Metal4.
             step = Y_CORRIDOR["AP"] + 1.0
-            vline("Metal4", local, source - 0.3, step + 0.3, 0.6)
+            vline("Metal4", local, floor(net) - 0.3, step + 0.3, 0.6)
             pen.via(gx(local), step, "Metal3", "Metal4")
             pen.via(gx(local), source, "Metal3", "Metal4")
             source = step
-        vline("Metal3", local, min(ys + [source]) - 0.2, max(ys + [source]) + 0.2, 0.4)
+        low = floor(net) if net == "AP" else min(ys + [source])
+        vline("Metal3", local, low - 0.2, max(ys + [source]) + 0.2, 0.4)
         if net in Y_BUS or net in Y_PORT or net == "ZP":
             pen.via(gx(local), source, "Metal3", "Metal4")
         if net == "INP":
