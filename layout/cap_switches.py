@@ -282,9 +282,8 @@ def draw_top_plates(pen):
 
     # CENTRE CAPACITORS (Cx TOP PLATES)
     # Each Cx plate drops through a tab and a Metal5 island to the Metal4 track of its net in the
-    # centre gap, which climbs to the Z buses. Row 3 crosses the other track in Metal3, the P half
-    # below the row and the N half above it. (row, net on the P half, tab direction, via height,
-    # jog layer)
+    # centre gap, which climbs to the Z buses. Row 3 crosses the other track in Metal3, the N half
+    # 0.6 um lower than the P half. (row, net on the P half, tab direction, via height, jog layer)
     tracks = {"ZP": -0.9, "ZN": 0.9}
     drops = [(1, "ZP", 1, yr(1) + 9.0, "Metal4"), (4, "ZP", -1, yr(4) - 9.0, "Metal4"),
              (3, "ZN", -1, yr(3) - 9.0, "Metal3")]
@@ -292,15 +291,17 @@ def draw_top_plates(pen):
     for sign, column in ((-1, (COLUMNS - 1) // 2), (1, COLUMNS // 2)):
         for row, base, direction, y, jog in drops:
             net = base if sign < 0 else mirrored(base)
-            if jog == "Metal3" and sign > 0:
-                direction, y = 1, yr(row) + 9.0
             unit_at(row, column, net)
             x = sign * 4.0
             pen.box(tm1, x - 1.0, yr(row) + direction * (TOP_HALF - 1.0), x + 1.0, y + direction * 0.63)
             pen.via(x, y, jog, "TopMetal1")
-            pen.hline(jog, y, x, tracks[net], 0.6 if jog == "Metal4" else 0.3)
             if jog == "Metal3":
-                pen.via(tracks[net], y, "Metal3", "Metal4")
+                step = y - (0.6 if sign > 0 else 0.0)
+                pen.vline(jog, x, step - 0.15, y, 0.3)
+                pen.hline(jog, step, x, tracks[net], 0.3)
+                pen.via(tracks[net], step, "Metal3", "Metal4")
+            else:
+                pen.hline(jog, y, x, tracks[net], 0.6)
             lows[net] = min(lows.get(net, y), y)
     for net, x in tracks.items():
         pen.vline("Metal4", x, lows[net] - 0.3, Y_Z + 0.3, 0.6)
