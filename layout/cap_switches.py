@@ -54,6 +54,7 @@ Y_UPPER, Y_SHIELD, Y_LOWER = -17.7, -21.35, -25.0   # the two X lines above the 
 Y_HOP = ARRAY_TOP - 2.65
 X_CROSS = 5.0
 TWIST = 9.0
+TRIM = 1.8            # XN's lower line runs on past its last channel to match XP's crossing
 SHIELD_END = 12.0
 PLANE_X = 81.0
 
@@ -268,7 +269,8 @@ def draw_top_plates(pen):
     drop = -(COLUMN_X + INNER["XN"])
     for sign in (-1, 1):
         pen.hline(tm1, Y_UPPER, sign * (drop + 0.82), sign * (X_CROSS - 1.0), 2.0)
-        pen.hline(tm1, Y_LOWER, sign * (channel(COLUMNS - 2) + 1.0), sign * (TWIST - 1.0), 2.0)
+        pen.hline(tm1, Y_LOWER, sign * (channel(COLUMNS - 2) + 1.0 + (TRIM if sign > 0 else 0.0)),
+                  sign * (TWIST - 1.0), 2.0)
         pen.hline(tm1, Y_SHIELD, sign * (drop + 0.82), sign * SHIELD_END, 2.0)
         for x in (sign * 30.0, sign * 60.0):
             pen.via(x, Y_SHIELD, "Metal5", "TopMetal1")
