@@ -46,13 +46,19 @@ def channel(column):
     return xc(column) + PITCH / 2
 
 
+def floor(net):
+    """The lower corridor of the pair that net belongs to, where the tracks of both nets end."""
+    pair = ("AP", "AN") if net in ("AP", "AN") else ("YP", "YN")
+    return min(Y_CORRIDOR[name] for name in pair)
+
+
 # TOP REGION
 Y_VDD, Y_VSS, Y_OUT = -2.2, -4.6, -6.5
 Y_BUS = {"p2b": -7.7, "p2": -9.1, "p1b": -10.5, "p1": -11.9, "vcm": -13.5}
 Y_Z = -15.3
 Y_UPPER, Y_SHIELD, Y_LOWER = -17.7, -21.35, -25.0   # the two X lines above the ring and their shield
 Y_HOP = ARRAY_TOP - 2.65
-X_CROSS = 5.0
+X_CROSS = next(x for net, x, _, _ in CROSSINGS if net == "XP")
 TWIST = 9.0
 TRIM = 1.8            # XN's lower line runs on past its last channel to match XP's crossing
 SHIELD_END = 12.0
@@ -60,18 +66,14 @@ PLANE_X = 81.0
 
 # BOTTOM REGION
 # Every corridor bus lies between two VSS lines, and the last of these keeps the ports apart.
+# The tracks of both nets of a pair run down to the pair's lower corridor, so each is as long
+# as its mirror image.
 Y_CORRIDOR = {"YP": ARRAY_BOTTOM - 1.0, "YN": ARRAY_BOTTOM - 3.0, "AP": ARRAY_BOTTOM - 5.0,
               "AN": ARRAY_BOTTOM - 7.0}
 Y_CORRIDOR_SHIELDS = [ARRAY_BOTTOM, ARRAY_BOTTOM - 2.0, ARRAY_BOTTOM - 4.0, ARRAY_BOTTOM - 6.0,
                       ARRAY_BOTTOM - 8.0]
 CORRIDOR_SHIELD_X = 72.0
 
-
-def floor(net):
-    """Lowest corridor of the pair that net belongs to. Both nets of a pair run their tracks
-    down to it, so each track is as long as its mirror image."""
-    pair = ("AP", "AN") if net in ("AP", "AN") else ("YP", "YN")
-    return min(Y_CORRIDOR[name] for name in pair)
 # The range lines are static, so they lie next to the corridors and the p1e pair beyond them.
 Y_PORT = {"rng": ARRAY_BOTTOM - 9.4, "rngb": ARRAY_BOTTOM - 10.6, "p1eb": ARRAY_BOTTOM - 11.8,
           "p1e": ARRAY_BOTTOM - 13.0}
@@ -265,7 +267,8 @@ def draw_top_plates(pen):
 
     # X LINES ABOVE THE RING
     # Each half has its own X on the upper line and the other X on the lower line, with a VSS
-    # shield between. XP changes sides in TopMetal1 and XN in TopMetal2 where they cross.
+    # shield between. Each X leaves its crossing wire down a TopMetal2 riser, and the two meet
+    # only where the XN riser passes over the TopMetal1 jog of XP.
     drop = -(COLUMN_X + INNER["XN"])
     for sign in (-1, 1):
         pen.hline(tm1, Y_UPPER, sign * (drop + 0.82), sign * (X_CROSS - 1.0), 2.0)
@@ -349,8 +352,8 @@ def draw_top_region(pen):
         pen.via(x, Y_UPPER, "Metal3", "TopMetal1")
 
     # TopMetal1 VSS shields beside the X crossings, on up to the input pair
-    for _, x, layer, width in CROSSINGS:
-        if layer == "TopMetal1" and _ == "VSS":
+    for net, x, layer, width in CROSSINGS:
+        if layer == "TopMetal1" and net == "VSS":
             low = Y_UPPER - 1.0 if x == 0.0 else Y_UPPER + 2.7
             pen.vline(layer, x, low, BOUNDARY_Y, width)
             pen.via(x, low + 1.2 if x == 0.0 else low + 1.0, "Metal5", "TopMetal1")
