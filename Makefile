@@ -63,7 +63,8 @@ layout-png: layout
 # P/N balance of the extracted core
 pn-table: layout
 	$(SIGNOFF) extract signoff/pga_core.toml
-	$(PYTHON) scripts/pn_table.py build/extracted/pga_core.spice --run "$(shell git describe --always --dirty 2>/dev/null || echo "a tree outside git")" -o doc/pn_table.rst
+	$(PYTHON) scripts/pn_table.py build/extracted/pga_core.spice --run "$(shell git describe --always --dirty 2>/dev/null || echo "a tree outside git")" \
+		--command "make pn-table" -o doc/pn_table.rst
 
 test: unit model-test rules signoff
 
