@@ -325,6 +325,10 @@ def draw_top_region(pen):
         sign = -1 if x < 0 else 1
         if net in Y_BUS:
             pen.via(x, Y_BUS[net], "Metal2", "Metal4")
+            # A stub at the mirror image of the crossing passes the OUTN line as the crossing
+            # passes the OUTP line.
+            pen.vline(layer, -x, Y_BUS[net], Y_VSS - 1.25, width)
+            pen.via(-x, Y_BUS[net], "Metal2", "Metal4")
         elif net in ("OUTP", "OUTN"):
             pen.hline("Metal3", Y_OUT, x, sign * -(COLUMN_X + OUTER["OUTP"] - 0.2), 1.0)
         elif net == "VDD":

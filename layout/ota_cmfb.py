@@ -39,6 +39,7 @@ TRUNKS = {
     "VDD": [(-70.0, 4.0), (70.0, 4.0)],
 }
 TOP_LABELS = ["vbp", "vbpc", "vbnc", "vbn", "vbcm"]
+PARTNERS = {"foldp": "foldn", "foldn": "foldp", "srcp": "srcn", "srcn": "srcp", "OUTP": "OUTN", "OUTN": "OUTP"}
 
 
 def snap(value, grid):
@@ -179,11 +180,14 @@ class Half:
         band = height / len(buses)
         bus_width = snap(min(band - 0.5, 3.0), 0.02)
         rows = max(1, int((bus_width - 0.1 + 0.22) / 0.41))
+        # Each bus also spans the mirror image of its partner's bus, so a net whose units sit at
+        # the ends of a common-centroid row has no longer bus than its partner.
         for index, net in enumerate(buses):
             y = snap(y0 + band * (index + 0.5), 0.01)
             for xs in strips.get(net, []):
                 self.via(xs, y, "Metal1", "Metal2", rows=rows)
-            self.bus(net, y, bus_width, strips[net])
+            partner = strips.get(PARTNERS.get(net, net), [])
+            self.bus(net, y, bus_width, strips[net] + [2 * x_center - x for x in partner])
 
         for (gate, side), points in gates.items():
             edge = y0 + height if side > 0 else y0
@@ -493,10 +497,14 @@ def draw(layout, cell):
         half.via(x, y_track, "Metal2", layer, columns=1 if layer == "Metal5" else 2)
         track_xs.setdefault((name, net), []).append(x)
 
+    # The vcm and vbcm buses run on to the mirror image of their far end, so they cross both
+    # output trunks.
     for (name, net), xs in track_xs.items():
         trunk = net in ("OUTP", "OUTN", "CMC", "vbcm")
         if net == "vcm":
-            xs = xs + [x_vcm]
+            xs = xs + [x_vcm, -x_vcm]
+        elif net == "vbcm":
+            xs = xs + [-TRUNKS["vbcm"][0][0]]
         half.bus(net, m_tracks[name], 0.4, xs, trunk)
 
     # SWITCH TIES
