@@ -66,8 +66,8 @@ PLANE_X = 81.0
 
 # BOTTOM REGION
 # Every corridor bus lies between two VSS lines, and the last of these keeps the ports apart.
-# The tracks of both nets of a pair run down to the pair's lower corridor, so each is as long
-# as its mirror image.
+# The tracks of both nets of a pair run down to the pair's lower corridor and match their
+# mirror images in length.
 Y_CORRIDOR = {"YP": ARRAY_BOTTOM - 1.0, "YN": ARRAY_BOTTOM - 3.0, "AP": ARRAY_BOTTOM - 5.0,
               "AN": ARRAY_BOTTOM - 7.0}
 Y_CORRIDOR_SHIELDS = [ARRAY_BOTTOM, ARRAY_BOTTOM - 2.0, ARRAY_BOTTOM - 4.0, ARRAY_BOTTOM - 6.0,

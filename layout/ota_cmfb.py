@@ -180,8 +180,8 @@ class Half:
         band = height / len(buses)
         bus_width = snap(min(band - 0.5, 3.0), 0.02)
         rows = max(1, int((bus_width - 0.1 + 0.22) / 0.41))
-        # Each bus also spans the mirror image of its partner's bus, so a net whose units sit at
-        # the ends of a common-centroid row has no longer bus than its partner.
+        # Each bus also spans the mirror image of its partner's bus. A net whose units sit at the
+        # ends of a common-centroid row then has no longer bus than its partner.
         for index, net in enumerate(buses):
             y = snap(y0 + band * (index + 0.5), 0.01)
             for xs in strips.get(net, []):
@@ -288,9 +288,9 @@ def draw(layout, cell):
 
     # INPUT PAIR
     # Two rows, ABBA BAAB over its P/N swap, in a well of its own tied to the tail. The end
-    # dummies have gate, source and drain on the tail, so LVS drops them. XN gates meet below
-    # each row and XP gates above it, so each X has one outer and one middle track, and each
-    # track lies beside the drain bus of its own side.
+    # dummies have gate, source and drain on the tail and are dropped by LVS. XN gates meet below
+    # each row and XP gates above it, which gives each X one outer and one middle track, each
+    # beside the drain bus of its own side.
     well_y1 = 5.5
     half.tap_strip("ntap1", "tail", -14.2, 14.2, 6.0)
     pair = {
@@ -307,7 +307,7 @@ def draw(layout, cell):
     half.rect(NWELL, -14.6, well_y1, 14.6, y_tap + 1.24)
 
     # XP and XN come up in TopMetal1 beside the pair and stop at its gate tracks. Both risers
-    # reach the top track, so they pass over the same buses.
+    # reach the top track and pass over the same buses.
     top = y_row2 + 10.0 + TRACK_OFFSET
     stops = {"XN": [y_row1 - TRACK_OFFSET, y_row2 - TRACK_OFFSET],
              "XP": [y_row1 + 10.0 + TRACK_OFFSET, top]}
@@ -347,8 +347,8 @@ def draw(layout, cell):
 
     # NMOS CASCODES AND SINKS
     # Every row holds one unit of each sink half, and the two vbn halves share their centroid,
-    # as do the two CMC halves. The middle row is turned over, so the rows meet on a shared
-    # CMC track and a shared vbn track.
+    # as do the two CMC halves. The middle row is turned over to share a CMC track with the row
+    # below and a vbn track with the row above.
     y_tap = well_y2 + 2.0
     half.tap_strip("ptap1", "VSS", -ring_x + 1.5, ring_x - 1.5, y_tap)
     y_ncasc = y_tap + 1.0 + TRACK_OFFSET + 1.0
@@ -497,8 +497,8 @@ def draw(layout, cell):
         half.via(x, y_track, "Metal2", layer, columns=1 if layer == "Metal5" else 2)
         track_xs.setdefault((name, net), []).append(x)
 
-    # The vcm and vbcm buses run on to the mirror image of their far end, so they cross both
-    # output trunks.
+    # The vcm and vbcm buses run on to the mirror image of their far end and cross both output
+    # trunks.
     for (name, net), xs in track_xs.items():
         trunk = net in ("OUTP", "OUTN", "CMC", "vbcm")
         if net == "vcm":

@@ -14,7 +14,7 @@ XCAP AP AN XP XN YP YN ZP ZN VSS cap_array
 * S1 is about 0.7 kOhm, small against the 2 kOhm source on 2 pF.
 XS1P INP AP p1 p1b VDD VSS sw_tg wn=4u wp=8u
 XS1N INN AN p1 p1b VDD VSS sw_tg wn=4u wp=8u
-* S2 is split in two halves, one in each switch column, so AP and AN carry the same switch.
+* S2 is split into two halves, one in each switch column, and AP and AN carry one dummy set each.
 XS2P AP AN p2 p2b VDD VSS sw_tg wn=2u wp=4u
 XS2N AN AP p2 p2b VDD VSS sw_tg wn=2u wp=4u
 
