@@ -9,6 +9,7 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
+PSD = (14, 0)
 METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
 LABEL_DATATYPE = 25
 
@@ -38,6 +39,7 @@ TRUNKS = {
     "VDD": [(-70.0, 4.0), (70.0, 4.0)],
 }
 TOP_LABELS = ["vbp", "vbpc", "vbnc", "vbn", "vbcm"]
+PARTNERS = {"foldp": "foldn", "foldn": "foldp", "srcp": "srcn", "srcn": "srcp", "OUTP": "OUTN", "OUTN": "OUTP"}
 
 
 def snap(value, grid):
@@ -137,22 +139,30 @@ class Half:
                    edge + side * (BAR_START + BAR_HEIGHT / 2 + 0.08))
 
     def row(self, kind, l, w, ng, y0, pattern, nets, buses, gap=0.8, x_center=0.0):
-        """Draws a row of equal instances centred on x_center.
+        """Draws a row of instances centred on x_center.
 
         pattern holds one key an instance into nets, which maps it to (gate, source, drain,
-        gate side), with side +1 for a bar above the row, -1 below and 0 for a dummy. buses
-        lists the nets whose Metal2 buses run over the active, from the bottom up.
+        gate side), with side +1 for a bar above the row, -1 below and 0 for a dummy. A dummy
+        is one finger of the unit. buses lists the nets whose Metal2 buses run over the
+        active, from the bottom up.
         """
-        pcell = self.pcell(kind, w=w * 1e-6, l=l * 1e-6, ng=ng)
-        width = pcell.dbbox_per_layer(self.layer(ACTIV)).right
-        total = len(pattern) * width + (len(pattern) - 1) * gap
+        def size(key):
+            return (w / ng, 1) if nets[key][3] == 0 else (w, ng)
+
+        def extent(key):
+            pcell = self.pcell(kind, w=size(key)[0] * 1e-6, l=l * 1e-6, ng=size(key)[1])
+            return pcell.dbbox_per_layer(self.layer(ACTIV)).right
+
+        total = sum(extent(key) for key in pattern) + (len(pattern) - 1) * gap
         x = x_center - total / 2
         height = w / ng
         strips = {}
         gates = {}
         for key in pattern:
             gate, source, drain, side = nets[key]
-            device = self.device(kind, w, l, ng, x, y0)
+            width = extent(key)
+            finger_width, fingers = size(key)
+            device = self.device(kind, finger_width, l, fingers, x, y0)
             for index, strip in enumerate(device["strips"]):
                 net = source if index % 2 == 0 else drain
                 strips.setdefault(net, []).append(strip.center().x)
@@ -170,11 +180,14 @@ class Half:
         band = height / len(buses)
         bus_width = snap(min(band - 0.5, 3.0), 0.02)
         rows = max(1, int((bus_width - 0.1 + 0.22) / 0.41))
+        # Each bus also spans the mirror image of its partner's bus. A net whose units sit at the
+        # ends of a common-centroid row then has no longer bus than its partner.
         for index, net in enumerate(buses):
             y = snap(y0 + band * (index + 0.5), 0.01)
             for xs in strips.get(net, []):
                 self.via(xs, y, "Metal1", "Metal2", rows=rows)
-            self.bus(net, y, bus_width, strips[net])
+            partner = strips.get(PARTNERS.get(net, net), [])
+            self.bus(net, y, bus_width, strips[net] + [2 * x_center - x for x in partner])
 
         for (gate, side), points in gates.items():
             edge = y0 + height if side > 0 else y0
@@ -255,6 +268,8 @@ def draw(layout, cell):
     # the rows can pass under the VSS rail to reach VDD.
     for net in ["VSS", "VDD"]:
         for x, layer, width in cross[net]:
+            if layer == "TopMetal1":
+                continue
             half.metal(layer, x - width / 2, y, x + width / 2, y + 4.3)
             half.via(x, y + 2.5, "Metal2", "Metal3", columns=8, rows=4)
     phase_lines = {}
@@ -268,40 +283,43 @@ def draw(layout, cell):
         half.extend_trunk(net, x, y, y + 4.0)
 
     # RING, BOTTOM EDGE
-    ring_x = 34.0
+    ring_x = 38.0
     half.tap_strip("ptap1", "VSS", -ring_x, ring_x, 3.5)
 
     # INPUT PAIR
-    # Two rows, ABBA BAAB over ABBA swapped, in a well of its own tied to the tail. The end
-    # dummies have gate, source and drain on the tail, so LVS drops them. The tail bus runs in
-    # the middle of each row, so each X track lies beside the drain bus of its own side only.
+    # Two rows, ABBA BAAB over its P/N swap, in a well of its own tied to the tail. The end
+    # dummies have gate, source and drain on the tail and are dropped by LVS. XN gates meet below
+    # each row and XP gates above it, which gives each X one outer and one middle track, each
+    # beside the drain bus of its own side.
     well_y1 = 5.5
     half.tap_strip("ntap1", "tail", -14.2, 14.2, 6.0)
     pair = {
         "A": ("XN", "tail", "foldp", -1),
         "B": ("XP", "tail", "foldn", 1),
-        "a": ("XN", "tail", "foldp", 1),
-        "b": ("XP", "tail", "foldn", -1),
         "D": ("tail", "tail", "tail", 0),
     }
     y_row1 = 9.5
     half.row("pmosHV", 0.5, 20.0, 2, y_row1, "DABBABAABD", pair, ["foldp", "tail", "foldn"])
-    y_row2 = y_row1 + 10.0 + ROW_GAP
-    half.row("pmosHV", 0.5, 20.0, 2, y_row2, "DbaababbaD", pair, ["foldn", "tail", "foldp"])
+    y_row2 = y_row1 + 10.0 + ROW_GAP + 0.8
+    half.row("pmosHV", 0.5, 20.0, 2, y_row2, "DBAABABBAD", pair, ["foldp", "tail", "foldn"])
     y_tap = y_row2 + 10.0 + TRACK_OFFSET + 1.2
     half.tap_strip("ntap1", "tail", -14.2, 14.2, y_tap)
     half.rect(NWELL, -14.6, well_y1, 14.6, y_tap + 1.24)
 
-    # XP and XN come down from TopMetal1 next to the pair and stop at its gate tracks.
-    xn_low = y_row1 - TRACK_OFFSET
-    xn_high = y_row2 + 10.0 + TRACK_OFFSET
-    xp_mid = y_row1 + 10.0 + TRACK_OFFSET
-    for net, top, stops in [("XN", xn_high, [xn_low, xn_high]), ("XP", xp_mid, [xp_mid])]:
+    # XP and XN come up in TopMetal1 beside the pair and stop at its gate tracks. Both risers
+    # reach the top track and pass over the same buses.
+    top = y_row2 + 10.0 + TRACK_OFFSET
+    stops = {"XN": [y_row1 - TRACK_OFFSET, y_row2 - TRACK_OFFSET],
+             "XP": [y_row1 + 10.0 + TRACK_OFFSET, top]}
+    for net in ("XN", "XP"):
         x, layer, width = cross[net][0]
         half.metal(layer, x - width / 2, y, x + width / 2, top + 0.82)
-        for stop in stops:
+        for stop in stops[net]:
             half.via(x, stop, "Metal2", "TopMetal1", columns=2, rows=1)
             half.bus(net, stop, 0.4, [x], trunk=False)
+    for x, layer, width in cross["VSS"]:
+        if layer == "TopMetal1":
+            half.metal(layer, x - width / 2, y, x + width / 2, top + 0.82)
 
     # TAIL, PMOS SOURCES AND CASCODES
     # One well on VDD. The 30 um rows take a tie above and below for LU.a.
@@ -313,47 +331,58 @@ def draw(layout, cell):
     y_tap = y_tail + 30.0 + TRACK_OFFSET + 1.0
     half.tap_strip("ntap1", "VDD", -26.0, 26.0, y_tap)
     y_src = y_tap + 1.0 + TRACK_OFFSET + 1.0
-    half.row("pmosHV", 6.0, 30.0, 1, y_src, "ABAB",
-             {"A": ("vbp", "VDD", "srcp", -1), "B": ("vbp", "VDD", "srcn", -1)},
-             ["VDD", "srcp", "srcn"])
+    half.row("pmosHV", 6.0, 30.0, 1, y_src, "DABBAD",
+             {"A": ("vbp", "VDD", "srcp", -1), "B": ("vbp", "VDD", "srcn", -1),
+              "D": ("VDD", "VDD", "VDD", 0)},
+             ["srcp", "VDD", "srcn"])
     y_tap = y_src + 30.0 + 1.0
     half.tap_strip("ntap1", "VDD", -26.0, 26.0, y_tap)
     y_casc = y_tap + 1.0 + TRACK_OFFSET + 1.0
-    half.row("pmosHV", 1.0, 20.0, 2, y_casc, "ABABABAB",
-             {"A": ("vbpc", "srcp", "OUTP", -1), "B": ("vbpc", "srcn", "OUTN", -1)},
-             ["OUTP", "srcp", "srcn", "OUTN"])
+    half.row("pmosHV", 1.0, 20.0, 2, y_casc, "EABBAABBAF",
+             {"A": ("vbpc", "srcp", "OUTP", -1), "B": ("vbpc", "srcn", "OUTN", -1),
+              "E": ("srcp", "srcp", "srcp", 0), "F": ("srcn", "srcn", "srcn", 0)},
+             ["srcp", "OUTP", "OUTN", "srcn"])
     well_y2 = y_casc + 10.0 + 1.0
     half.rect(NWELL, -26.5, well_y1, 26.5, well_y2)
 
     # NMOS CASCODES AND SINKS
-    # The sinks are three rows of interdigitated pairs; the middle row mixes the vbn and CMC
-    # halves so that each half keeps three units a side.
+    # Every row holds one unit of each sink half, and the two vbn halves share their centroid,
+    # as do the two CMC halves. The middle row is turned over to share a CMC track with the row
+    # below and a vbn track with the row above.
     y_tap = well_y2 + 2.0
     half.tap_strip("ptap1", "VSS", -ring_x + 1.5, ring_x - 1.5, y_tap)
     y_ncasc = y_tap + 1.0 + TRACK_OFFSET + 1.0
-    half.row("nmosHV", 2.0, 20.0, 2, y_ncasc, "ABABABAB",
-             {"A": ("vbnc", "foldp", "OUTP", -1), "B": ("vbnc", "foldn", "OUTN", -1)},
-             ["OUTP", "foldp", "foldn", "OUTN"])
+    half.row("nmosHV", 2.0, 20.0, 2, y_ncasc, "EABBAABBAF",
+             {"A": ("vbnc", "foldp", "OUTP", -1), "B": ("vbnc", "foldn", "OUTN", -1),
+              "E": ("foldp", "foldp", "foldp", 0), "F": ("foldn", "foldn", "foldn", 0)},
+             ["foldp", "OUTP", "OUTN", "foldn"])
     sinks = {
         "P": ("vbn", "VSS", "foldp", -1),
         "N": ("vbn", "VSS", "foldn", -1),
         "p": ("CMC", "VSS", "foldp", 1),
         "n": ("CMC", "VSS", "foldn", 1),
+        "Q": ("vbn", "VSS", "foldp", 1),
+        "M": ("vbn", "VSS", "foldn", 1),
         "q": ("CMC", "VSS", "foldp", -1),
         "m": ("CMC", "VSS", "foldn", -1),
+        "D": ("VSS", "VSS", "VSS", 0),
     }
     y_sink = y_ncasc + 10.0 + ROW_GAP
-    half.row("nmosHV", 6.0, 6.0, 2, y_sink, "PNPN", sinks, ["VSS", "foldp", "foldn"])
-    y_sink += 3.0 + ROW_GAP
-    half.row("nmosHV", 6.0, 6.0, 2, y_sink, "PpnN", sinks, ["VSS", "foldp", "foldn"])
-    y_sink += 3.0 + ROW_GAP
-    half.row("nmosHV", 6.0, 6.0, 2, y_sink, "qmqm", sinks, ["VSS", "foldp", "foldn"])
+    for pattern, buses in (("DPNpnD", ["foldp", "VSS", "foldn"]), ("DmQMqD", ["foldn", "VSS", "foldp"]),
+                           ("DpNnPD", ["foldp", "VSS", "foldn"])):
+        half.row("nmosHV", 6.0, 6.0, 2, y_sink, pattern, sinks, buses)
+        y_sink += 3.0 + ROW_GAP
+    y_sink -= 3.0 + ROW_GAP
 
     # RING, TOP EDGE AND SIDES
     ring_top = y_sink + 3.0 + 2.0
     half.tap_strip("ptap1", "VSS", -ring_x, ring_x, ring_top)
+    # Active bridges close the ring in diffusion at its corners.
     for x in [-ring_x, ring_x - 1.0]:
         half.tap_column(x, 5.0, ring_top - 0.5)
+        for y1, y2 in ((4.5, 5.0), (ring_top - 0.5, ring_top)):
+            half.rect(ACTIV, x, y1, x + 1.0, y2)
+            half.rect(PSD, x - 0.03, y1 - 0.03, x + 1.03, y2 + 0.03)
         half.metal("Metal1", x + 0.08, 3.6, x + 0.92, ring_top + 0.9)
 
     # CMFB SWITCHES
@@ -468,10 +497,14 @@ def draw(layout, cell):
         half.via(x, y_track, "Metal2", layer, columns=1 if layer == "Metal5" else 2)
         track_xs.setdefault((name, net), []).append(x)
 
+    # The vcm and vbcm buses run on to the mirror image of their far end and cross both output
+    # trunks.
     for (name, net), xs in track_xs.items():
         trunk = net in ("OUTP", "OUTN", "CMC", "vbcm")
         if net == "vcm":
-            xs = xs + [x_vcm]
+            xs = xs + [x_vcm, -x_vcm]
+        elif net == "vbcm":
+            xs = xs + [-TRUNKS["vbcm"][0][0]]
         half.bus(net, m_tracks[name], 0.4, xs, trunk)
 
     # SWITCH TIES
