@@ -143,18 +143,39 @@ def nominal_gains(record, found, vdd, fixed):
 
 # FIGURES
 
+def sample_errors(record, found, vdd, gain):
+    """Output and held errors of each sample against its nominal gain, V."""
+    gains = nominal_gains(record, found, vdd, gain)
+    errors = [abs(sample["vout"] - expected * sample["vin"]) for sample, expected in zip(found, gains)]
+    held = [abs(sample["held"] - expected * sample["vin"]) for sample, expected in zip(found, gains)]
+    return errors, held
+
+
 def wave(record, vdd, gain, cycles):
     found = samples(record, vdd)
     if len(found) < cycles:
         raise MeasureError(f"{len(found)} samples, fewer than the {cycles} cycles asked for")
-    gains = nominal_gains(record, found, vdd, gain)
-    errors = [abs(sample["vout"] - expected * sample["vin"]) for sample, expected in zip(found, gains)]
-    held = [abs(sample["held"] - expected * sample["vin"]) for sample, expected in zip(found, gains)]
+    errors, held = sample_errors(record, found, vdd, gain)
     return {
         "err_pct_fs": 100 * max(errors) / FULL_SCALE,
         "held_err_pct_fs": 100 * max(held) / FULL_SCALE,
         "samples": len(found),
         "cm_first_mv": 1000 * abs(found[0]["cm"]),
+    }
+
+
+def userbench(record, vdd, skip, cycles):
+    """Worst sample error after the first skip samples, which the start from the operating point takes."""
+    found = samples(record, vdd)
+    if len(found) < skip + cycles:
+        raise MeasureError(f"{len(found)} samples, fewer than {skip} skipped and {cycles} measured")
+    kept = found[skip:]
+    errors, _ = sample_errors(record, kept, vdd, None)
+    worst = max(range(len(kept)), key=lambda index: errors[index])
+    return {
+        "err_pct_fs": 100 * errors[worst] / FULL_SCALE,
+        "worst_sample": skip + worst,
+        "samples": len(kept),
     }
 
 
@@ -213,20 +234,21 @@ def startup(settled, powered, vdd, ramp_90):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wave", "dcgain", "settle", "startup", "rangestep"])
+    parser.add_argument("bench", choices=["wave", "dcgain", "settle", "startup", "rangestep", "userbench"])
     parser.add_argument("records", nargs="+", help="wrdata files, in the bench's order")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--gain", type=float, default=None)
     parser.add_argument("--cycles", type=int, default=1)
     parser.add_argument("--index", type=int, default=2, help="settle: the full-scale sample")
     parser.add_argument("--ramp-90", type=float, default=9e-6, help="startup: when the supply reaches 90 %%")
+    parser.add_argument("--skip", type=int, default=0, help="userbench: samples left out at the start")
     options = parser.parse_args(arguments)
     vdd = options.vdd if options.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     gain = options.gain if options.gain is not None else (float(os.environ["SIGNOFF_GAIN"]) if "SIGNOFF_GAIN" in os.environ else None)
     try:
         if not math.isfinite(vdd) or vdd <= 0:
             raise MeasureError("no supply voltage: give --vdd or SIGNOFF_VDD")
-        needed = {"wave": 1, "dcgain": 1, "settle": 2, "startup": 2, "rangestep": 1}[options.bench]
+        needed = {"wave": 1, "dcgain": 1, "settle": 2, "startup": 2, "rangestep": 1, "userbench": 1}[options.bench]
         if len(options.records) != needed:
             raise MeasureError(f"{options.bench} reads {needed} record(s)")
         records = [read_record(path) for path in options.records]
@@ -236,6 +258,8 @@ def main(arguments=None):
             figures = wave(records[0], vdd, gain, options.cycles)
         elif options.bench == "rangestep":
             figures = wave(records[0], vdd, None, options.cycles)
+        elif options.bench == "userbench":
+            figures = userbench(records[0], vdd, options.skip, options.cycles)
         elif options.bench == "dcgain":
             figures = dcgain(records[0], vdd, gain)
         elif options.bench == "settle":

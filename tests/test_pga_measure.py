@@ -152,3 +152,33 @@ def test_no_supply_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     record = make_record(tmp_path / "r.txt", [0.05], [0.4])
     assert pga_measure.main(["wave", str(record), "--gain", "8"]) == 1
+
+
+def test_userbench_skips_the_start_and_takes_the_latched_gain(tmp_path):
+    inputs = [0, 0, 0, 0.1, -0.1, 0.05, 0.4, -0.4]
+    levels = [0, 0, 0, 0, 0, 0, VDD, VDD]
+    outputs = [0.9, 0.5, 0.2, 0.8, -0.8, 0.4, 0.8, -0.8]
+    outputs[4] -= 2e-3
+    outputs[7] += 1e-3
+    record = pga_measure.read_record(make_record(tmp_path / "r.txt", inputs, outputs, range_levels=levels))
+    figures = pga_measure.userbench(record, VDD, 3, 5)
+    assert figures["err_pct_fs"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["worst_sample"] == 4
+    assert figures["samples"] == 5
+
+
+def test_userbench_worst_in_either_order(tmp_path):
+    inputs = [0, 0.1, 0.1]
+    first = [0, 0.8 + 3e-3, 0.8 + 1e-3]
+    second = [0, 0.8 + 1e-3, 0.8 + 3e-3]
+    for outputs, where in ((first, 1), (second, 2)):
+        record = pga_measure.read_record(make_record(tmp_path / f"r{where}.txt", inputs, outputs))
+        figures = pga_measure.userbench(record, VDD, 1, 2)
+        assert figures["err_pct_fs"] == pytest.approx(0.3, abs=1e-6)
+        assert figures["worst_sample"] == where
+
+
+def test_userbench_short_record_fails(tmp_path):
+    record = pga_measure.read_record(make_record(tmp_path / "r.txt", [0, 0, 0.1], [0, 0, 0.8]))
+    with pytest.raises(pga_measure.MeasureError, match="fewer than"):
+        pga_measure.userbench(record, VDD, 2, 4)
