@@ -185,48 +185,69 @@ Each entry gives what was seen, the cause and the fix.
   near 0.96 V, because the slow feedback was stale. Each NAND now has a third input from a fast
   inverter on the other family's late phase.
 
+* **TopMetal1 space at the mirrored Cx drop.** Two via pads at different heights did not fit
+  the 5.4 um gap of row 3 (TM1.b). Both drops stay at the gap's centre, and the N half's Metal3
+  jog steps down 0.6 um instead.
+* **Overlapping ptap PCells gave ContBar errors** (CntB.a, CntB.b, CntB.b2, M1.c1) where the
+  tie rings were closed in diffusion. Plain Activ and pSD bridges now join strip and column.
+* **The first X twist left 2.5 fF more X to VSS on one side**, because one X ran in TopMetal1
+  and the other in TopMetal2. Both X now leave their crossing down a TopMetal2 riser, and XN's
+  lower line runs 1.8 um further, which leaves 0.011 fF.
+* **The lower of two bottom-plate corridors carried 3 to 4 fF more to VSS**, from two VSS
+  neighbours against one and longer tracks. A VSS line above the first corridor and tracks of
+  equal length for both nets of a pair bring A and Y within 0.4 fF.
+* **A common-centroid row gave its end net a longer bus** (OUTP 2 fF over OUTN), since the row
+  is a palindrome. Each row bus now also spans the mirror image of its partner's bus.
+* **The model's fixed-point solution oscillated beyond full scale.** Eight fixed-point steps on
+  an A that falls steeply gave 2.28 V for 0.33 V in and 1.25 V for 0.37 V at gain 8. The model
+  now brackets its root, and its transfer is monotonic for any A table.
+* **The gain fault's loose plate was counted on A.** The patch leaves one Cin unit's top plate on
+  a net of its own, and counting its 250 fF on AP gave G8 = 7.491 against 7.451 for the
+  transistors. A net that reaches no port or device is now folded into its neighbours as a
+  series capacitance (G8 = 7.458).
+* **A fault entry reruns the whole model bench at every corner.** With the transistor record
+  that would have cost about 8 CPU-minutes for the gain fault. The model's own gain from G, beta
+  and A is now the ``model_own`` bench of a few seconds a corner, and the fault runs only that.
+
 Drawn core
 ----------
 
 ``layout/pga_core.py`` places the kit's PCells for ota_fc, cmfb_sc, every switch and cap_array,
-and ``make layout`` writes ``build/gds/pga_core.gds``. The core is 213.6 x 336.2 um (71,812 um2)
+and ``make layout`` writes ``build/gds/pga_core.gds``. The core is 213.6 x 340.4 um (72,709 um2)
 and is mirrored about its vertical axis, P side on the left. ``layout/floorplan.py`` fixes the
 boundary at y = 0 between the amplifier half above and the capacitor and switch half below, and
 the x position, layer and width of every net that crosses it.
 
-* The capacitor units sit on an 18 um pitch, placed from ``gen_cap_array.units()``, the table that
-  also writes ``spice/cap_array.sp``. X stays on TopMetal1 (three short TopMetal2 jumpers where the
-  checkerboard cannot be wired in one layer), bottom plates go down to Metal4 and Metal3 buses,
-  and X has a VSS Metal5 plane under it and TopMetal1 VSS shields beside it where it leaves the
-  array.
-* The input pair is two rows of ten 10u/0.5u fingers in pairs, ``DABBABAABD`` over its mirror, so
-  it is a common centroid in both directions. The four dummies have gate, source and drain on the
-  tail, so LVS drops them. Sinks, sources and cascodes are interdigitated pairs inside one tie ring.
-* The switches stand in two mirrored columns beside the array, each with its own ties.
+* The capacitor units sit on an 18 um pitch, placed from ``gen_cap_array.units()``. Each row of
+  the table is its own mirror image with P and N swapped, so the top-plate wiring is drawn once
+  and mirrored. Cin P and N share the array's centre, and the Cf + Cx groups of the two sides
+  share the centre of the middle columns.
+* The two X lines above the ring carry each side's own X on the upper line and the other X on
+  the lower line, with a TopMetal1 VSS line between them. They change lines at the centre, each
+  down a TopMetal2 riser from its crossing wire. VSS shields beside the crossings run on up to
+  the input pair's top gate track.
+* The bottom-plate corridors each lie between two Metal3 VSS lines under a Metal5 plane, and both
+  nets of a pair run their tracks down to the pair's lower corridor. The static range lines lie
+  next to the corridors and the p1e pair beyond them.
+* S2 is two half-size switches, one in each switch column. Each column has its own substrate
+  tie ring, closed in diffusion.
+* The input pair is two rows of ten 10u/0.5u fingers, ``DABBABAABD`` over its P/N swap. XN gates
+  meet below each row and XP gates above it, so each X has one outer and one middle track. The
+  sources and both cascode rows are ABBA with end dummies, and the sinks form a 3 x 4 block in
+  which the two vbn halves share a centroid, as do the two CMC halves. Every dummy has gate,
+  source and drain on one net, so LVS drops it. The OTA's tie ring is closed in diffusion.
 
 ``signoff run signoff/pga_core.toml --only drc,lvs,pex`` passes: no DRC marker, LVS matches,
-and Magic extracts 192 MOS (against 97 in the schematic core, because each gate stripe is its
-own device) and 52 cap_cmim. Our own ``scripts/layout_rules.py`` finds the largest N+ distance to
-a substrate tie at 15.2 um (LU.b, 20 um) and no wide-metal space under its limit.
+and Magic extracts 204 MOS (against 101 in the schematic core, because each gate stripe is its
+own device) and 52 cap_cmim. ``scripts/layout_rules.py`` finds the largest N+ distance to a
+substrate tie at 15.2 um (LU.b, 20 um) and no wide-metal space under its limit.
 
-Coupling onto X from ``signoff extract signoff/pga_core.toml``, in fF:
-
-=====  =====  =====  =====  =====  =====  =====  =====  =====  ========  =====
-net    YP     YN     ZP     ZN     OUTP   OUTN   AP     AN     other X   VSS
-=====  =====  =====  =====  =====  =====  =====  =====  =====  ========  =====
-XN     1.204  0.041  1.572  0.748  0.229  0      11.51  2.782  21.89     66.0
-XP     0.133  1.256  1.563  1.556  0      0.233  3.054  11.55  21.89     72.2
-=====  =====  =====  =====  =====  =====  =====  =====  =====  ========  =====
-
-Magic gives a lone cmim unit 0.944 fF between its top plate and its own bottom-plate margin, so
-each X to its own Y carries 0.944 fF of the Cf unit itself. The layout adds about 0.26 to 0.31 fF
-from X to its own Y and 0.23 fF from X to its own output (mostly at S3's terminals), which at
-0.4 % a fF is about -0.2 % of gain at gain 8. Same-side X to A adds about 0.5 fF a Cin unit. On
-the extracted core at tt without mismatch, dcgain reads -0.152 % gain error and 24 uV offset at
-gain 8, and -0.132 % and 39 uV at gain 2 (``signoff sim signoff/saicds_pga.toml dcgain --corner tt
---samples 0``), against -0.066 % and 1.2 uV on the schematic. The offset comes from the layout's
-asymmetries (S2 stands in the left column only, and the two X nodes differ by about 3 fF on the
-amplifier side).
+``make pn-table`` writes the balance of the extracted core to ``doc/pn_table.rst``
+(``doc/pn_table_before.rst`` holds that of d4413e8). XN and XP now differ by 0.08 fF in total
+and by less than 0.01 fF to every clock net. On the extracted core at tt without mismatch
+(wave bench of 534ee2f, zero-input samples of cycles 16 to 19), the settled offset is -0.40 to
+-0.48 uV at gain 8 and -0.39 to -0.41 uV at gain 2, against 22 and 37 uV on the first-cycle
+dcgain read of d4413e8.
 
 Measurement instants
 --------------------
@@ -253,27 +274,60 @@ within 1 uV of the five-cycle one.
 Model
 -----
 
-``model/saicds_pga.sv`` gives one output sample a clock from
-``vout = G vin / (1 + 1/(A(vout) beta)) (1 - exp(-t2/tau)) + G vos``, clipped at the swing. The
-model bench (``scripts/model_bench.py``) makes its parameters at each corner from the netlist
-that sign-off hands it and from simulations of its own:
+``model/saicds_pga.sv`` gives one output sample a clock. The static output v solves
+``v (1 + 1/(A(v) beta)) = G vin`` with the large-signal gain ``A(v) = v / e(v)``, where e(v) is
+the integral of dv/A from 0 to v over the OTA's incremental gain. That is
+``v + e(v)/beta = G vin``, whose left side rises with v, so the model finds the root by bisection
+between 0 and G vin and its transfer is monotonic for any table. A is taken as log-linear
+between the points of its table and constant beyond them. The sample is then
+``vout = v (1 - exp(-t2/tau)) + G vos``, held between the clip levels. t2 is the model's own
+p2 (falling to rising CLK) less a dead time, so a faster clock settles less.
 
-* G and beta from the extracted core. Every capacitance between X and A, Y or OUT counts in G,
-  with the same side adding and the other side subtracting, and the cap_cmim units are measured
-  once at the corner. X to ground, the OTA's input capacitance and X to quiet nets go into beta.
-* A(vout) from a DC sweep of ``spice/ota_fc.sp`` with bias_casc (schematic), read as the DC gain
-  by .ac at 0.1 Hz at each output level. The ``ota`` bench reads about 3 dB lower, because its
-  1 MH inductors load the outputs at 10 Hz, which leaves its rows on the safe side.
-* vos and tau from a short record at gain 8 with a zero sample and a full-scale step in p2.
+The model bench (``scripts/model_bench.py``) makes the parameters at each corner:
 
-The bench compares the model with its own whole-circuit dcgain record in both ranges. At tt
-(``signoff sim signoff/saicds_pga.toml model --corner tt --samples 0`` at d6f7a52, extracted
-core) G is 7.9905 and 1.9975, beta 0.093 and 0.288, A at full scale 90.5 dB and tau 38.0 ns. The
-model's gain is 7.9880 against 7.9878 for the transistors (+0.0016 %) and 1.9973 against 1.9974
-(-0.0013 %), and its 4096-point spectrum of a 1.04 kHz tone at 2.0 Vppd gives a THD of -100.1 dB.
-With one Cin unit left off X (the gain fault applied to a copy, the same two ``signoff sim``
-runs at tt, extracted) the model gain is 7.489 and the transistor gain 7.452, and dcgain reads
--6.85 % at gain 8.
+* G and beta from the extracted core. For each side, a capacitance from X to its own A counts
+  in Cin and one to the other A against it, and likewise for its own and the other output in
+  Cf. When S2 joins the A nodes they share charge, so AP moves by vin C_AN / (C_AP + C_AN) and
+  AN by vin C_AP / (C_AP + C_AN), and G weighs each side's Cin/Cf by the other side's share,
+  with every extracted capacitance on A. A net that reaches no port, device or node of the
+  network (a plate left floating) is folded into its neighbours as a series capacitance.
+* A(vout) from a DC sweep of ``spice/ota_fc.sp`` with bias_casc (schematic), 0.1 V apart up to
+  0.15 V below vdd.
+* vos, tau, the dead time and the clip from one 34-cycle record of the extracted core
+  (``benches/model_step.sp``). Fourteen zeros let the output CM settle from the start, and the
+  bench fails if it moves by more than 1 mV over the last four. vos is read on the last zero of
+  each range. tau is fitted to the p2 of the first +FS sample, the dead time is the part of
+  CLK's low phase before the output is read, and the clip is the output at 4 times full scale.
+
+The model then runs on the record's own sampled inputs, and the bench prints the largest
+difference from the transistors over the in-range samples (0.5 and 1 times full scale) and the
+over-range samples (1.5 and 2 times), both signs and both ranges, in % of 2.0 Vppd. The rows
+``model_inrange`` (0.05 %) and ``model_overrange`` (2 %) hold them at every corner. The model's
+own gain (G, beta and A only) is the ``model_own`` bench, a few seconds a corner, which the gain
+fault's model entry runs.
+
+Results at 52bc0c2 (``signoff sim signoff/saicds_pga.toml model model_own --corner CORNERS
+--samples 0 -j 2``, model against the extracted core):
+
+=========  ========  =========  ==========  ===========  ========  =================
+corner     in-range  over-range  gain g8     THD          vos g8    clip
+=========  ========  =========  ==========  ===========  ========  =================
+tt         0.0042 %  0.013 %    +0.0077 %   -111.2 dB    -22.6 uV  +3.158 / -3.160 V
+ss_cold    0.0043 %  0.038 %    +0.0086 %   -109.6 dB    -18.1 uV  +2.880 / -2.884 V
+ss_hot     0.0046 %  0.160 %    +0.0090 %   -105.4 dB    -15.0 uV  +2.845 / -2.850 V
+ff_hot     0.0036 %  0.009 %    +0.0072 %   -111.2 dB    -22.5 uV  +3.355 / -3.353 V
+=========  ========  =========  ==========  ===========  ========  =================
+
+The gain column is model against transistors at gain 8 (at gain 2 it is within 0.002 %). At
+tt, G is 7.9905 and 1.9975, beta 0.0933 and 0.2876, tau 32.4 ns and the dead time 20.7 ns. The
+THD of the 1.04 kHz tone at 2.0 Vppd was -100.1 dB with the incremental A. With one Cin unit
+left off X (the gain fault, on a copy), the charge balance gives G8 = 7.458 against 7.451 for
+the transistors (7.489 from the mean of the two sides), and ``model_own_gain_g8`` reads 7.455
+to 7.457 at the four corners.
+
+The record can stop with "timestep too small" at IREF while the output slews to a negative
+gain-2 over-range level. Under KLU the clean core stopped so at tt, and under Sparse 1.3 the
+gain-fault copy did, so the bench keeps Sparse 1.3. The cure is open.
 
 Simulation cost
 ---------------
