@@ -18,7 +18,8 @@ XCMFB VDD 0 OUTP OUTN CMC vcm vbcm VDD 0 0 VDD cmfb_sc
 XCAP AP AN XP XN YP YN ZP ZN 0 cap_array
 XS1P INP AP VDD 0 VDD 0 sw_tg wn=4u wp=8u
 XS1N INN AN VDD 0 VDD 0 sw_tg wn=4u wp=8u
-XS2 AP AN 0 VDD VDD 0 sw_tg wn=4u wp=8u
+XS2P AP AN 0 VDD VDD 0 sw_tg wn=2u wp=4u
+XS2N AN AP 0 VDD VDD 0 sw_tg wn=2u wp=4u
 XS3P OUTP XN VDD 0 VDD 0 sw_tg wn=1u wp=2u
 XS3N OUTN XP VDD 0 VDD 0 sw_tg wn=1u wp=2u
 XS4P vcm YP VDD 0 VDD 0 sw_tg wn=2u wp=4u
@@ -54,7 +55,8 @@ XCMFB VDD 0 OUTP OUTN CMC vcm vbcm 0 VDD VDD 0 cmfb_sc
 XCAP AP AN XP XN YP YN ZP ZN 0 cap_array
 XS1P INP AP 0 VDD VDD 0 sw_tg wn=4u wp=8u
 XS1N INN AN 0 VDD VDD 0 sw_tg wn=4u wp=8u
-XS2 AP AN VDD 0 VDD 0 sw_tg wn=4u wp=8u
+XS2P AP AN VDD 0 VDD 0 sw_tg wn=2u wp=4u
+XS2N AN AP VDD 0 VDD 0 sw_tg wn=2u wp=4u
 XS3P OUTP XN 0 VDD VDD 0 sw_tg wn=1u wp=2u
 XS3N OUTN XP 0 VDD VDD 0 sw_tg wn=1u wp=2u
 XS4P vcm YP 0 VDD VDD 0 sw_tg wn=2u wp=4u
