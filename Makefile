@@ -15,7 +15,7 @@ endif
 endif
 DATASHEET_LABEL = signoff sim at $(shell git describe --always --dirty 2>/dev/null || echo "a tree outside git")
 
-.PHONY: sim datasheet layout layout-png test unit model-test model rules signoff crossings netlist clean tools-sim tools-layout tools-model
+.PHONY: sim datasheet layout layout-png test unit model-test model rules signoff crossings settled-check netlist clean tools-sim tools-layout tools-model
 
 # Wave bench at the typical corner in both ranges, with the staircase and sine plot
 sim: tools-sim layout
@@ -101,6 +101,13 @@ signoff: layout model
 crossings: layout
 	$(PYTHON) scripts/crossings_config.py signoff/saicds_pga.toml -o build/crossings.toml
 	$(SIGNOFF) run build/crossings.toml --only spec -j 3
+
+# dcgain's offset against the settled zero level of the wave record, outside CI
+SETTLED_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+SETTLED_JOBS ?= 2
+settled-check: tools-sim layout
+	$(SIGNOFF) sim signoff/saicds_pga.toml dcgain wave --corner $(SETTLED_CORNERS) --samples 0 -j $(SETTLED_JOBS) --out build/signoff/settled
+	$(PYTHON) scripts/settled_check.py build/signoff/settled/spec --corners $(SETTLED_CORNERS)
 
 netlist:
 	$(PYTHON) scripts/gen_cap_array.py

@@ -68,13 +68,22 @@ CHN SAMPN 0 1p
 XWP2E P2E 0 cparasitic c=50f
 
 * SETTLED START
-* CMC settles about 9 mV above vbcm. The operating point holds it there through BCMC, a 1 mS
-* conductance to vbcm + 9 mV that carries current only at t = 0 (time > 0 turns it off), so the
-* transient starts from the charged Castello capacitors without a first run to find vbcm. The RANGE
-* latch master is set too, because its slave is transparent in the first p1. The phase nets get
-* a nodeset, since the operating point can fail at the non-overlap latch without it. Under
-* mismatch at ss_cold that was not enough, so the latch's inner nets get their p1 state too.
+* The charge on CMC sets the output CM, and the decks start where the CMFB has settled it. BCMC,
+* a 1 mS conductance, holds CMC at vbcm in the operating point, where the outputs sit at vcm.
+* Through the first microsecond of p1 it holds the Castello relation instead, CMC - vbcm =
+* output CM - vcm + cmcshift, and the OTA moves the output CM to where the settled CMFB keeps
+* it. Then it carries no current. The relation is not held in the operating point itself, because
+* Newton's method then needed source stepping at ss_hot and 1,100 more iterations at tt.
+* cmcshift is the relation at the end of a settled p1 on the extracted core: -11.4 to -11.8 mV
+* at 3.0 V, -14.8 to -15.0 mV at 3.3 V and -18.8 to -19.2 mV at 3.6 V in both ranges, within
+* 0.4 mV of this line. It follows the supply because it comes from the switches' charge and from
+* the output CM moving between the phases. make settled-check measures it again.
+* The RANGE latch master is set too, because its slave is transparent in the first p1. The phase
+* nets get a nodeset, since the operating point can fail at the non-overlap latch without it.
+* Under mismatch at ss_cold that was not enough, so the latch's inner nets get their p1 state too.
 * powered=0 (start-up) zeroes every value, for a run with uic from uncharged capacitors.
+.param tsettle=1u
+.param cmcshift={-0.0152 - 0.0123*(vdd - 3.3)}
 .nodeset v(xdut.xclk.clock_b)=0 v(xdut.xclk.clock_t)={vdd} v(xdut.xclk.p1_start)=0 v(xdut.xclk.p2_start)={vdd}
 + v(xdut.xclk.p1_early)={vdd} v(xdut.xclk.p2_early)=0 v(xdut.xclk.p1_late)={vdd} v(xdut.xclk.p2_late)=0
 + v(xdut.xclk.p1_feedback)=0 v(xdut.xclk.p2_feedback)={vdd} v(xdut.xclk.p1_sense)=0 v(xdut.xclk.p2_sense)={vdd}
@@ -82,4 +91,5 @@ XWP2E P2E 0 cparasitic c=50f
 .ic v(xdut.vcm)={powered*vdd/2} v(OUTP)={powered*vdd/2} v(OUTN)={powered*vdd/2}
 + v(SAMPP)={powered*vdd/2} v(SAMPN)={powered*vdd/2} v(xdut.rng)={powered*rangev}
 + v(xdut.rngb)={powered*(vdd - rangev)} v(xdut.xclk.master)={powered*(vdd - rangev)}
-BCMC 0 xdut.xcore.cmc i={powered} * (time > 0 ? 0 : 1m * (v(xdut.vbcm) + 0.009 - v(xdut.xcore.cmc)))
+BCMC 0 xdut.xcore.cmc i={powered} * (time > {tsettle} ? 0 : 1m * (v(xdut.vbcm) - v(xdut.xcore.cmc) +
++ (time > 0 ? {cmcshift} + (v(OUTP) + v(OUTN))/2 - v(xdut.vcm) : 0)))

@@ -23,14 +23,14 @@ VSTAIR SIGS 0 pwl(0 {-fs}
 VSINE SIG SIGS sin(0 {0.9*fs} 2.5k {tsine})
 
 .control
-save v(xdut.vbcm) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(xdut.p1) v(p2e) v(xdut.vcm) v(range) v(outp) v(outn)
+save v(xdut.vbcm) v(xdut.xcore.cmc) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(xdut.p1) v(p2e) v(xdut.vcm) v(range) v(outp) v(outn)
 * Steps of up to 100 ns where the circuit is still; every CLK edge is cut into breakpoints.
 tran 100n 400.2u
 set wr_singlescale
 * Every digit of a double, so that two time points a few fs apart stay apart.
 set numdgt=16
 set wr_vecnames
-wrdata wave.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(xdut.p1) v(p2e) v(xdut.vcm) v(range)
+wrdata wave.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(xdut.p1) v(p2e) v(xdut.vcm) v(range) v(xdut.xcore.cmc) v(xdut.vbcm)
 rusage all
 .endc
 .end

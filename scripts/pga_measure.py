@@ -13,6 +13,7 @@ TOLERANCE_FS = 0.001  # start-up: every later sample within 0.1 % of full scale
 CM_WINDOW = 0.050     # start-up and first-sample CM window, V
 EDGE_START = 0.95     # a phase has started to fall once it is below this share of vdd
 EDGE_LEAD = 2e-9      # samples are read this long before that, s
+SETTLED_ZERO = range(16, 20)  # wave: cycles of the staircase's zero level, the CMFB long settled
 
 
 class MeasureError(Exception):
@@ -174,7 +175,38 @@ def dcgain(record, vdd, gain):
         "held_gain_err_pct": 100 * (sum(held) / len(held) / gain - 1),
         "vos_uv": 1e6 * sum(offsets) / len(offsets),
         "cm_first_mv": 1000 * abs(samples(record, vdd)[0]["cm"]),
+        "cm_drift_mv": 1000 * (max(sample["cm"] for sample in found) - min(sample["cm"] for sample in found)),
     }
+
+
+def settled_zero(record, vdd, gain):
+    """Offset, output CM and CMFB relation over the zero level of a wave record.
+
+    The relation is CMC - vbcm - (output CM - vcm), read where each sample's input is taken,
+    at the end of p1. It is left out when the record has no CMC column.
+    """
+    found = samples(record, vdd)
+    if len(found) <= SETTLED_ZERO[-1]:
+        raise MeasureError(f"{len(found)} samples, so cycles {SETTLED_ZERO[0]} to {SETTLED_ZERO[-1]} are missing")
+    chosen = [found[index] for index in SETTLED_ZERO]
+    step = FULL_SCALE / gain / 2
+    if any(abs(sample["vin"]) >= step / 100 for sample in chosen):
+        raise MeasureError(f"cycles {SETTLED_ZERO[0]} to {SETTLED_ZERO[-1]} are not the zero level of the staircase")
+    figures = {
+        "vos_uv": 1e6 * sum((sample["vout"] - gain * sample["vin"]) / gain for sample in chosen) / len(chosen),
+        "cm_mv": 1000 * sum(sample["cm"] for sample in chosen) / len(chosen),
+    }
+    if "v(xdut.xcore.cmc)" in record:
+        time = record[next(iter(record))]
+        names = ["v(xdut.xcore.cmc)", "v(xdut.vbcm)", "v(outp)", "v(outn)", "v(xdut.vcm)"]
+        cmc, vbcm, outp, outn, vcm = (column(record, name) for name in names)
+        relation = []
+        for sample in chosen:
+            moment = sample["t_in"]
+            output_cm = (value_at(time, outp, moment) + value_at(time, outn, moment)) / 2 - value_at(time, vcm, moment)
+            relation.append(value_at(time, cmc, moment) - value_at(time, vbcm, moment) - output_cm)
+        figures["cmc_shift_mv"] = 1000 * sum(relation) / len(relation)
+    return figures
 
 
 def settle(normal, stretched, vdd, index):

@@ -15,15 +15,18 @@ def square(time, start, width):
     return 0.0
 
 
-def make_record(path, inputs, outputs, range_levels=None, kick_in=0.0, kick_out=0.0):
+def make_record(path, inputs, outputs, range_levels=None, kick_in=0.0, kick_out=0.0, output_cm=None, cmc_shift=None):
     """A record of len(inputs) cycles: input k during p1 of cycle k, output k during p2 of cycle k.
 
     kick_in steps the input pins from the moment p1e falls, and kick_out steps the output from
-    the moment P2E falls, as S3 and the next sampler do.
+    the moment P2E falls, as S3 and the next sampler do. output_cm moves the output CM from vcm,
+    cycle by cycle, and cmc_shift adds CMC and vbcm columns that hold CMC - vbcm - output CM.
     """
     cycles = len(inputs)
     names = ["time", "v(outp)", "v(outn)", "v(sampp)", "v(sampn)", "v(inp)", "v(inn)",
              "v(xdut.p1e)", "v(xdut.p1)", "v(p2e)", "v(xdut.vcm)", "v(range)"]
+    if cmc_shift is not None:
+        names += ["v(xdut.xcore.cmc)", "v(xdut.vbcm)"]
     rows = []
     count = int(cycles * PERIOD / STEP) + 30
     for index in range(1, count):
@@ -34,10 +37,14 @@ def make_record(path, inputs, outputs, range_levels=None, kick_in=0.0, kick_out=
         vout = outputs[cycle] if phase >= PERIOD / 2 else 0.0
         vout += kick_out if phase >= PERIOD - 10e-9 else 0.0
         level = range_levels[cycle] if range_levels else 0.0
-        rows.append([time, 1.65 + vout / 2, 1.65 - vout / 2, 1.65 + vout / 2, 1.65 - vout / 2,
-                     1.65 + vin / 2, 1.65 - vin / 2,
-                     square(time, 0.0, PERIOD / 2 - 10e-9), square(time, 0.0, PERIOD / 2),
-                     square(time, PERIOD / 2 + 10e-9, PERIOD / 2 - 20e-9), 1.65, level])
+        common = 1.65 + (output_cm[cycle] if output_cm else 0.0)
+        row = [time, common + vout / 2, common - vout / 2, common + vout / 2, common - vout / 2,
+               1.65 + vin / 2, 1.65 - vin / 2,
+               square(time, 0.0, PERIOD / 2 - 10e-9), square(time, 0.0, PERIOD / 2),
+               square(time, PERIOD / 2 + 10e-9, PERIOD / 2 - 20e-9), 1.65, level]
+        if cmc_shift is not None:
+            row += [1.06 + common - 1.65 + cmc_shift, 1.06]
+        rows.append(row)
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
     return path
 
@@ -152,3 +159,53 @@ def test_no_supply_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     record = make_record(tmp_path / "r.txt", [0.05], [0.4])
     assert pga_measure.main(["wave", str(record), "--gain", "8"]) == 1
+
+
+@pytest.mark.parametrize("output_cm", [[8.0e-3, 8.6e-3, 8.3e-3], [8.6e-3, 8.0e-3, 8.3e-3], [-8.3e-3, -8.0e-3, -8.6e-3]])
+def test_dcgain_cm_drift_in_any_order(tmp_path, output_cm):
+    inputs = [0, 0.125, -0.125]
+    outputs = [8 * vin for vin in inputs]
+    record = pga_measure.read_record(make_record(tmp_path / "r.txt", inputs, outputs, output_cm=output_cm))
+    figures = pga_measure.dcgain(record, VDD, 8)
+    assert figures["cm_drift_mv"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["cm_first_mv"] == pytest.approx(1000 * abs(output_cm[0]), abs=1e-6)
+
+
+def test_dcgain_cm_drift_is_zero_when_settled(tmp_path):
+    inputs = [0, 0.125, -0.125]
+    record = pga_measure.read_record(make_record(tmp_path / "r.txt", inputs, [8 * vin for vin in inputs], output_cm=[5e-3] * 3))
+    assert pga_measure.dcgain(record, VDD, 8)["cm_drift_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def staircase(gain, offset, cycles=24):
+    """Inputs and outputs of a wave-like record: -0.1 V for 16 cycles, zero for four, then 0.05 V."""
+    inputs = [-0.1 / gain] * 16 + [0.0] * 4 + [0.05 / gain] * (cycles - 20)
+    return inputs, [gain * (vin + offset) for vin in inputs]
+
+
+@pytest.mark.parametrize("gain, offset", [(8, -22e-6), (2, 15e-6)])
+def test_settled_zero_known_answer(tmp_path, gain, offset):
+    inputs, outputs = staircase(gain, offset)
+    output_cm = [-20e-3] * 3 + [8.5e-3] * 21
+    record = pga_measure.read_record(make_record(tmp_path / "w.txt", inputs, outputs, output_cm=output_cm, cmc_shift=-15e-3))
+    figures = pga_measure.settled_zero(record, VDD, gain)
+    assert figures["vos_uv"] == pytest.approx(1e6 * offset, abs=0.01)
+    assert figures["cm_mv"] == pytest.approx(8.5, abs=1e-6)
+    assert figures["cmc_shift_mv"] == pytest.approx(-15, abs=1e-6)
+
+
+def test_settled_zero_without_cmc_column(tmp_path):
+    inputs, outputs = staircase(8, 0.0)
+    figures = pga_measure.settled_zero(pga_measure.read_record(make_record(tmp_path / "w.txt", inputs, outputs)), VDD, 8)
+    assert "cmc_shift_mv" not in figures
+
+
+def test_settled_zero_fails_off_the_zero_level_or_short(tmp_path):
+    inputs, outputs = staircase(8, 0.0)
+    inputs[17] = 0.01
+    record = pga_measure.read_record(make_record(tmp_path / "w.txt", inputs, outputs))
+    with pytest.raises(pga_measure.MeasureError, match="zero level"):
+        pga_measure.settled_zero(record, VDD, 8)
+    record = pga_measure.read_record(make_record(tmp_path / "s.txt", inputs[:18], outputs[:18]))
+    with pytest.raises(pga_measure.MeasureError, match="missing"):
+        pga_measure.settled_zero(record, VDD, 8)
