@@ -15,7 +15,7 @@ endif
 endif
 DATASHEET_LABEL = signoff sim at $(shell git describe --always --dirty 2>/dev/null || echo "a tree outside git")
 
-.PHONY: sim datasheet layout layout-png test unit model-test model rules signoff crossings settled-check netlist clean tools-sim tools-layout tools-model
+.PHONY: sim datasheet layout layout-png test unit model-test model rules signoff crossings settled-check netlist clean tools-spice tools-sim tools-layout tools-model
 
 # Wave bench at the typical corner in both ranges, with the staircase and sine plot
 sim: tools-sim layout
@@ -39,9 +39,11 @@ else
 		--loops $(DATASHEET_RUNS).loops/spec/loops --run "$(DATASHEET_LABEL)" -o doc
 endif
 
-tools-sim:
+tools-spice:
 	@command -v ngspice >/dev/null || { echo "sim: ngspice is not on PATH" >&2; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "sim: $(SIGNOFF) is not on PATH" >&2; exit 1; }
+
+tools-sim: tools-spice
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	@$(PYTHON) -c "import matplotlib" || { echo "sim: matplotlib could not be installed" >&2; exit 1; }
 
@@ -105,7 +107,7 @@ crossings: layout
 # dcgain's offset against the settled zero level of the wave record, outside CI
 SETTLED_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
 SETTLED_JOBS ?= 2
-settled-check: tools-sim layout
+settled-check: tools-spice layout
 	$(SIGNOFF) sim signoff/saicds_pga.toml dcgain wave --corner $(SETTLED_CORNERS) --samples 0 -j $(SETTLED_JOBS) --out build/signoff/settled
 	$(PYTHON) scripts/settled_check.py build/signoff/settled/spec --corners $(SETTLED_CORNERS)
 

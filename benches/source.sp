@@ -74,8 +74,8 @@ XWP2E P2E 0 cparasitic c=50f
 * output CM - vcm + cmcshift, and the OTA moves the output CM to where the settled CMFB keeps
 * it. Then it carries no current. The relation is not held in the operating point itself, because
 * Newton's method then needed source stepping at ss_hot and 1,100 more iterations at tt.
-* cmcshift is the relation at the end of a settled p1 on the extracted core: -11.4 to -11.8 mV
-* at 3.0 V, -14.8 to -15.0 mV at 3.3 V and -18.8 to -19.2 mV at 3.6 V in both ranges, within
+* cmcshift is the relation at the end of a settled p1 on the extracted core: -9.8 to -10.4 mV
+* at 3.0 V, -13.5 to -13.8 mV at 3.3 V and -17.2 to -17.6 mV at 3.6 V in both ranges, within
 * 0.4 mV of this line. It follows the supply because it comes from the switches' charge and from
 * the output CM moving between the phases. make settled-check measures it again.
 * The RANGE latch master is set too, because its slave is transparent in the first p1. The phase
@@ -83,7 +83,7 @@ XWP2E P2E 0 cparasitic c=50f
 * Under mismatch at ss_cold that was not enough, so the latch's inner nets get their p1 state too.
 * powered=0 (start-up) zeroes every value, for a run with uic from uncharged capacitors.
 .param tsettle=1u
-.param cmcshift={-0.0152 - 0.0123*(vdd - 3.3)}
+.param cmcshift={-0.0137 - 0.012*(vdd - 3.3)}
 .nodeset v(xdut.xclk.clock_b)=0 v(xdut.xclk.clock_t)={vdd} v(xdut.xclk.p1_start)=0 v(xdut.xclk.p2_start)={vdd}
 + v(xdut.xclk.p1_early)={vdd} v(xdut.xclk.p2_early)=0 v(xdut.xclk.p1_late)={vdd} v(xdut.xclk.p2_late)=0
 + v(xdut.xclk.p1_feedback)=0 v(xdut.xclk.p2_feedback)={vdd} v(xdut.xclk.p1_sense)=0 v(xdut.xclk.p2_sense)={vdd}
