@@ -16,7 +16,7 @@ endif
 endif
 DATASHEET_LABEL = signoff sim at $(shell git describe --always --dirty 2>/dev/null || echo "a tree outside git")
 
-.PHONY: sim datasheet layout layout-png pn-table test unit model-test model rules signoff crossings netlist clean tools-sim tools-layout tools-model
+.PHONY: sim datasheet layout layout-png pn-table test unit model-test model rules signoff crossings settled-check netlist clean tools-spice tools-sim tools-layout tools-model
 
 # Wave bench at the typical corner in both ranges, with the staircase and sine plot
 sim: tools-sim layout
@@ -40,9 +40,11 @@ else
 		--loops $(DATASHEET_RUNS).loops/spec/loops --run "$(DATASHEET_LABEL)" -o doc
 endif
 
-tools-sim:
+tools-spice:
 	@command -v ngspice >/dev/null || { echo "sim: ngspice is not on PATH" >&2; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "sim: $(SIGNOFF) is not on PATH" >&2; exit 1; }
+
+tools-sim: tools-spice
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	@$(PYTHON) -c "import matplotlib" || { echo "sim: matplotlib could not be installed" >&2; exit 1; }
 
@@ -108,6 +110,13 @@ signoff: layout model
 crossings: layout
 	$(PYTHON) scripts/crossings_config.py signoff/saicds_pga.toml -o build/crossings.toml
 	$(SIGNOFF) run build/crossings.toml --only spec -j 3
+
+# dcgain's offset against the settled zero level of the wave record, outside CI
+SETTLED_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+SETTLED_JOBS ?= 2
+settled-check: tools-spice layout
+	$(SIGNOFF) sim signoff/saicds_pga.toml dcgain wave --corner $(SETTLED_CORNERS) --samples 0 -j $(SETTLED_JOBS) --out build/signoff/settled
+	$(PYTHON) scripts/settled_check.py build/signoff/settled/spec --corners $(SETTLED_CORNERS)
 
 netlist:
 	$(PYTHON) scripts/gen_cap_array.py
