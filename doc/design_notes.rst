@@ -22,9 +22,10 @@ Sizing
   sw_tg outside CI), so its pole stays off the auto-zero crossover. S1 and S2 are 4u/8u, S4, S5 and the series range TG 2u/4u.
 * bias_casc draws 35 uA from VDD in five 5 uA branches, one 10 uA branch and the 5 uA vcm
   divider. The OTA units (NMOS 3u/6u at 5 uA, PMOS 30u/6u at 10 uA) are the bias diodes'
-  units, so every mirror ratio is a whole number of units.
-* The Castello CMFB uses Cc = 200 fF and Cs = 100 fF. CMC settles about 9 mV above vbcm (a
-  10-cycle transient of pga_core at tt outside CI).
+  units, so every mirror ratio is a whole number of units. The vbcm diode is the exception
+  (2.9u, see the settled start below).
+* The Castello CMFB uses Cc = 200 fF and Cs = 100 fF. CMC stays within 2 mV of vbcm at every
+  corner once settled.
 * clkgen is a NAND non-overlap generator with long-L delay inverters, 104 devices. Its gap is
   7.7 to 11.4 ns and the early phases lead by 5.89 ns or more across the four corners (clkgen
   bench, CI).
@@ -374,8 +375,8 @@ signoff/saicds_pga.toml dcgain --corner tt --samples 0`` with little else on the
 
 * **No first run for CMC.** Each deck found CMC's start value from vbcm in a short first
   transient, then reset and parsed the circuit again: 4.2 s of fixed cost a run, 12 minutes over
-  a whole CI. A source that holds CMC at vbcm + 9 mV in the operating point and carries no
-  current after t = 0 (``BCMC`` in ``benches/source.sp``) leaves 1.3 s.
+  a whole CI. A source that holds CMC in the operating point and carries no current after the
+  start (``BCMC`` in ``benches/source.sp``, now the settled start below) leaves 1.3 s.
 * **100 ns steps where the circuit is still.** Away from the clock edges a cycle was 190 steps
   at the 20 ns limit. The CLK edges are now ten breakpointed segments, which costs a few points
   at each edge, and the decks allow 100 ns steps; start-up keeps 20 ns while its supply ramps.
