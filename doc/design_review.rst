@@ -44,9 +44,10 @@ datasheet, and ``signoff/pending`` is empty.
    * - R3
      - A transient that starts unsettled clips the first staircase samples.
      - high
-     - Transient decks start from ``.ic`` on the outputs, vcm and the RANGE latch, and CMC is
-       held at vbcm + 9 mV in the operating point by a bench source that carries no current
-       after t = 0 (``BCMC`` in ``benches/source.sp``). Only ``startup`` starts uncharged.
+     - Transient decks start from ``.ic`` on the outputs, vcm and the RANGE latch. A bench
+       source holds CMC at vbcm in the operating point and at the settled Castello relation
+       through the first microsecond of p1, then carries no current (``BCMC`` in
+       ``benches/source.sp``, see P1 below). Only ``startup`` starts uncharged.
      - Project rows ``first_sample_cm`` and ``dcgain_first_sample_cm`` (50 mV; worst 22.6 mV
        at ff_hot, gain 2, extracted, ``.ci/run`` of fe6b525); the first sample is part of
        ``function_tt``.
