@@ -210,6 +210,25 @@ Each entry gives what was seen, the cause and the fix.
   that would have cost about 8 CPU-minutes for the gain fault. The model's own gain from G, beta
   and A is now the ``model_own`` bench of a few seconds a corner, and the fault runs only that.
 
+NaN stops with slow clock edges
+-------------------------------
+
+In a plain integrator testbench (pulse CLK with 100 ns edges, supply ripple, Sparse solver) the
+transient stopped with "timestep too small" and every node NaN. The step had grown to 20 ns before
+the CLK ramp crossed the threshold of the clock input inverter, so the whole clkgen chain had to
+switch within one step. PSP has no voltage limiting, so Newton overshot and diverged. ngspice keeps
+iterating for 100 iterations whatever itl4 says, so the iterates reached megavolts, and the JUNCAP
+junctions returned NaN. ngspice then retries every shorter step from the last iterate, because the
+OSDI devices ignore the predictor, so the NaN is never cleared.
+
+A failure on a short step stays bounded and the retry recovers, so we made the steps short where
+the chain switches. MOS load caps on clock_b (5u/5u, both rails) and clock_t (3u/3u) slow those
+two edges enough that the truncation test shortens the step before the input stages trip. On
+clkgen alone, 36 runs (12 ripple frequencies at each of three corners) ran through, against 9
+stops in 12 at tt and 3 in 3 at ff without the caps. Every userbench corner ran through. The clkgen rows move by less than
+0.01 ns, and the supply current rises by about 0.25 uA. Cost is within a few percent of time
+points.
+
 Drawn core
 ----------
 
