@@ -229,6 +229,24 @@ stops in 12 at tt and 3 in 3 at ff without the caps. Every userbench corner ran 
 0.01 ns, and the supply current rises by about 0.25 uA. Cost is within a few percent of time
 points.
 
+The same testbench had no operating point. With CLK and RANGE at a rail and no nodeset, the
+direct Newton solve from all zeros at full supply returned NaN from the OSDI devices, and
+dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point
+each started from that iterate and failed (tt, extracted core). Gmin stepping alone, without
+the direct solve, converges in about a second, so both configurations set ``noopiter``, and
+the datasheet recommends their options line as it stands. The transient benches keep their
+nodesets and their settled start, which need no change.
+
+``benches/userbench.sp`` runs the IP as an integrator would: a plain pulse CLK with 100 ns
+edges starting in p2, 25 mV of ripple at 9.7 kHz on the supply, an ideal 10 uA reference
+current, the charge amplifier model, the next sampler on the outputs, ngspice's default solver
+and the configuration's options. The operating point leaves the outputs at a rail and CMC near
+ground, so the record starts with eight zero cycles, then reads three levels at gain 8 and
+three at gain 2, one a cycle, with RANGE changed in between. ``pga_measure.py userbench`` gives
+the worst sample error against the latched gain after the first eight samples, and the project
+row ``userbench`` holds it at 1.25 % of FS at every corner. A run that stops has no record and
+fails the row.
+
 Drawn core
 ----------
 
