@@ -309,6 +309,43 @@ instead of after two settling cycles. Over the nominal run and four mismatch sam
 (schematic, both gains) the three-cycle record gives the gain error within 0.002 % and the offset
 within 1 uV of the five-cycle one.
 
+Settled start
+-------------
+
+The charge on CMC sets the output CM. CMC is an island of Cc, the OTA's CMC gates and, in p2,
+Cs. The OTA's CM gain holds CMC itself close to its balance point, so the output CM follows
+whatever charge the island starts with. The transient decks used to hold CMC at vbcm + 9 mV with the outputs at
+vcm. The output CM then started 25 to 38 mV from its settled value and closed a third of the
+gap each cycle, and dcgain read its offset on the first cycle.
+
+``BCMC`` in ``benches/source.sp`` now holds CMC at vbcm in the operating point, and through the
+first microsecond of p1 it holds the Castello relation CMC - vbcm = output CM - vcm +
+cmcshift. The OTA moves the output CM to where the settled CMFB keeps it, and then the source
+carries no current. The relation is not held in the operating point itself, because Newton's
+method then failed at ss_hot. cmcshift is the relation at the end of a settled p1 on the
+extracted core. It comes from the switch charge and from the output CM moving between the
+phases, so it follows the supply:
+
+* -9.8 to -10.4 mV at 3.0 V (ss_cold, ss_hot)
+* -13.5 to -13.8 mV at 3.3 V (tt)
+* -17.2 to -17.6 mV at 3.6 V (ff_hot)
+
+The deck uses -13.7 mV - 12.0 mV/V x (vdd - 3.3 V), within 0.35 mV of each. ``make
+settled-check`` prints the relation from the wave record, so it can be measured again when the
+drawing changes.
+
+dcgain prints ``cm_drift_mv``, the largest minus the smallest output CM over its samples, and
+the project row ``dcgain_cm_drift`` holds it at 1.0 mV in both ranges at every corner (worst
+0.40 mV, ss_cold, gain 8, extracted, 55c6606). Under mismatch the switch charge varies, and
+three samples at tt and ss_cold drift by 0.4 to 1.6 mV. The start costs no iterations (63,565
+against 64,294 for the eight nominal dcgain runs).
+
+The settled output CM was 7.5 to 10.2 mV above vcm, and the extracted core turns output CM
+into about 1.8 uV of input-referred offset a mV, so most of the settled offset of -22 uV at tt
+was CM. The vbcm diode of bias_casc is now 3 % narrower (2.9u), which raises vbcm by about
+9 mV. The settled output CM is within 3.1 mV of vcm at every corner, and the nominal offset is
+-5.4 to +3.2 uV at gain 8 and +4.2 to +11.1 uV at gain 2.
+
 Model
 -----
 
