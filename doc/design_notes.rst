@@ -287,6 +287,9 @@ and by less than 0.01 fF to every clock net. On the extracted core at tt without
 -0.48 uV at gain 8 and -0.39 to -0.41 uV at gain 2, against 22 and 37 uV on the first-cycle
 dcgain read of d4413e8.
 
+.. include:: pn_table.rst
+
+
 Measurement instants
 --------------------
 

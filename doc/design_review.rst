@@ -163,3 +163,121 @@ Second review: simulation cost, the drawn core and the faults
      - ``ota``, ``loops`` and ``noise`` build their networks from the sub-blocks' own files and
        are tagged schematic. Every transient bench runs the extracted core.
      - The tags in the README.
+
+Third review: settled reads, the balanced core, the model's physics and a plain testbench
+-----------------------------------------------------------------------------------------
+
+The signed-off IP was read again as a design review would: the records of a whole ``.ci/run``,
+the extracted core, the model and its bench, and plain testbenches of an integrator's kind.
+The figures in the last column come from the ``.ci/run`` named in the README unless another run
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - P1
+     - dcgain read its offset on the first cycle while the output CM was still moving by 20 to
+       30 mV, and the extracted core turned CM into differential output. dcgain read +24 uV at
+       tt where the settled zero samples of the wave record read -22 uV (gain 8).
+     - high
+     - A settled start: the bench source on CMC holds the settled Castello relation through the
+       first microsecond of p1. The vbcm diode is 3 % narrower, so the settled output CM lies
+       within a few mV of vcm. dcgain prints ``cm_drift_mv``.
+     - Project row ``dcgain_cm_drift`` (1.0 mV) at every corner in both ranges. ``make
+       settled-check`` compares dcgain's offset with the wave record's settled zero samples at
+       every corner in both ranges (design notes, settled start).
+   * - L1
+     - p1e ran 1.4 um from the AP plate bus (AP to p1e 2.03 fF, AN to p1e 0.54 fF).
+     - high
+     - The static range lines lie next to the corridors behind VSS, p1e beyond them.
+     - ``doc/pn_table.rst`` (A to p1e 0.000 and 0.004 fF). Settled offset without mismatch in
+       the settled-check run.
+   * - L2
+     - S2 stood in the left switch column only (AN to YN 6.11 fF against 0.71 fF).
+     - medium
+     - S2 is two half-size switches, one in each column, in the netlist and the drawing.
+     - ``doc/pn_table.rst`` (A diffusion 23.35 um2 on both sides). LVS.
+   * - L3
+     - X wiring differed per side and the gain-2 feedback groups sat 9 um apart (XN 132.7 fF,
+       XP 137.6 fF).
+     - medium
+     - The placement table is its own mirror image with P and N swapped, and the top-plate
+       wiring is drawn once and mirrored. The Cf + Cx groups share a centroid.
+     - ``doc/pn_table.rst``: XN 153.30 fF, XP 153.38 fF, within 0.001 fF to every clock net.
+   * - L4
+     - The X lines ran 3 um apart over 74 um (XN to XP 21.9 fF).
+     - medium
+     - A TopMetal1 VSS line between them, a twist at the centre, shields up to the input
+       pair's gate tracks.
+     - ``doc/pn_table.rst``. XN to XP is 22.2 fF, not lower: most of it comes from the array's
+       neighbouring plates. It loads both X equally.
+   * - L5
+     - The OTA's gate tracks were not mirror images (X to tail 17.2 against 14.9 fF).
+     - medium
+     - Mirror-image tracks, one outer and one middle track for each X.
+     - ``doc/pn_table.rst``: X to tail 15.87 and 15.93 fF.
+   * - L6
+     - Sinks, sources, cascodes and CMC halves were interdigitated without end dummies.
+     - low
+     - Common-centroid rows with end dummies that LVS drops.
+     - LVS of ``signoff/pga_core.toml``, the drawing.
+   * - L7
+     - The OTA's tie ring was closed in Metal1 only, and the switch columns had no ring.
+     - low
+     - Rings closed in diffusion around the OTA and each switch column.
+     - DRC of ``signoff/pga_core.toml``, ``make rules`` (LU.b 15.2 um).
+   * - Q1
+     - The model's fixed-point solution oscillated beyond full scale (2.28 V for 0.33 V in,
+       1.25 V for 0.37 V at gain 8).
+     - high
+     - The model brackets its root between 0 and G vin, and clips where the transistors do.
+     - Project rows ``model_inrange`` (0.05 % of FS) and ``model_overrange`` (2 % of FS) at
+       every corner. The Icarus bench sweeps a steep A table from -3 to +3 times full scale.
+   * - Q2
+     - The incremental A stood where the static error needs the large-signal A.
+     - medium
+     - A(v) = v / e(v), with e(v) the integral of dv/A over the OTA's incremental gain.
+     - The model rows above. ``thd_model`` (-111.2 dB at tt on the model bench of 52bc0c2).
+   * - Q3
+     - Row 7 tested G alone, so a wrong A or swapped betas passed.
+     - medium
+     - The model runs on the transistors' own sampled inputs, in range and over range.
+     - ``model_inrange``, ``model_overrange``.
+   * - Q4
+     - The settling term was inert and t2 a constant.
+     - low
+     - t2 is the model's own p2 less a measured dead time.
+     - The Icarus bench clocks the model with a 150 ns p2 and checks that the sample moves.
+   * - Q5
+     - G averaged the sides, while the A nodes share charge by their capacitance.
+     - low
+     - G from the charge balance of the two A nodes, with floating plates folded in series.
+     - The gain fault's model entry (``model_own_gain_g8``). With the fault, G8 = 7.458
+       against 7.451 for the transistors at tt.
+   * - Q6
+     - The swing was taken where the incremental A beta is 1.
+     - medium
+     - The clip is read from the transistor record at four times full scale.
+     - ``model_overrange``.
+   * - Q7
+     - No test drove the parameter code with known inputs.
+     - medium
+     - Made-up simulator outputs run through ``bench()`` and the SystemVerilog runner.
+     - ``tests/test_model_bench.py``, which a planted swap of beta8 and beta2
+       (``tests/faults/model_bench_beta_swap.patch``) fails. The Icarus bench catches a swap of
+       the A tables (``tests/faults/model_table_swap.patch``).
+   * - H1
+     - A plain testbench stopped the simulator: no operating point without nodesets, and
+       "timestep too small" with NaN at a slow CLK edge.
+     - high
+     - ``noopiter`` in both configurations' options, which the datasheet recommends. Load
+       caps on clkgen's clock_b and clock_t, so the step is short when the input stages trip.
+     - Project row ``userbench`` (1.25 % of FS) at every corner, a plain pulse CLK with 100 ns
+       edges and supply ripple. Clkgen alone ran 36 of 36 runs through at three corners and
+       twelve ripple frequencies, against 9 stops in 12 at tt without the caps.
