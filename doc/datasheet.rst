@@ -92,6 +92,33 @@ core_area                   reported                   71,812 um2 bounding box  
 Noise is an estimate: ngspice has no periodic noise analysis, so the figure sums the .noise of
 the two phase configurations and 2kT/C of the sampled charge (design notes).
 
+Simulating the IP
+-----------------
+
+The IP simulates in ngspice with the kit's OSDI models (``.spiceinit`` of the kit) and this
+options line, the one that every bench of ``signoff/saicds_pga.toml`` uses:
+
+::
+
+   .option method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12 chgtol=1e-13 pivrel=0.1 noopiter
+
+* ``noopiter`` is needed in a testbench without nodesets. The direct Newton solve of the
+  operating point from all zeros returns NaN in the kit's MOS models, and the later methods start
+  from that NaN. Gmin stepping alone finds the operating point in about a second.
+* Gear integration and reltol 1e-4 keep the SC nodes accurate to well under 1 uV of offset.
+  chgtol 0.1 fC saves about 40 % of the Newton iterations at no cost in accuracy.
+* ngspice's default Sparse solver works. KLU is about a fifth faster on long transients, but it
+  has no noise analysis, and with ``noopiter`` its operating point fails, so a testbench that
+  uses it must give nodesets.
+
+A plain pulse on CLK with edges up to 100 ns, supply ripple and an ideal 10 uA reference are
+fine (``benches/userbench.sp``, project row ``userbench``). The operating point leaves the
+outputs at a rail, so the first eight samples after time zero are not valid. The kit's MOS
+models have no Newton limiting, and ngspice retries a failed time step from its last iterate,
+so a Newton step that diverges to NaN stops the run with "timestep too small". clkgen slows its
+own input edges so that the step is short where its stages trip. A testbench that still stops
+should cut its CLK edges into a few breakpointed segments, as the benches here do.
+
 Plots
 -----
 
