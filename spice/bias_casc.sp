@@ -17,7 +17,7 @@ XCN6 vbn VSS cap_cmim w=10u l=10u                      ; 150 fF against gate kic
 
 * CMFB REFERENCE
 * Separate diode, so the CMFB refresh charge never lands on vbn. It is drawn 3 % narrower than a
-* unit, which raises vbcm by about 9 mV and brings the settled output CM from 8 to 10 mV above
+* unit, which raises vbcm by about 9 mV and brings the settled output CM from 7 to 10 mV above
 * vcm to within 3 mV of it at every corner.
 XMP3 vbcm vbp VDD VDD sg13_hv_pmos w=15u l=6u ng=1     ; 5 uA
 XMN3 vbcm vbcm VSS VSS sg13_hv_nmos w=2.9u l=6u ng=1   ; vbcm about 9 mV above vbn
