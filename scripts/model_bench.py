@@ -542,7 +542,9 @@ def record_figures(record, found, vdd, gains, plan=RECORD):
         raise BenchError("no p2 start before the full-scale sample")
     start = starts[-1]
     falls = [moment for moment in pga_measure.crossings(time, clock, vdd / 2, "fall") if moment < start]
-    rises = [moment for moment in pga_measure.crossings(time, clock, vdd / 2, "rise") if moment > step["t_out"]]
+    # The output is read as P2E falls, a few ns either side of CLK's rise, so the end of this
+    # low phase is the first rise after p2 started.
+    rises = [moment for moment in pga_measure.crossings(time, clock, vdd / 2, "rise") if moment > start]
     if not falls or not rises:
         raise BenchError("no CLK edges around the full-scale sample's p2")
     output = [high - low for high, low in zip(outp, outn)]

@@ -58,6 +58,16 @@ Xp2_delay1 p2_early p2_delay1 VDD VSS clkgen_inv wn=0.3u lnmos=6u wp=0.6u lpmos=
 Xp2_delay2 p2_delay1 p2_delay2 VDD VSS clkgen_inv wn=1u wp=2u  $ restores the slow edge
 Xp2_delay3 p2_delay2 p2_delay3 VDD VSS clkgen_inv wn=0.3u lnmos=6u wp=0.6u lpmos=6u  $ as p1_delay1
 Xp2_late p2_delay3 p2_late VDD VSS clkgen_inv wn=1u wp=2u      $ as p1_late
+* The restoring inverters after each long-L stage get load caps too, for the same reason as
+* clock_b and clock_t.
+XMp1_delay2_ncap VSS p1_delay2 VSS VSS sg13_hv_nmos w=3u l=3u ng=1  $ as clock_t_ncap
+XMp1_delay2_pcap VDD p1_delay2 VDD VDD sg13_hv_pmos w=3u l=3u ng=1  $ as clock_t_pcap
+XMp1_late_ncap VSS p1_late VSS VSS sg13_hv_nmos w=3u l=3u ng=1      $ as clock_t_ncap
+XMp1_late_pcap VDD p1_late VDD VDD sg13_hv_pmos w=3u l=3u ng=1      $ as clock_t_pcap
+XMp2_delay2_ncap VSS p2_delay2 VSS VSS sg13_hv_nmos w=3u l=3u ng=1  $ as clock_t_ncap
+XMp2_delay2_pcap VDD p2_delay2 VDD VDD sg13_hv_pmos w=3u l=3u ng=1  $ as clock_t_pcap
+XMp2_late_ncap VSS p2_late VSS VSS sg13_hv_nmos w=3u l=3u ng=1      $ as clock_t_ncap
+XMp2_late_pcap VDD p2_late VDD VDD sg13_hv_pmos w=3u l=3u ng=1      $ as clock_t_pcap
 
 * FEEDBACK
 * The sense inverters look at the loaded p1 and p2 pins, so the other family starts
@@ -70,6 +80,13 @@ Xp2_sense p2 p2_sense VDD VSS clkgen_inv wn=1u wp=0.6u         $ as p1_sense
 Xp2_gap p2_sense p2_gap VDD VSS clkgen_inv wn=0.3u lnmos=8u wp=0.6u lpmos=8u   $ as p1_gap
 XMp2_gap_cap VSS p2_gap VSS VSS sg13_hv_nmos w=2u l=2u ng=1    $ as XMp1_gap_cap
 Xp2_return p2_gap p2_feedback VDD VSS clkgen_inv wn=1u wp=2u   $ restores the slow edge
+* The return inverters trip at the end of the gap ramp, where the steps have grown long.
+* Load caps on their outputs shorten the step before the NAND behind them switches, as on
+* clock_b and clock_t.
+XMp1_feedback_ncap VSS p1_feedback VSS VSS sg13_hv_nmos w=3u l=3u ng=1  $ as clock_t_ncap
+XMp1_feedback_pcap VDD p1_feedback VDD VDD sg13_hv_pmos w=3u l=3u ng=1  $ as clock_t_pcap
+XMp2_feedback_ncap VSS p2_feedback VSS VSS sg13_hv_nmos w=3u l=3u ng=1  $ as clock_t_ncap
+XMp2_feedback_pcap VDD p2_feedback VDD VDD sg13_hv_pmos w=3u l=3u ng=1  $ as clock_t_pcap
 
 * OUTPUT STAGES
 * The bar path runs through an always-on transmission gate in place of the predriver,
