@@ -115,9 +115,10 @@ A plain pulse on CLK with edges up to 100 ns, supply ripple and an ideal 10 uA r
 fine (``benches/userbench.sp``, project row ``userbench``). The operating point leaves the
 outputs at a rail, so the first eight samples after time zero are not valid. The kit's MOS
 models have no Newton limiting, and ngspice retries a failed time step from its last iterate,
-so a Newton step that diverges to NaN stops the run with "timestep too small". clkgen slows its
-own input edges so that the step is short where its stages trip. A testbench that still stops
-should cut its CLK edges into a few breakpointed segments, as the benches here do.
+so a Newton step that diverges to NaN stops the run with "timestep too small". clkgen loads the
+fast inverters that follow its slow stages (the clock input, the delay line and the gap ramps),
+so that ngspice takes short steps where they trip. A testbench that still stops should cut its
+CLK edges into a few breakpointed segments, as the benches here do.
 
 Plots
 -----

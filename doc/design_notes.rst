@@ -26,9 +26,10 @@ Sizing
   (2.9u, see the settled start below).
 * The Castello CMFB uses Cc = 200 fF and Cs = 100 fF. CMC stays within 2 mV of vbcm at every
   corner once settled.
-* clkgen is a NAND non-overlap generator with long-L delay inverters, 104 devices. Its gap is
-  7.7 to 11.4 ns and the early phases lead by 5.89 ns or more across the four corners (clkgen
-  bench, CI).
+* clkgen is a NAND non-overlap generator with long-L delay inverters. Its gap is 8.5 to
+  12.5 ns and the early phases lead by 7.09 ns or more across the four corners (clkgen bench,
+  CI). Load caps after each slow stage keep ngspice's steps short where the chain switches
+  (see the NaN stops below).
 
 Phase margins from ``loops`` (schematic, the last CI run; the same figures as a run outside CI
 before the solver option changed):
@@ -209,6 +210,11 @@ Each entry gives what was seen, the cause and the fix.
 * **A fault entry reruns the whole model bench at every corner.** With the transistor record
   that would have cost about 8 CPU-minutes for the gain fault. The model's own gain from G, beta
   and A is now the ``model_own`` bench of a few seconds a corner, and the fault runs only that.
+* **The model's dead time read 4 us in the first whole run with the clkgen caps.** The bench
+  took the end of CLK's low phase as the first CLK rise after the output was read, and the
+  read (2 ns before P2E falls) had moved from just before CLK's rise to just after it, so the
+  next period's rise was taken, t2 came out negative and the model gave zero (``model_gain``
+  at -100 %). The low phase now ends at the first CLK rise after p2 starts.
 
 NaN stops with slow clock edges
 -------------------------------
@@ -225,9 +231,24 @@ A failure on a short step stays bounded and the retry recovers, so we made the s
 the chain switches. MOS load caps on clock_b (5u/5u, both rails) and clock_t (3u/3u) slow those
 two edges enough that the truncation test shortens the step before the input stages trip. On
 clkgen alone, 36 runs (12 ripple frequencies at each of three corners) ran through, against 9
-stops in 12 at tt and 3 in 3 at ff without the caps. Every userbench corner ran through. The clkgen rows move by less than
-0.01 ns, and the supply current rises by about 0.25 uA. Cost is within a few percent of time
-points.
+stops in 12 at tt and 3 in 3 at ff without the caps. Every userbench corner ran through.
+
+The first whole ``.ci/run`` with these caps (07f2db6, on a clean clone) still stopped twice in
+about 270 runs, both as p2 rose: dcgain at tt, gain 2, with
+100 ns CLK edges at 2.024 us, and wave at ss_cold, gain 8, at 200.013 us. A trace of every PSP
+evaluation in the first of these shows the Newton iterates leave the rails first at
+p1_feedback, the output of the return inverter that ends the slow gap ramp, then in the p2 NAND
+and the p2 and P2E chains, and the first NaN comes from the OTA's PMOS sources at iterates of
+-1e5 V. It is the same pattern as at the clock input: a fast inverter that trips at the end of a
+slow ramp, over a step that the ramp let grow. The restoring inverters after every slow stage
+(p1_feedback, p2_feedback, and p1_delay2, p1_late and their p2 twins) now carry the same 3u/3u
+load caps. Both stopped decks ran through with the caps on the feedback nodes, and with the full
+set clkgen alone ran 36 of 36 through again (12 ripple frequencies at tt, ss and ff, 27 C),
+where the caps on clock_b and clock_t alone had stopped once in 12 at ff. The gap grows by
+about 1 ns (8.5 to 12.5 ns over the corners), the early leads by about 1.2 ns (7.09 ns or more)
+and the clkgen supply current to at most 3.9 uA. These runs lower the rate of the stops but do
+not prove it zero: the defect is ngspice's retry from the last iterate of OSDI devices, outside
+the project.
 
 The same testbench had no operating point. With CLK and RANGE at a rail and no nodeset, the
 direct Newton solve from all zeros at full supply returned NaN from the OSDI devices, and

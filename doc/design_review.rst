@@ -277,7 +277,9 @@ is named.
        "timestep too small" with NaN at a slow CLK edge.
      - high
      - ``noopiter`` in both configurations' options, which the datasheet recommends. Load
-       caps on clkgen's clock_b and clock_t, so the step is short when the input stages trip.
+       caps on the fast inverters that follow clkgen's slow stages (clock input, delay line,
+       gap ramps), so the step is short where they trip.
      - Project row ``userbench`` (1.25 % of FS) at every corner, a plain pulse CLK with 100 ns
        edges and supply ripple. Clkgen alone ran 36 of 36 runs through at three corners and
-       twelve ripple frequencies, against 9 stops in 12 at tt without the caps.
+       twelve ripple frequencies, against 9 stops in 12 at tt without the caps (design notes,
+       NaN stops).
