@@ -29,7 +29,7 @@ Operating conditions
 ============================= ====================================================
 supply                        3.0 to 3.6 V
 temperature                   -40 to 85 C
-sample rate                   250 kS/s, CLK edges of 5 ns (100 ns checked at both gains)
+sample rate                   250 kS/s, CLK edges of 5 ns (100 ns checked at both gains, and as a plain pulse)
 source                        2 kOhm a side from a charge amplifier with a 1 MHz pole
 load                          1 pF a side (the next sampler's TGs)
 full scale                    2.0 Vppd differential output
@@ -44,49 +44,54 @@ Every row of both sign-off configurations (``core_gain_error_g8`` is the core's 
 The tag says where the figure comes from: the transistors with the core extracted by Magic
 (extracted), the transistors with every block as its schematic (schematic), or the real-number
 model (model). bias_casc and clkgen stay schematics in every run. Gain error and offset are
-the absolute mean plus 3 sigma over 20 fixed-seed mismatch samples. Every figure comes from the whole
-``.ci/run`` of fe6b525 on a clean clone, at the corners above.
+the absolute mean plus 3 sigma over 20 fixed-seed mismatch samples, read with the output CM
+settled. Every figure comes from the whole ``.ci/run`` of d1503b3 on a clean clone, at the
+corners above.
 
 =========================== ========================== ========== ==================== =======================
 row                         limit                      worst      where                tag
 =========================== ========================== ========== ==================== =======================
-gain_error_g8               within 1.0 %               -0.366 %   ff_hot, 20 samples   extracted
-gain_error_g2               within 1.0 %               -0.273 %   ff_hot, 20 samples   extracted
-offset_g8                   within 300 uV              91.4 uV    ff_hot, 20 samples   extracted
-offset_g8_stretch (stretch) within 100 uV              91.4 uV    ff_hot, 20 samples   extracted
-settling_g8                 at most 0.05 %             0.0058 %   ss_cold              extracted
-pm_autozero                 at least 60 deg            71.0 deg   ss_cold, gain 8      schematic
+gain_error_g8               within 1.0 %               -0.303 %   ff_hot, 20 samples   extracted
+gain_error_g2               within 1.0 %               +0.152 %   ff_hot, 20 samples   extracted
+offset_g8                   within 300 uV              56.6 uV    ff_hot, 20 samples   extracted
+offset_g8_stretch (stretch) within 100 uV              56.6 uV    ff_hot, 20 samples   extracted
+settling_g8                 at most 0.05 %             0.0076 %   ff_hot               extracted
+pm_autozero                 at least 60 deg            71.1 deg   ss_cold, gain 8      schematic
 pm_cmfb                     at least 55 deg            85.1 deg   ss_cold, gain 2      schematic
 noise_g8                    at most 180 uV rms         133 uV rms ff_hot               schematic, estimate
 supply_current              at most 0.3 mA             0.158 mA   tt                   extracted
-model_gain_g8               within 0.2 %               +0.0025 %  ss_cold              model against extracted
-model_gain_g2               within 0.2 %               -0.0009 %  ff_hot               model against extracted
-thd_model (stretch)         at most -72 dB             -93.7 dB   ss_hot               model
-function_tt                 at most 1.25 % of FS       0.174 %    tt, gain 8           extracted
-function                    at most 1.25 % of FS       0.195 %    ff_hot, gain 8       extracted
-startup                     at most 80 us              23.0 us    ss_hot, gain 8       extracted
-rangestep                   at most 1.25 % of FS       0.084 %    ff_hot               extracted
-model_own_gain_g8           7.92 to 8.08               7.987      ff_hot               model
-model_own_gain_g2           1.98 to 2.02               1.997      ff_hot               model
-offset_nominal_g8           within 300 uV              33.7 uV    ff_hot               extracted
-gain_nominal_g8             within 1.0 %               -0.163 %   ff_hot               extracted
-core_gain_error_g8          within 1.0 %               -0.163 %   ff_hot               extracted
-slow_clk_gain_g8            within 1.0 %               -0.163 %   ff_hot, 100 ns edges extracted
-slow_clk_gain_g2            within 1.0 %               -0.144 %   ff_hot, 100 ns edges extracted
-slow_clk_offset_g8          within 300 uV              33.8 uV    ff_hot, 100 ns edges extracted
-first_sample_cm             at most 50 mV              22.6 mV    ff_hot, gain 2       extracted
-dcgain_first_sample_cm      at most 50 mV              22.6 mV    ff_hot, gain 2       extracted
-loops_op_cm                 at most 30 mV              8.5 mV     ss_cold, gain 2      schematic
-noise_op_cm                 at most 30 mV              7.4 mV     ss_cold              schematic
+model_gain_g8               within 0.2 %               +0.017 %   ff_hot               model against extracted
+model_gain_g2               within 0.2 %               +0.0035 %  ss_hot               model against extracted
+thd_model (stretch)         at most -72 dB             -104.9 dB  ss_hot               model
+function_tt                 at most 1.25 % of FS       0.089 %    tt, gain 8           extracted
+function                    at most 1.25 % of FS       0.096 %    ff_hot, gain 8       extracted
+startup                     at most 80 us              19.0 us    ss_hot, gain 8       extracted
+userbench                   at most 1.25 % of FS       0.128 %    ss_cold              extracted
+rangestep                   at most 1.25 % of FS       0.039 %    ff_hot               extracted
+model_own_gain_g8           7.92 to 8.08               7.994      ff_hot               model
+model_own_gain_g2           1.98 to 2.02               2.001      ff_hot               model
+model_inrange               at most 0.05 % of FS       0.0087 %   ff_hot               model against extracted
+model_overrange             at most 2 % of FS          0.181 %    ss_hot               model against extracted
+offset_nominal_g8           within 300 uV              -2.7 uV    ff_hot               extracted
+gain_nominal_g8             within 1.0 %               -0.094 %   ff_hot               extracted
+core_gain_error_g8          within 1.0 %               -0.094 %   ff_hot               extracted
+slow_clk_gain_g8            within 1.0 %               -0.094 %   ff_hot, 100 ns edges extracted
+slow_clk_gain_g2            within 1.0 %               +0.033 %   ff_hot, 100 ns edges extracted
+slow_clk_offset_g8          within 300 uV              -2.6 uV    ff_hot, 100 ns edges extracted
+first_sample_cm             at most 50 mV              3.9 mV     ss_hot, gain 2       extracted
+dcgain_first_sample_cm      at most 50 mV              4.0 mV     ss_hot, gain 2       extracted
+dcgain_cm_drift             at most 1.0 mV             0.56 mV    ss_cold, gain 2      extracted
+loops_op_cm                 at most 30 mV              13.9 mV    ff_hot, gain 8       schematic
+noise_op_cm                 at most 30 mV              14.9 mV    ff_hot               schematic
 ota_gain                    at least 80 dB             87.5 dB    ss_hot               schematic
-ota_gain_fs                 at least 74 dB             86.5 dB    ss_hot               schematic
-clk_nonoverlap_min          at least 5 ns              7.74 ns    ss_cold              schematic
-clk_nonoverlap_max          at most 40 ns              11.4 ns    ss_hot               schematic
-clk_p1e_lead                at least 3 ns              5.89 ns    ss_cold              schematic
-clk_p2e_lead                at least 3 ns              5.93 ns    ss_cold              schematic
-clk_current                 at most 10 uA              3.27 uA    ff_hot               schematic
+ota_gain_fs                 at least 74 dB             86.4 dB    ss_hot               schematic
+clk_nonoverlap_min          at least 5 ns              8.52 ns    ss_cold              schematic
+clk_nonoverlap_max          at most 40 ns              12.5 ns    ss_hot               schematic
+clk_p1e_lead                at least 3 ns              7.09 ns    ss_cold              schematic
+clk_p2e_lead                at least 3 ns              7.13 ns    ss_cold              schematic
+clk_current                 at most 10 uA              3.86 uA    ff_hot               schematic
 clk_range_latch             rng moves only as p1 rises holds      every corner         schematic
-core_area                   reported                   71,812 um2 bounding box         extracted
+core_area                   reported                   72,709 um2 bounding box         extracted
 =========================== ========================== ========== ==================== =======================
 
 Noise is an estimate: ngspice has no periodic noise analysis, so the figure sums the .noise of

@@ -431,8 +431,9 @@ gain-fault copy did, so the bench keeps Sparse 1.3. The cure is open.
 Simulation cost
 ---------------
 
-The budget is 150 CPU-minutes of simulation for a whole ``.ci/run``, and this revision meets it.
-Every deck ends with ngspice's ``rusage``, and ``scripts/sim_cost.py`` sums the elapsed time of
+The budget is 150 CPU-minutes of simulation for a whole ``.ci/run``, and this revision meets it
+with 129.0 minutes (the ``.ci/run`` of d1503b3, table below). Every deck ends with ngspice's
+``rusage``, and ``scripts/sim_cost.py`` sums the elapsed time of
 each run folder, bench by bench, with the model bench's own CPU time from its log. Each ngspice
 run is one thread, so its elapsed time is its CPU time when the machine is not oversubscribed.
 The runs of a whole CI on 8 cores share the machine, so their sum includes the slowdown of a
@@ -464,6 +465,41 @@ ota                             12    0.1          0.4      0.1          0.3    
 dcgain, pga_core.toml           4     2.4          36.0     1.3          19.7     0.9
 total                           251   263.8                 138.9                 132.7
 ==============================  ====  ===========  =======  ===========  =======  ===========
+
+The whole ``.ci/run`` of d1503b3 on a clean clone (8 cores, empty HOME, 1,058 s of wall time,
+SIGNOFF PASS on both configurations, no run stopped) adds the settled start, the balanced core,
+the model's transistor record, ``model_own``, ``userbench`` and the clkgen load caps. The same
+command in that clone gives, beside fe6b525:
+
+==============================  ====  ===========  =======  ===========  =======
+bench                           runs  fe6b525 min  s a run  d1503b3 min  s a run
+==============================  ====  ===========  =======  ===========  =======
+wave                            8     61.7         463      54.7         410
+dcgain                          176   47.9         16.3     37.7         12.8
+model                           4     3.3          49       11.3         170
+startup                         4     9.9          149      9.0          135
+userbench                       4     (new)                 5.6          84
+rangestep                       4     3.9          58       3.4          51
+settle                          4     2.8          41       2.3          35
+clkgen                          4     1.0          15.7     0.9          13.0
+supply                          1     0.9          51       0.8          48
+dcgain, offset fault            4     0.9          13.9     0.7          10.5
+dcgain, gain fault              4     1.0          14.5     0.7          10.2
+loops                           8     0.7          5.2      0.4          2.9
+noise                           4     0.5          6.8      0.3          3.9
+model_own                       4     (new)                 0.3          3.9
+model_own, gain fault           4     3.1 (model)  47       0.2          3.5
+ota                             12    0.1          0.3      0.0          0.2
+dcgain, pga_core.toml           4     1.3          19.7     0.8          11.6
+total                                 138.9                 129.0
+==============================  ====  ===========  =======  ===========  =======
+
+The model bench's transistor record (34 cycles in both ranges) costs about 2 minutes a corner,
+and the gain fault's model entry now runs the few-second ``model_own`` instead of the whole
+bench. The first whole run of the same code before the last clkgen caps (07f2db6) took 123.7
+minutes with two runs stopped early. Elapsed times depend on the load of the machine, so the
+drop of dcgain and wave against fe6b525 is partly the machine, not the circuit (the NaN-stop
+work measured the clkgen caps at +2 to +3 % of time points on dcgain).
 
 bdf3d5b had 172 dcgain runs (the slow-edge row at gain 2 is new) and 104 cycles of wave. A
 wave cycle now costs 4.6 s at that load, against 9.6 s. The changes, each measured on dcgain at

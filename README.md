@@ -23,40 +23,49 @@ figure is a residual input offset of at most 300 uV (|mean|+3 sigma) with no tri
 
 The core (OTA, CMFB, switches and capacitor array) is drawn by `layout/pga_core.py` and is DRC
 and LVS clean (`signoff run signoff/pga_core.toml`, SIGNOFF PASS). Every transient bench of
-`signoff/saicds_pga.toml` (dcgain, settle, supply, startup, wave, rangestep, model) simulates the
-core extracted by Magic with its capacitance, beside bias_casc and clkgen as schematics, so those
-rows are tagged extracted. The small-signal benches (ota, loops, noise) build their networks from
-the sub-blocks' own files, so their figures are schematic. Figures are the worst over the four
-corners (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ss_hot 3.0 V 85 C, ff_hot 3.6 V 85 C) of the
-`.ci/run` of commit fe6b525 on a clean clone (1,180 s of wall time on 8 cores, SIGNOFF PASS on
-both configurations, 139 CPU-minutes of simulation). signoff's own table prints "met on the
-schematic" for every row, because bias_casc and clkgen have no layout. The datasheet
-(`doc/datasheet.rst`) lists every row.
+`signoff/saicds_pga.toml` (dcgain, settle, supply, startup, wave, rangestep, userbench, model)
+simulates the core extracted by Magic with its capacitance, beside bias_casc and clkgen as
+schematics, so those rows are tagged extracted. The small-signal benches (ota, loops, noise)
+build their networks from the sub-blocks' own files, so their figures are schematic. Figures
+are the worst over the four corners (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ss_hot 3.0 V 85 C,
+ff_hot 3.6 V 85 C) of the `.ci/run` of commit d1503b3 on a clean clone (1,058 s of wall time on
+8 cores, SIGNOFF PASS on both configurations, 129.0 CPU-minutes of simulation). signoff's own
+table prints "met on the schematic" for every row, because bias_casc and clkgen have no
+layout. The datasheet (`doc/datasheet.rst`) lists every row.
 
 | row | worst figure | at | limit | tag |
 |---|---|---|---|---|
-| gain_error_g8 | -0.366 % | ff_hot, 20 mismatch samples | within 1.0 % | extracted |
-| gain_error_g2 | -0.273 % | ff_hot, 20 mismatch samples | within 1.0 % | extracted |
-| offset_g8 | 91.4 uV | ff_hot, 20 mismatch samples | 300 uV | extracted |
-| settling_g8 | 0.0058 % | ss_cold, gain 8 | 0.05 % | extracted |
-| pm_autozero | 71.0 deg | ss_cold, gain 8 | 60 deg | schematic |
+| gain_error_g8 | -0.303 % | ff_hot, 20 mismatch samples | within 1.0 % | extracted |
+| gain_error_g2 | +0.152 % | ff_hot, 20 mismatch samples | within 1.0 % | extracted |
+| offset_g8 | 56.6 uV | ff_hot, 20 mismatch samples | 300 uV | extracted |
+| settling_g8 | 0.0076 % | ff_hot, gain 8 | 0.05 % | extracted |
+| pm_autozero | 71.1 deg | ss_cold, gain 8 | 60 deg | schematic |
 | pm_cmfb | 85.1 deg | ss_cold, gain 2 | 55 deg | schematic |
 | noise_g8 | 133 uV rms | ff_hot | 180 uV | schematic, estimate from .noise plus 2kT/C |
 | supply_current | 0.158 mA | tt | 0.3 mA | extracted |
-| model_gain_g8 | +0.0025 % | ss_cold | within 0.2 % | model against extracted |
-| model_gain_g2 | -0.0009 % | ff_hot | within 0.2 % | model against extracted |
-| thd_model (stretch) | -93.7 dB | ss_hot | -72 dB | model |
-| function_tt | 0.174 % | tt, gain 8 | 1.25 % of FS | extracted |
-| function | 0.195 % | ff_hot, gain 8 | 1.25 % of FS | extracted |
-| startup | 23.0 us | ss_hot | 80 us | extracted |
-| core_area | 71,812 um2 | | reported | extracted (bounding box) |
+| model_gain_g8 | +0.017 % | ff_hot | within 0.2 % | model against extracted |
+| model_gain_g2 | +0.0035 % | ss_hot | within 0.2 % | model against extracted |
+| thd_model (stretch) | -104.9 dB | ss_hot | -72 dB | model |
+| function_tt | 0.089 % | tt, gain 8 | 1.25 % of FS | extracted |
+| function | 0.096 % | ff_hot, gain 8 | 1.25 % of FS | extracted |
+| startup | 19.0 us | ss_hot | 80 us | extracted |
+| offset_nominal_g8 | -2.7 uV | ff_hot, no mismatch | 300 uV | extracted |
+| dcgain_cm_drift | 0.56 mV | ss_cold, gain 2 | 1.0 mV | extracted |
+| model_inrange | 0.0087 % of FS | ff_hot | 0.05 % of FS | model against extracted |
+| model_overrange | 0.181 % of FS | ss_hot | 2 % of FS | model against extracted |
+| userbench | 0.128 % of FS | ss_cold | 1.25 % of FS | extracted |
+| core_area | 72,709 um2 | | reported | extracted (bounding box) |
 
-Gain error and offset are |mean| + 3 sigma over 20 fixed-seed mismatch samples. The stretch
-offset goal of 100 uV is met (91.4 uV). The noise figure is an estimate, since ngspice has no
-periodic noise analysis, and `doc/design_notes.rst` says how it is formed. The crossings of the
-ranges are in `doc/crossings.rst`. `signoff/pending` is empty. The design notes give the cost
-of each bench and what brought a whole run from 264 to 139 minutes of simulation, and dcgain
-runs with 100 ns CLK edges at both gains and every corner.
+Gain error and offset are |mean| + 3 sigma over 20 fixed-seed mismatch samples, read with the
+output CM settled. The stretch offset goal of 100 uV is met (56.6 uV). Without mismatch the
+settled offset lies between -3.0 and -0.6 uV in both ranges at every corner, and dcgain agrees
+with the settled zero samples of the wave record within 0.09 uV (`make settled-check`, run on
+the records of the same `.ci/run`). The extracted P and N sides of the core are listed in
+`doc/pn_table.rst`, made by `make pn-table`. The noise figure is an estimate, since ngspice has
+no periodic noise analysis, and `doc/design_notes.rst` says how it is formed. The userbench row
+runs the IP as an integrator would, with a plain pulse CLK of 100 ns edges, supply ripple and
+the recommended options, and the datasheet says how to simulate the IP. `signoff/pending` is
+empty. The design notes give the cost of each bench.
 
 ![The drawn core](doc/pga_core_layout.png)
 
@@ -96,6 +105,8 @@ with its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every fail
 make sim        # draws the core, runs the wave bench at tt in both ranges, writes doc/wave_tt.png
 make datasheet  # runs wave, settle, loops and model at tt, writes doc/datasheet_*.png
 make test       # the project's tests, the model's testbench, our layout rules on the core, then signoff run on both configurations
+make pn-table   # the extracted P/N balance of the core into doc/pn_table.rst
+make settled-check  # dcgain's offset against the wave record's settled zero samples, every corner, outside CI
 ```
 
 `make sim` and `make datasheet` install matplotlib if it is missing and `make layout` installs
