@@ -338,9 +338,9 @@ Settled start
 
 The charge on CMC sets the output CM. CMC is an island of Cc, the OTA's CMC gates and, in p2,
 Cs. The OTA's CM gain holds CMC itself close to its balance point, so the output CM follows
-whatever charge the island starts with. The transient decks used to hold CMC at vbcm + 9 mV with the outputs at
-vcm. The output CM then started 25 to 38 mV from its settled value and closed a third of the
-gap each cycle, and dcgain read its offset on the first cycle.
+whatever charge the island starts with. The transient decks used to hold CMC at vbcm + 9 mV
+with the outputs at vcm. The output CM then started 25 to 38 mV from its settled value and
+closed a third of the gap each cycle, and dcgain read its offset on the first cycle.
 
 ``BCMC`` in ``benches/source.sp`` now holds CMC at vbcm in the operating point, and through the
 first microsecond of p1 it holds the Castello relation CMC - vbcm = output CM - vcm +
@@ -348,27 +348,45 @@ cmcshift. The OTA moves the output CM to where the settled CMFB keeps it, and th
 carries no current. The relation is not held in the operating point itself, because Newton's
 method then failed at ss_hot. cmcshift is the relation at the end of a settled p1 on the
 extracted core. It comes from the switch charge and from the output CM moving between the
-phases, so it follows the supply:
+phases, so it follows the supply. The deck uses -13.7 mV - 12.0 mV/V x (vdd - 3.3 V), fitted
+on the core before the balance work. ``make settled-check`` prints the relation from the wave
+record, and on the balanced core it reads -9.9 to -10.4 mV at 3.0 V, -13.5 to -13.7 mV at
+3.3 V and -16.9 to -17.3 mV at 3.6 V in both ranges, within 0.4 mV of the line.
 
-* -9.8 to -10.4 mV at 3.0 V (ss_cold, ss_hot)
-* -13.5 to -13.8 mV at 3.3 V (tt)
-* -17.2 to -17.6 mV at 3.6 V (ff_hot)
-
-The deck uses -13.7 mV - 12.0 mV/V x (vdd - 3.3 V), within 0.35 mV of each. ``make
-settled-check`` prints the relation from the wave record, so it can be measured again when the
-drawing changes.
+The settled output CM was 7.5 to 10.2 mV above vcm. On the core before the balance work the
+extracted netlist turned output CM into about 1.8 uV of input-referred offset a mV, so most
+of its settled offset of -22 uV at tt was CM. The vbcm diode of bias_casc is now 3 % narrower
+(2.9u), which raises vbcm by about 9 mV and puts the settled output CM within 3.5 mV of vcm at
+every corner.
 
 dcgain prints ``cm_drift_mv``, the largest minus the smallest output CM over its samples, and
-the project row ``dcgain_cm_drift`` holds it at 1.0 mV in both ranges at every corner (worst
-0.40 mV, ss_cold, gain 8, extracted, 55c6606). Under mismatch the switch charge varies, and
-three samples at tt and ss_cold drift by 0.4 to 1.6 mV. The start costs no iterations (63,565
-against 64,294 for the eight nominal dcgain runs).
+the project row ``dcgain_cm_drift`` holds it at 1.0 mV in both ranges at every corner. Under
+mismatch the switch charge varies, and three samples at tt and ss_cold drifted by 0.4 to
+1.6 mV on the core before the balance work, which no row judges. The start costs no iterations
+(63,565 against 64,294 for the eight nominal dcgain runs).
 
-The settled output CM was 7.5 to 10.2 mV above vcm, and the extracted core turns output CM
-into about 1.8 uV of input-referred offset a mV, so most of the settled offset of -22 uV at tt
-was CM. The vbcm diode of bias_casc is now 3 % narrower (2.9u), which raises vbcm by about
-9 mV. The settled output CM is within 3.1 mV of vcm at every corner, and the nominal offset is
--5.4 to +3.2 uV at gain 8 and +4.2 to +11.1 uV at gain 2.
+``make settled-check`` compares dcgain's nominal offset with the mean of the wave record's
+zero-input samples (cycles 16 to 19), which are read after 16 cycles of running. The records of
+the ``.ci/run`` of d1503b3 (balanced core, extracted, no mismatch), read with
+``python3 scripts/settled_check.py build/signoff/saicds_pga/spec --corners
+tt,ss_cold,ss_hot,ff_hot`` in that clone, give:
+
+=======  ====  =============  ===========  ==========  ============  ============
+corner   gain  dcgain vos uV  wave vos uV  difference  dcgain CM mV  CMC shift mV
+=======  ====  =============  ===========  ==========  ============  ============
+tt       8     -0.96          -1.01        +0.04       -1.28         -13.66
+tt       2     -1.27          -1.35        +0.08       -1.72         -13.53
+ss_cold  8     -0.57          -0.58        +0.01       +0.61         -10.40
+ss_cold  2     -0.79          -0.83        +0.04       -0.02         -10.36
+ss_hot   8     -1.16          -1.19        +0.03       -3.03         -9.98
+ss_hot   2     -1.58          -1.56        -0.01       -3.76         -9.91
+ff_hot   8     -2.69          -2.69        -0.01       -3.35         -17.34
+ff_hot   2     -2.88          -2.97        +0.09       -3.53         -16.93
+=======  ====  =============  ===========  ==========  ============  ============
+
+dcgain agrees with the settled samples within 0.09 uV (3 uV asked), and the settled offset
+without mismatch lies between -3.0 and -0.6 uV in both ranges at every corner (5 uV asked).
+The worst ``cm_drift_mv`` of that run is 0.56 mV (ss_cold, gain 2).
 
 Model
 -----
