@@ -423,28 +423,30 @@ over-range samples (1.5 and 2 times), both signs and both ranges, in % of 2.0 Vp
 own gain (G, beta and A only) is the ``model_own`` bench, a few seconds a corner, which the gain
 fault's model entry runs.
 
-Results at 52bc0c2 (``signoff sim signoff/saicds_pga.toml model model_own --corner CORNERS
---samples 0 -j 2``, model against the extracted core):
+Results of the ``.ci/run`` of d1503b3 (model bench at every corner, model against the
+balanced extracted core):
 
-=========  ========  =========  ==========  ===========  ========  =================
+=========  ========  ==========  ==========  ===========  ========  =================
 corner     in-range  over-range  gain g8     THD          vos g8    clip
-=========  ========  =========  ==========  ===========  ========  =================
-tt         0.0042 %  0.013 %    +0.0077 %   -111.2 dB    -22.6 uV  +3.158 / -3.160 V
-ss_cold    0.0043 %  0.038 %    +0.0086 %   -109.6 dB    -18.1 uV  +2.880 / -2.884 V
-ss_hot     0.0046 %  0.160 %    +0.0090 %   -105.4 dB    -15.0 uV  +2.845 / -2.850 V
-ff_hot     0.0036 %  0.009 %    +0.0072 %   -111.2 dB    -22.5 uV  +3.355 / -3.353 V
-=========  ========  =========  ==========  ===========  ========  =================
+=========  ========  ==========  ==========  ===========  ========  =================
+tt         0.0083 %  0.021 %     +0.0166 %   -111.0 dB    -1.0 uV   +3.159 / -3.158 V
+ss_cold    0.0083 %  0.055 %     +0.0165 %   -109.3 dB    -0.6 uV   +2.882 / -2.890 V
+ss_hot     0.0082 %  0.181 %     +0.0164 %   -104.9 dB    -1.2 uV   +2.848 / -2.855 V
+ff_hot     0.0087 %  0.019 %     +0.0174 %   -111.1 dB    -2.6 uV   +3.354 / -3.350 V
+=========  ========  ==========  ==========  ===========  ========  =================
 
-The gain column is model against transistors at gain 8 (at gain 2 it is within 0.002 %). At
-tt, G is 7.9905 and 1.9975, beta 0.0933 and 0.2876, tau 32.4 ns and the dead time 20.7 ns. The
-THD of the 1.04 kHz tone at 2.0 Vppd was -100.1 dB with the incremental A. With one Cin unit
-left off X (the gain fault, on a copy), the charge balance gives G8 = 7.458 against 7.451 for
-the transistors (7.489 from the mean of the two sides), and ``model_own_gain_g8`` reads 7.455
-to 7.457 at the four corners.
+The gain column is model against transistors at gain 8 (at gain 2 it is within 0.0035 %). At
+tt, G is 7.9966 and 2.0008, beta 0.0926 and 0.2852, tau 34.8 ns and the dead time 24.2 ns. The
+THD of the 1.04 kHz tone at 2.0 Vppd was -100.1 dB with the incremental A (d6f7a52). With one
+Cin unit left off X (the gain fault, on a copy, model bench of 52bc0c2 at tt on the core before
+the balance work), the charge balance gives G8 = 7.458 against 7.451 for the transistors (7.489
+from the mean of the two sides), and ``model_own_gain_g8`` reads 7.455 to 7.457 at the four
+corners.
 
-The record can stop with "timestep too small" at IREF while the output slews to a negative
-gain-2 over-range level. Under KLU the clean core stopped so at tt, and under Sparse 1.3 the
-gain-fault copy did, so the bench keeps Sparse 1.3. The cure is open.
+The record stopped with "timestep too small" at IREF while the output slewed to a negative
+gain-2 over-range level, once under KLU on the clean core at tt and once under Sparse 1.3 with
+the gain fault, before the clkgen load caps (see the NaN stops with slow clock edges). The
+bench keeps Sparse 1.3, and in the ``.ci/run`` of d1503b3 it ran through at every corner.
 
 Simulation cost
 ---------------
