@@ -530,7 +530,7 @@ signoff/saicds_pga.toml dcgain --corner tt --samples 0`` with little else on the
 * **No first run for CMC.** Each deck found CMC's start value from vbcm in a short first
   transient, then reset and parsed the circuit again: 4.2 s of fixed cost a run, 12 minutes over
   a whole CI. A source that holds CMC in the operating point and carries no current after the
-  start (``BCMC`` in ``benches/source.sp``, now the settled start below) leaves 1.3 s.
+  start (``BCMC`` in ``benches/source.sp``, now the settled start) leaves 1.3 s.
 * **100 ns steps where the circuit is still.** Away from the clock edges a cycle was 190 steps
   at the 20 ns limit. The CLK edges are now ten breakpointed segments, which costs a few points
   at each edge, and the decks allow 100 ns steps; start-up keeps 20 ns while its supply ramps.
