@@ -361,8 +361,11 @@ every corner.
 
 dcgain prints ``cm_drift_mv``, the largest minus the smallest output CM over its samples, and
 the project row ``dcgain_cm_drift`` holds it at 1.0 mV in both ranges at every corner. Under
-mismatch the switch charge varies, and three samples at tt and ss_cold drifted by 0.4 to
-1.6 mV on the core before the balance work, which no row judges. The start costs no iterations
+mismatch the switch charge of the minimum CMFB switches varies, so the start is not exactly
+settled there. In the ``.ci/run`` of d1503b3 the 160 mismatch samples of dcgain drift by up to
+2.03 mV (ss_cold, gain 2, sample 10), and 28 of them by more than 1 mV. No row judges them.
+By the conversion measured on the core before the balance work (about 1.8 uV a mV) that is at
+most about 4 uV on one sample's offset, against 56.6 uV for the row. The start costs no iterations
 (63,565 against 64,294 for the eight nominal dcgain runs).
 
 ``make settled-check`` compares dcgain's nominal offset with the mean of the wave record's
