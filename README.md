@@ -57,7 +57,8 @@ layout. The datasheet (`doc/datasheet.rst`) lists every row.
 | core_area | 72,709 um2 | | reported | extracted (bounding box) |
 
 Gain error and offset are |mean| + 3 sigma over 20 fixed-seed mismatch samples, read with the
-output CM settled. The stretch offset goal of 100 uV is met (56.6 uV). Without mismatch the
+output CM settled (within 1 mV over dcgain's samples without mismatch, within 2.03 mV under
+mismatch, which no row judges). The stretch offset goal of 100 uV is met (56.6 uV). Without mismatch the
 settled offset lies between -3.0 and -0.6 uV in both ranges at every corner, and dcgain agrees
 with the settled zero samples of the wave record within 0.09 uV (`make settled-check`, run on
 the records of the same `.ci/run`). The extracted P and N sides of the core are listed in
