@@ -387,6 +387,8 @@ ff_hot   8     -2.69          -2.69        -0.01       -3.35         -17.34
 ff_hot   2     -2.88          -2.97        +0.09       -3.53         -16.93
 =======  ====  =============  ===========  ==========  ============  ============
 
+``make settled-check SETTLED_JOBS=8`` run on its own at dd6451f (the circuit and benches of
+d1503b3, 7.3 minutes of wall time, 56 CPU-minutes) gives the same figures to the last digit.
 dcgain agrees with the settled samples within 0.09 uV (3 uV asked), and the settled offset
 without mismatch lies between -3.0 and -0.6 uV in both ranges at every corner (5 uV asked).
 The worst ``cm_drift_mv`` of that run is 0.56 mV (ss_cold, gain 2).
