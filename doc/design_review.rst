@@ -189,15 +189,16 @@ is named.
      - A settled start: the bench source on CMC holds the settled Castello relation through the
        first microsecond of p1. The vbcm diode is 3 % narrower, so the settled output CM lies
        within a few mV of vcm. dcgain prints ``cm_drift_mv``.
-     - Project row ``dcgain_cm_drift`` (1.0 mV) at every corner in both ranges. ``make
-       settled-check`` compares dcgain's offset with the wave record's settled zero samples at
-       every corner in both ranges (design notes, settled start).
+     - Project row ``dcgain_cm_drift`` (1.0 mV) at every corner in both ranges, worst 0.56 mV
+       (ss_cold, gain 2). ``make settled-check`` compares dcgain's offset with the wave
+       record's settled zero samples at every corner in both ranges: within 0.09 uV (design
+       notes, settled start).
    * - L1
      - p1e ran 1.4 um from the AP plate bus (AP to p1e 2.03 fF, AN to p1e 0.54 fF).
      - high
      - The static range lines lie next to the corridors behind VSS, p1e beyond them.
-     - ``doc/pn_table.rst`` (A to p1e 0.000 and 0.004 fF). Settled offset without mismatch in
-       the settled-check run.
+     - ``doc/pn_table.rst`` (A to p1e 0.000 and 0.004 fF). The settled offset without
+       mismatch is -3.0 to -0.6 uV in both ranges at every corner (settled-check run).
    * - L2
      - S2 stood in the left switch column only (AN to YN 6.11 fF against 0.71 fF).
      - medium
