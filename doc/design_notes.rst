@@ -227,6 +227,14 @@ iterating for 100 iterations whatever itl4 says, so the iterates reached megavol
 junctions returned NaN. ngspice then retries every shorter step from the last iterate, because the
 OSDI devices ignore the predictor, so the NaN is never cleared.
 
+The device was found with a shim, outside the project, that wraps the PSP evaluation and
+reports the first NaN whose inputs were finite. On clkgen alone (tt, ripple at 9.7 kHz, stop at
+13.03 us) it is the PMOS of p1_sense at D = -7.7e8 V, G = -4.7e4 V and S = B = 3.318 V. In the
+userbench at tt (stop at 15.07 us) it is the NMOS of the RANGE slave keeper's stack at
+D = -8.1e6 V, S = 9.3e4 V and G = -5.9e3 V. Both NaNs are in a junction residual, and both
+biases are iterates of a Newton loop that had diverged for about 28 iterations. The node that
+ngspice names (iref, or clock on clkgen alone) is only the first node it checks.
+
 A failure on a short step stays bounded and the retry recovers, so we made the steps short where
 the chain switches. MOS load caps on clock_b (5u/5u, both rails) and clock_t (3u/3u) slow those
 two edges enough that the truncation test shortens the step before the input stages trip. On
@@ -234,8 +242,7 @@ clkgen alone, 36 runs (12 ripple frequencies at each of three corners) ran throu
 stops in 12 at tt and 3 in 3 at ff without the caps. Every userbench corner ran through.
 
 The first whole ``.ci/run`` with these caps (07f2db6, on a clean clone) still stopped twice in
-about 270 runs, both as p2 rose: dcgain at tt, gain 2, with
-100 ns CLK edges at 2.024 us, and wave at ss_cold, gain 8, at 200.013 us. A trace of every PSP
+about 270 runs, both as p2 rose: dcgain at tt, gain 2, with 100 ns CLK edges at 2.024 us, and wave at ss_cold, gain 8, at 200.013 us. A trace of every PSP
 evaluation in the first of these shows the Newton iterates leave the rails first at
 p1_feedback, the output of the return inverter that ends the slow gap ramp, then in the p2 NAND
 and the p2 and P2E chains, and the first NaN comes from the OTA's PMOS sources at iterates of
