@@ -216,6 +216,25 @@ Each entry gives what was seen, the cause and the fix.
   next period's rise was taken, t2 came out negative and the model gave zero (``model_gain``
   at -100 %). The low phase now ends at the first CLK rise after p2 starts.
 
+* **signoff took a CM figure for a missing unit prefix.** With the output CM within a few mV of
+  vcm, ``cm_first_mv`` read 1.58 mV against its 50 mV limit, and signoff declared the row not
+  measured, since a figure some 30 times under its limit looks like a value in the wrong unit.
+  The dcgain and wave benches list their CM figures in ``as_printed``.
+* **vcm is kicked every phase.** At tt, gain 2, vcm jumps by +13 mV at the start of p1 and
+  -19 mV at the start of p2 and decays with about 0.85 us (165 kOhm and 2.05 pF), so at the end
+  of p1 it is still 1.3 mV above its DC value. The first p1 after the operating point has no
+  kick, so on the core before the balance work dcgain's zero sample at gain 2 read 1 to 2 uV
+  apart from the settled wave samples. Not mended: a stiffer vcm needs more current or a buffer.
+  On the balanced core the two agree within 0.09 uV.
+* **The attempts at the NaN stops that failed** (clkgen alone, 12 ripple frequencies, or the
+  userbench). A Schmitt trigger at the clock input stopped at the first edge, because its own
+  regeneration is just such a fast trip after a slow ramp. A long-L first inverter stopped 10
+  times in 12, weak keepers in the RANGE latch 4 in 12 and keepers built as an inverter and a TG
+  5 in 12. KLU, pivrel 0.5 and 0.9, rshunt 1 GOhm, gmin 0.1 nS and itl4 3 to 50 all still
+  stopped. trtol 1 and the default chgtol ran clkgen alone through but cost 70 % more time
+  points, and the whole IP still stopped with them (ss_cold at 5.04 us with trtol 1, tt at
+  15 us with the default chgtol).
+
 NaN stops with slow clock edges
 -------------------------------
 
@@ -238,8 +257,9 @@ ngspice names (iref, or clock on clkgen alone) is only the first node it checks.
 A failure on a short step stays bounded and the retry recovers, so we made the steps short where
 the chain switches. MOS load caps on clock_b (5u/5u, both rails) and clock_t (3u/3u) slow those
 two edges enough that the truncation test shortens the step before the input stages trip. On
-clkgen alone, 36 runs (12 ripple frequencies at each of three corners) ran through, against 9
-stops in 12 at tt and 3 in 3 at ff without the caps. Every userbench corner ran through.
+clkgen alone (schematic, 80 us decks outside the project's benches, 71713cc), 36 runs (12
+ripple frequencies at each of three corners) ran through, against 9 stops in 12 at tt and 3 in
+3 at ff without the caps. Every userbench corner ran through (extracted core, 71713cc).
 
 The first whole ``.ci/run`` with these caps (07f2db6, on a clean clone) still stopped twice in
 about 270 runs, both as p2 rose: dcgain at tt, gain 2, with 100 ns CLK edges at 2.024 us, and wave at ss_cold, gain 8, at 200.013 us. A trace of every PSP
@@ -249,11 +269,13 @@ and the p2 and P2E chains, and the first NaN comes from the OTA's PMOS sources a
 -1e5 V. It is the same pattern as at the clock input: a fast inverter that trips at the end of a
 slow ramp, over a step that the ramp let grow. The restoring inverters after every slow stage
 (p1_feedback, p2_feedback, and p1_delay2, p1_late and their p2 twins) now carry the same 3u/3u
-load caps. Both stopped decks ran through with the caps on the feedback nodes, and with the full
-set clkgen alone ran 36 of 36 through again (12 ripple frequencies at tt, ss and ff, 27 C),
+load caps. Both stopped decks ran through with the caps on the feedback nodes (copies of their
+run folders), and with the full set clkgen alone ran 36 of 36 through again (schematic clkgen of
+d1503b3, 12 ripple frequencies at tt, ss and ff, 27 C),
 where the caps on clock_b and clock_t alone had stopped once in 12 at ff. The gap grows by
 about 1 ns (8.5 to 12.5 ns over the corners), the early leads by about 1.2 ns (7.09 ns or more)
-and the clkgen supply current to at most 3.9 uA. These runs lower the rate of the stops but do
+and the clkgen supply current to at most 3.9 uA (clkgen bench, schematic, ``.ci/run`` of
+d1503b3). These runs lower the rate of the stops but do
 not prove it zero: the defect is ngspice's retry from the last iterate of OSDI devices, outside
 the project.
 
@@ -360,8 +382,9 @@ on the core before the balance work. ``make settled-check`` prints the relation 
 record, and on the balanced core it reads -9.9 to -10.4 mV at 3.0 V, -13.5 to -13.7 mV at
 3.3 V and -16.9 to -17.3 mV at 3.6 V in both ranges, within 0.4 mV of the line.
 
-The settled output CM was 7.5 to 10.2 mV above vcm. On the core before the balance work the
-extracted netlist turned output CM into about 1.8 uV of input-referred offset a mV, so most
+The settled output CM was 7.5 to 10.2 mV above vcm (extracted, d4413e8, 20-cycle zero-input
+runs of dcgain outside CI). On that core the extracted netlist turned output CM into about
+1.8 uV of input-referred offset a mV, so most
 of its settled offset of -22 uV at tt was CM. The vbcm diode of bias_casc is now 3 % narrower
 (2.9u), which raises vbcm by about 9 mV and puts the settled output CM within 3.5 mV of vcm at
 every corner.
@@ -373,7 +396,7 @@ settled there. In the ``.ci/run`` of d1503b3 the 160 mismatch samples of dcgain 
 2.03 mV (ss_cold, gain 2, sample 10), and 28 of them by more than 1 mV. No row judges them.
 By the conversion measured on the core before the balance work (about 1.8 uV a mV) that is at
 most about 4 uV on one sample's offset, against 56.6 uV for the row. The start costs no iterations
-(63,565 against 64,294 for the eight nominal dcgain runs).
+(63,565 at 55c6606 against 64,294 at d4413e8 for the eight nominal dcgain runs, extracted).
 
 ``make settled-check`` compares dcgain's nominal offset with the mean of the wave record's
 zero-input samples (cycles 16 to 19), which are read after 16 cycles of running. The records of

@@ -6,9 +6,10 @@ and the plan. They worked concrete cases by hand and reported faults they could 
 review of the plan added two cases on start-up and on the P2E output. The table keeps each
 finding, its failing case, how bad it was, what we changed, and the test or run that covers it
 today. The figures in the first table are those of the ``.ci/run`` of the schematic revision
-(2930 s) where no other run is named. The ``.ci/run`` of commit fe6b525 on the extracted core
+(2930 s) where no other run is named. The ``.ci/run`` of commit d1503b3 on the extracted core
 holds every row named here at every corner, with the worst figures in the README and the
-datasheet, and ``signoff/pending`` is empty.
+datasheet. ``signoff/pending`` holds only the gain-32 range and the chopper mode, which are not
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -48,9 +49,9 @@ datasheet, and ``signoff/pending`` is empty.
        source holds CMC at vbcm in the operating point and at the settled Castello relation
        through the first microsecond of p1, then carries no current (``BCMC`` in
        ``benches/source.sp``, see P1 below). Only ``startup`` starts uncharged.
-     - Project rows ``first_sample_cm`` and ``dcgain_first_sample_cm`` (50 mV; worst 22.6 mV
-       at ff_hot, gain 2, extracted, ``.ci/run`` of fe6b525); the first sample is part of
-       ``function_tt``.
+     - Project rows ``first_sample_cm`` and ``dcgain_first_sample_cm`` (50 mV). Worst 4.0 mV
+       at ss_hot, gain 2, extracted, in the ``.ci/run`` of d1503b3 (22.6 mV in that of fe6b525,
+       before the settled start). The first sample is part of ``function_tt``.
    * - R4
      - A RANGE edge late in p1 joins Cx to X without its offset charge.
      - medium

@@ -34,9 +34,9 @@ Xclock_buf clock_b clock_t VDD VSS clkgen_inv wn=1u wp=2u       $ drives one NAN
 * Load caps on clock_b and clock_t slow their edges, so that the truncation test shortens the
 * time step before the input stages trip. Over a long step the whole chain switches at once, and a
 * Newton failure there can run the PSP devices to NaN, which stops the run.
-XMclock_b_ncap VSS clock_b VSS VSS sg13_hv_nmos w=5u l=5u ng=1  $ MOS cap to VSS, covers the high half of the swing
-XMclock_b_pcap VDD clock_b VDD VDD sg13_hv_pmos w=5u l=5u ng=1  $ MOS cap to VDD, covers the low half
-XMclock_t_ncap VSS clock_t VSS VSS sg13_hv_nmos w=3u l=3u ng=1  $ as clock_b_ncap
+XMclock_b_ncap VSS clock_b VSS VSS sg13_hv_nmos w=5u l=5u ng=1  $ MOS cap to VSS for the high half, 5u/5u since 10u/10u still stopped a run
+XMclock_b_pcap VDD clock_b VDD VDD sg13_hv_pmos w=5u l=5u ng=1  $ MOS cap to VDD for the low half, as clock_b_ncap
+XMclock_t_ncap VSS clock_t VSS VSS sg13_hv_nmos w=3u l=3u ng=1  $ smaller, clock_t drives one NAND input, and with clock_b capped alone ff still stopped
 XMclock_t_pcap VDD clock_t VDD VDD sg13_hv_pmos w=3u l=3u ng=1  $ as clock_b_pcap
 
 * NON-OVERLAP GATES

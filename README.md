@@ -57,16 +57,17 @@ layout. The datasheet (`doc/datasheet.rst`) lists every row.
 | core_area | 72,709 um2 | | reported | extracted (bounding box) |
 
 Gain error and offset are |mean| + 3 sigma over 20 fixed-seed mismatch samples, read with the
-output CM settled (within 1 mV over dcgain's samples without mismatch, within 2.03 mV under
-mismatch, which no row judges). The stretch offset goal of 100 uV is met (56.6 uV). Without mismatch the
+output CM settled (extracted, within 1 mV over dcgain's samples without mismatch, within 2.03 mV under
+mismatch, which no row judges). The stretch offset goal of 100 uV is met (56.6 uV). Without mismatch the extracted
 settled offset lies between -3.0 and -0.6 uV in both ranges at every corner, and dcgain agrees
 with the settled zero samples of the wave record within 0.09 uV (`make settled-check`, run on
 the records of the same `.ci/run`). The extracted P and N sides of the core are listed in
 `doc/pn_table.rst`, made by `make pn-table`. The noise figure is an estimate, since ngspice has
 no periodic noise analysis, and `doc/design_notes.rst` says how it is formed. The userbench row
 runs the IP as an integrator would, with a plain pulse CLK of 100 ns edges, supply ripple and
-the recommended options, and the datasheet says how to simulate the IP. `signoff/pending` is
-empty. The design notes give the cost of each bench.
+the recommended options, and the datasheet says how to simulate the IP. Every row is met, and
+`signoff/pending` holds only the two modes that the specification announces and that are not
+built yet (the gain-32 range and the chopper mode). The design notes give the cost of each bench.
 
 ![The drawn core](doc/pga_core_layout.png)
 
