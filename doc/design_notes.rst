@@ -549,6 +549,13 @@ dcgain, pga_core.toml           4     1.3          19.7     0.8          11.6
 total                                 138.9                 129.0
 ==============================  ====  ===========  =======  ===========  =======
 
+The later whole runs of the same circuit, with docs, comments and the pending list changed only,
+did the same work (1,444,608 Newton iterations over the dcgain runs, and signoff's table
+identical) and summed 124.8 minutes (ef145dc, 1,020 s of wall time), 176.6 minutes (b830de4,
+1,457 s, on a host that ran about half as fast, dcgain's analysis time 67.0 minutes against
+35.8) and 133.5 minutes (b830de4 again, 1,086 s, wave 57.7, dcgain 38.2, startup 11.0, model
+9.8, userbench 5.7, the rest 10.3). The sum measures the host as much as the circuit.
+
 The model bench's transistor record (34 cycles in both ranges) costs about 2 minutes a corner,
 and the gain fault's model entry now runs the few-second ``model_own`` instead of the whole
 bench. The first whole run of the same code before the last clkgen caps (07f2db6) took 123.7
