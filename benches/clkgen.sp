@@ -9,8 +9,11 @@ Vclock clock_source 0 PULSE(0 {vdd} 1u 5n 5n 1.995u 4u)
 Rclock clock_source clock 100
 * RANGE rises in the middle of a p2 and falls 200 ns before the end of a p1.
 Vrange range 0 PWL(0 0 8u 0 8.01u {vdd} 18.8u {vdd} 18.81u 0)
+* G32 rises in the middle of a p2 and falls 100 ns before a p1, so the p1 edges see RANGE and G32
+* at 00, 00, 10, 11, 10 and 00.
+Vg32 g32 0 PWL(0 0 12u 0 12.01u {vdd} 16.9u {vdd} 16.91u 0)
 
-xdut vdd 0 clock range p1 p1b p1e p1eb p2 p2b p2e p2eb rng rngb clkgen
+xdut vdd 0 clock range g32 p1 p1b p1e p1eb p2 p2b p2e p2eb rng rngb sel32 sel32b clkgen
 
 * LOADS
 Cp1 p1 0 300f
@@ -23,9 +26,11 @@ Cp2e p2e 0 250f
 Cp2eb p2eb 0 100f
 Crng rng 0 100f
 Crngb rngb 0 100f
+Cg32 sel32 0 150f
+Cg32b sel32b 0 150f
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(range) v(p1) v(p1e) v(p2) v(p2e) v(rng) v(rngb) i(Vdd)
+.save v(vdd) v(range) v(g32) v(p1) v(p1e) v(p2) v(p2e) v(rng) v(rngb) v(sel32) v(sel32b) i(Vdd)
 
 .control
 tran 5n 25u
@@ -95,10 +100,12 @@ end
 let idd_average = -1
 meas tran idd_average avg i(Vdd) from=5e-6 to=25e-6
 
-* RANGE LATCH
-* rng must hold one level from 20 ns after each p1 rising edge to 2 ns before
-* the next, and that level is RANGE at the edge.
+* RANGE AND GAIN-32 LATCHES
+* rng and sel32 must each hold one level from 20 ns after each p1 rising edge to 2 ns before
+* the next. That level is RANGE and not G32 at the edge for rng, G32 at the edge for sel32, and
+* rngb and sel32b hold the opposite levels.
 let rng_ok = 1
+let g32_ok = 1
 let k = 0
 while k < cycles
   let start = 0.5e-6 + k * period
@@ -113,11 +120,21 @@ while k < cycles
   let window_start = edge + 20e-9
   let window_stop = next_edge - 2e-9
   let range_level = -100
+  let g32_level = -100
+  let g32_low = -100
+  let g32_high = -100
+  let g32b_low = -100
+  let g32b_high = -100
   let rng_low = -100
   let rng_high = -100
   let rngb_low = -100
   let rngb_high = -100
   meas tran range_level find v(range) at=$&edge
+  meas tran g32_level find v(g32) at=$&edge
+  meas tran g32_low min v(sel32) from=$&window_start to=$&window_stop
+  meas tran g32_high max v(sel32) from=$&window_start to=$&window_stop
+  meas tran g32b_low min v(sel32b) from=$&window_start to=$&window_stop
+  meas tran g32b_high max v(sel32b) from=$&window_start to=$&window_stop
   meas tran rng_low min v(rng) from=$&window_start to=$&window_stop
   meas tran rng_high max v(rng) from=$&window_start to=$&window_stop
   meas tran rngb_low min v(rngb) from=$&window_start to=$&window_stop
@@ -129,10 +146,23 @@ while k < cycles
   if rng_high < -50 | rngb_low < -50 | rngb_high < -50
     let missing = 1
   end
+  if g32_level < -50 | g32_low < -50 | g32_high < -50 | g32b_low < -50 | g32b_high < -50
+    let missing = 1
+  end
   if missing = 1
     let rng_ok = 0
+    let g32_ok = 0
   end
-  if range_level > half
+  if g32_level > half
+    if g32_low < 0.9 * supply | g32b_high > 0.1 * supply
+      let g32_ok = 0
+    end
+  else
+    if g32_high > 0.1 * supply | g32b_low < 0.9 * supply
+      let g32_ok = 0
+    end
+  end
+  if range_level > half & g32_level < half
     if rng_low < 0.9 * supply | rngb_high > 0.1 * supply
       let rng_ok = 0
     end
@@ -156,6 +186,7 @@ print p1e_lead_ns
 print p2e_lead_ns
 print idd_ua
 print rng_ok
+print g32_ok
 rusage all
 .endc
 

@@ -5,6 +5,7 @@
 .param period=4u
 
 VRANGE RANGE 0 {rangev}
+VG32 G32 0 {g32v}
 
 * STIMULUS
 * 0, +FS and -FS from the settled start. Steps fall in the middle of p2.

@@ -3,23 +3,26 @@
 .param gain=8
 .param rdc=1e9
 .param rngv={gain == 2 ? vdd : 0}
+.param sel32v={gain == 32 ? vdd : 0}
 
 VSUP VDD 0 {vdd}
 VRG RNG 0 {rngv}
 VRGB RNGB 0 {vdd - rngv}
+VS32 SEL32 0 {sel32v}
+VS32B SEL32B 0 {vdd - sel32v}
 VCA CA 0 1.65
 IREFA VDD IREFA 10u
 IREFB VDD IREFB 10u
 
 * AUTO-ZERO LOOP, BROKEN AT THE OTA GATES
-XAZ VDD IREFA CA GXP GXN XP XN OUTPA OUTNA RNG RNGB pga_p1 rdc={rdc}
+XAZ VDD IREFA CA GXP GXN XP XN OUTPA OUTNA RNG RNGB SEL32 SEL32B pga_p1 rdc={rdc}
 VZP GXP XP dc 0 ac 0
 VZN GXN XN dc 0 ac 0
 IZP 0 GXP dc 0 ac 0
 IZN 0 GXN dc 0 ac 0
 
 * CM LOOP, BROKEN AT THE CMC GATES
-XCM VDD IREFB CA GCMC CMC OUTPB OUTNB RNG RNGB pga_p2 rdc={rdc}
+XCM VDD IREFB CA GCMC CMC OUTPB OUTNB RNG RNGB SEL32 SEL32B pga_p2 rdc={rdc}
 VZC GCMC CMC dc 0 ac 0
 IZC 0 GCMC dc 0 ac 0
 

@@ -5,6 +5,7 @@
 .param period={thigh + tlow}
 
 VRANGE RANGE 0 {rangev}
+VG32 G32 0 {g32v}
 
 * STIMULUS
 * -FS, +FS, -FS, +FS. The output starts every p2 from its reset, so each sample is a full step.

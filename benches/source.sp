@@ -4,6 +4,7 @@
 .param thigh=2u
 .param tlow=2u
 .param rangev={gain == 2 ? vdd : 0}
+.param g32v={gain == 32 ? vdd : 0}
 .param powered=1
 .param tramp=10u
 .param tedge=5n
@@ -13,7 +14,7 @@
 .option klu
 
 * DEVICE UNDER TEST
-XDUT VDD 0 INP INN OUTP OUTN CLK RANGE IREF P2E saicds_pga
+XDUT VDD 0 INP INN OUTP OUTN CLK RANGE G32 IREF P2E saicds_pga
 
 * SUPPLIES
 * powered=0 ramps VDD from 0 V over tramp, for start-up. The reference and the next sampler
@@ -78,7 +79,7 @@ XWP2E P2E 0 cparasitic c=50f
 * at 3.0 V, -13.5 to -13.8 mV at 3.3 V and -17.2 to -17.6 mV at 3.6 V in both ranges, within
 * 0.4 mV of this line. It follows the supply because it comes from the switches' charge and from
 * the output CM moving between the phases. make settled-check measures it again.
-* The RANGE latch master is set too, because its slave is transparent in the first p1. The phase
+* The RANGE and G32 latch masters are set too, because their slaves are transparent in the first p1. The phase
 * nets get a nodeset, since the operating point can fail at the non-overlap latch without it.
 * Under mismatch at ss_cold that was not enough, so the latch's inner nets get their p1 state too.
 * powered=0 (start-up) zeroes every value, for a run with uic from uncharged capacitors.
@@ -91,5 +92,6 @@ XWP2E P2E 0 cparasitic c=50f
 .ic v(xdut.vcm)={powered*vdd/2} v(OUTP)={powered*vdd/2} v(OUTN)={powered*vdd/2}
 + v(SAMPP)={powered*vdd/2} v(SAMPN)={powered*vdd/2} v(xdut.rng)={powered*rangev}
 + v(xdut.rngb)={powered*(vdd - rangev)} v(xdut.xclk.master)={powered*(vdd - rangev)}
++ v(xdut.sel32)={powered*g32v} v(xdut.sel32b)={powered*(vdd - g32v)} v(xdut.xclk.g32_master)={powered*(vdd - g32v)}
 BCMC 0 xdut.xcore.cmc i={powered} * (time > {tsettle} ? 0 : 1m * (v(xdut.vbcm) - v(xdut.xcore.cmc) +
 + (time > 0 ? {cmcshift} + (v(OUTP) + v(OUTN))/2 - v(xdut.vcm) : 0)))

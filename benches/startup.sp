@@ -4,6 +4,7 @@
 .param fs={1.0/gain}
 
 VRANGE RANGE 0 {rangev}
+VG32 G32 0 {g32v}
 
 * A constant half-scale input, so a circuit stuck at a rail or at reset never looks ready.
 VSIG SIG 0 {0.5*fs}

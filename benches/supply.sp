@@ -4,6 +4,7 @@
 .param fs={1.0/gain}
 
 VRANGE RANGE 0 {rangev}
+VG32 G32 0 {g32v}
 VSIG SIG 0 sin(0 {0.9*fs} 2.5k)
 
 .control

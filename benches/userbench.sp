@@ -8,7 +8,7 @@
 .param fs2=0.5
 .param tlevel={8*period}
 
-XDUT VDD 0 INP INN OUTP OUTN CLK RANGE IREF P2E saicds_pga
+XDUT VDD 0 INP INN OUTP OUTN CLK RANGE G32 IREF P2E saicds_pga
 
 * SUPPLY AND REFERENCE
 * 50 mVpp of ripple near 10 kHz and an ideal 10 uA reference
@@ -23,6 +23,7 @@ RCLK CLKS CLK 100
 * RANGE
 * Gain 2 from the eleventh cycle, each change in the middle of p2
 VRANGE RANGE 0 pwl(0 0 {11*period} 0 {11*period + 10n} {vdd})
+VG32 G32 0 0
 
 * INPUT
 * Charge amplifier model, 2 kOhm a side. Eight zero cycles, then one level a cycle, each
@@ -55,12 +56,12 @@ CHN SAMPN 0 1p
 CP2E P2E 0 100f
 
 .control
-save v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(xdut.p1) v(p2e) v(xdut.vcm) v(range) v(outp) v(outn)
+save v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(xdut.p1) v(p2e) v(xdut.vcm) v(range) v(g32) v(outp) v(outn)
 tran 20n 64.2u
 set wr_singlescale
 set numdgt=16
 set wr_vecnames
-wrdata userbench.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(xdut.p1) v(p2e) v(xdut.vcm) v(range)
+wrdata userbench.txt v(outp) v(outn) v(sampp) v(sampn) v(inp) v(inn) v(xdut.p1e) v(xdut.p1) v(p2e) v(xdut.vcm) v(range) v(g32)
 rusage all
 .endc
 .end

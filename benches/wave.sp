@@ -6,6 +6,7 @@
 .param tsine={36*period - period/4}
 
 VRANGE RANGE 0 {rangev}
+VG32 G32 0 {g32v}
 
 * STIMULUS
 * Nine levels from -FS to +FS, four cycles each, each step in the middle of p2. Then a sine at

@@ -128,17 +128,21 @@ def samples(record, vdd):
 
 
 def nominal_gains(record, found, vdd, fixed):
-    """Gain each sample should have: RANGE as latched at the rising edge of p1 before its input was taken."""
+    """Gain each sample should have: G32 and RANGE as latched at the rising edge of p1 before its
+    input was taken. G32 high is gain 32 whatever RANGE is."""
     if fixed is not None:
         return [fixed] * len(found)
     time = record[next(iter(record))]
-    p1, range_pin = column(record, "v(xdut.p1)"), column(record, "v(range)")
+    p1, range_pin, g32_pin = column(record, "v(xdut.p1)"), column(record, "v(range)"), column(record, "v(g32)")
     rises = crossings(time, p1, vdd / 2, "rise")
     gains = []
     for sample in found:
         before = [edge for edge in rises if edge < sample["t_in"]]
         moment = before[-1] if before else time[0]
-        gains.append(2 if value_at(time, range_pin, moment) > vdd / 2 else 8)
+        if value_at(time, g32_pin, moment) > vdd / 2:
+            gains.append(32)
+        else:
+            gains.append(2 if value_at(time, range_pin, moment) > vdd / 2 else 8)
     return gains
 
 
@@ -284,8 +288,8 @@ def main(arguments=None):
         if len(options.records) != needed:
             raise MeasureError(f"{options.bench} reads {needed} record(s)")
         records = [read_record(path) for path in options.records]
-        if options.bench in ("dcgain", "wave") and gain not in (2, 8):
-            raise MeasureError("the gain must be 2 or 8")
+        if options.bench in ("dcgain", "wave") and gain not in (2, 8, 32):
+            raise MeasureError("the gain must be 2, 8 or 32")
         if options.bench == "wave":
             figures = wave(records[0], vdd, gain, options.cycles)
         elif options.bench == "rangestep":

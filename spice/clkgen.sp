@@ -26,7 +26,7 @@ XMP1 out enb pstack VDD sg13_hv_pmos w={wp} l={lpmos} ng=1
 XMP2 pstack in VDD VDD sg13_hv_pmos w={wp} l={lpmos} ng=1
 .ends clkgen_cinv
 
-.subckt clkgen VDD VSS CLK RANGE p1 p1b p1e p1eb p2 p2b p2e p2eb rng rngb
+.subckt clkgen VDD VSS CLK RANGE G32 p1 p1b p1e p1eb p2 p2b p2e p2eb rng rngb sel32 sel32b
 
 * CLOCK INPUT
 Xclock_in CLK clock_b VDD VSS clkgen_inv wn=1u wp=2u            $ sharpens the 5 ns input edge, small pin load
@@ -120,7 +120,28 @@ Xmaster_hold master_out master p2b p2 VDD VSS clkgen_cinv wn=0.5u wp=1u   $ keep
 Xslave_pass master_out slave p1 p1b VDD VSS clkgen_tg wn=0.5u wp=0.5u     $ light load on p1 and p1b
 Xslave_inv slave slave_out VDD VSS clkgen_inv wn=0.5u wp=1u    $ drives rng_drive and the keeper
 Xslave_hold slave_out slave p1b p1 VDD VSS clkgen_cinv wn=0.5u wp=1u      $ as master_hold
-Xrng_drive slave_out rng VDD VSS clkgen_inv wn=1u wp=2u        $ 100 fF, edges near 1 ns
-Xrngb_drive slave rngb VDD VSS clkgen_inv wn=1u wp=2u          $ as rng_drive
+
+* GAIN-32 LATCH
+* G32 is taken with RANGE, through a latch of the same form.
+Xg32_in G32 g32_in_b VDD VSS clkgen_inv wn=0.5u wp=1u          $ as range_in
+Xg32_master_pass g32_in_b g32_master p2 p2b VDD VSS clkgen_tg wn=0.5u wp=0.5u   $ as master_pass
+Xg32_master_inv g32_master g32_master_out VDD VSS clkgen_inv wn=0.5u wp=1u   $ as master_inv
+Xg32_master_hold g32_master_out g32_master p2b p2 VDD VSS clkgen_cinv wn=0.5u wp=1u   $ as master_hold
+Xg32_slave_pass g32_master_out g32_slave p1 p1b VDD VSS clkgen_tg wn=0.5u wp=0.5u     $ as slave_pass
+Xg32_slave_inv g32_slave g32_slave_out VDD VSS clkgen_inv wn=0.5u wp=1u   $ as slave_inv
+Xg32_slave_hold g32_slave_out g32_slave p1b p1 VDD VSS clkgen_cinv wn=0.5u wp=1u      $ as slave_hold
+
+* RANGE DECODE
+* Cx is in at gain 2 only: rng = RANGE and not G32, a NOR of the two slaves' RANGE-low and
+* G32-high levels.
+XMsel2_na sel2 slave_out VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1     $ NOR pull-downs, static line
+XMsel2_nb sel2 g32_slave VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMsel2_pa sel2_stack slave_out VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1  $ 2-high PMOS stack at twice the width
+XMsel2_pb sel2 g32_slave sel2_stack VDD sg13_hv_pmos w=2u l=0.4u ng=1
+Xsel2_inv sel2 sel2_b VDD VSS clkgen_inv wn=0.5u wp=1u         $ gives rng_drive its input
+Xrng_drive sel2_b rng VDD VSS clkgen_inv wn=1u wp=2u           $ 100 fF, edges near 1 ns
+Xrngb_drive sel2 rngb VDD VSS clkgen_inv wn=1u wp=2u           $ as rng_drive
+Xsel32_drive g32_slave_out sel32 VDD VSS clkgen_inv wn=2u wp=4u    $ 8 switch pairs and their wire, about 150 fF
+Xsel32b_drive g32_slave sel32b VDD VSS clkgen_inv wn=2u wp=4u    $ as sel32_drive
 
 .ends clkgen

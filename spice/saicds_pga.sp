@@ -2,11 +2,11 @@
 .include ../spice/bias_casc.sp
 .include ../spice/clkgen.sp
 
-.subckt saicds_pga VDD VSS INP INN OUTP OUTN CLK RANGE IREF P2E
+.subckt saicds_pga VDD VSS INP INN OUTP OUTN CLK RANGE G32 IREF P2E
 
 XBIAS VDD VSS IREF vbp vbpc vbnc vbn vbcm vcm bias_casc
-XCLK VDD VSS CLK RANGE p1 p1b p1e p1eb p2 p2b P2E p2eb rng rngb clkgen
-XCORE VDD VSS INP INN OUTP OUTN p1 p1b p1e p1eb p2 p2b rng rngb vbp vbpc vbnc vbn vbcm vcm pga_core
+XCLK VDD VSS CLK RANGE G32 p1 p1b p1e p1eb p2 p2b P2E p2eb rng rngb sel32 sel32b clkgen
+XCORE VDD VSS INP INN OUTP OUTN p1 p1b p1e p1eb p2 p2b rng rngb sel32 sel32b vbp vbpc vbnc vbn vbcm vcm pga_core
 
 * WIRE LOADS
 * Routes from clkgen and bias_casc to the core, about 200 um each.
@@ -18,6 +18,8 @@ XWP2 p2 VSS cparasitic c=20f
 XWP2B p2b VSS cparasitic c=20f
 XWRG rng VSS cparasitic c=20f
 XWRGB rngb VSS cparasitic c=20f
+XWG32 sel32 VSS cparasitic c=20f
+XWG32B sel32b VSS cparasitic c=20f
 XWVBP vbp VSS cparasitic c=20f
 XWVBPC vbpc VSS cparasitic c=20f
 XWVBNC vbnc VSS cparasitic c=20f

@@ -15,7 +15,8 @@ def square(time, start, width):
     return 0.0
 
 
-def make_record(path, inputs, outputs, range_levels=None, kick_in=0.0, kick_out=0.0, output_cm=None, cmc_shift=None):
+def make_record(path, inputs, outputs, range_levels=None, kick_in=0.0, kick_out=0.0, output_cm=None, cmc_shift=None,
+                g32_levels=None):
     """A record of len(inputs) cycles: input k during p1 of cycle k, output k during p2 of cycle k.
 
     kick_in steps the input pins from the moment p1e falls, and kick_out steps the output from
@@ -24,7 +25,7 @@ def make_record(path, inputs, outputs, range_levels=None, kick_in=0.0, kick_out=
     """
     cycles = len(inputs)
     names = ["time", "v(outp)", "v(outn)", "v(sampp)", "v(sampn)", "v(inp)", "v(inn)",
-             "v(xdut.p1e)", "v(xdut.p1)", "v(p2e)", "v(xdut.vcm)", "v(range)"]
+             "v(xdut.p1e)", "v(xdut.p1)", "v(p2e)", "v(xdut.vcm)", "v(range)", "v(g32)"]
     if cmc_shift is not None:
         names += ["v(xdut.xcore.cmc)", "v(xdut.vbcm)"]
     rows = []
@@ -37,11 +38,12 @@ def make_record(path, inputs, outputs, range_levels=None, kick_in=0.0, kick_out=
         vout = outputs[cycle] if phase >= PERIOD / 2 else 0.0
         vout += kick_out if phase >= PERIOD - 10e-9 else 0.0
         level = range_levels[cycle] if range_levels else 0.0
+        level32 = g32_levels[cycle] if g32_levels else 0.0
         common = 1.65 + (output_cm[cycle] if output_cm else 0.0)
         row = [time, common + vout / 2, common - vout / 2, common + vout / 2, common - vout / 2,
                1.65 + vin / 2, 1.65 - vin / 2,
                square(time, 0.0, PERIOD / 2 - 10e-9), square(time, 0.0, PERIOD / 2),
-               square(time, PERIOD / 2 + 10e-9, PERIOD / 2 - 20e-9), 1.65, level]
+               square(time, PERIOD / 2 + 10e-9, PERIOD / 2 - 20e-9), 1.65, level, level32]
         if cmc_shift is not None:
             row += [1.06 + common - 1.65 + cmc_shift, 1.06]
         rows.append(row)
@@ -123,6 +125,30 @@ def test_rangestep_uses_the_latched_gain(tmp_path):
     late = [0.4, 0.4, 0.1, 0.4]
     record = pga_measure.read_record(make_record(tmp_path / "late.txt", inputs, late, levels))
     assert pga_measure.wave(record, VDD, None, 4)["err_pct_fs"] == pytest.approx(30, abs=1e-4)
+
+
+def test_rangestep_g32_wins_over_range(tmp_path):
+    inputs = [0.02, 0.02, 0.02, 0.02]
+    levels = [0.0, VDD, VDD, 0.0]
+    g32 = [0.0, 0.0, VDD, VDD]
+    good = [0.16, 0.04, 0.64, 0.64]
+    record = pga_measure.read_record(make_record(tmp_path / "good.txt", inputs, good, levels, g32_levels=g32))
+    assert pga_measure.wave(record, VDD, None, 4)["err_pct_fs"] == pytest.approx(0, abs=1e-6)
+    # gain 2 taken where G32 is high with RANGE
+    wrong = [0.16, 0.04, 0.04, 0.64]
+    record = pga_measure.read_record(make_record(tmp_path / "wrong.txt", inputs, wrong, levels, g32_levels=g32))
+    assert pga_measure.wave(record, VDD, None, 4)["err_pct_fs"] == pytest.approx(60, abs=1e-4)
+
+
+def test_dcgain_known_error_at_gain_32(tmp_path):
+    gain, error, offset = 32, -0.006, 150e-6
+    inputs = [0, 1 / 32, -1 / 32]
+    outputs = [gain * offset] + [gain * (1 + error) * vin + gain * offset for vin in inputs[1:]]
+    record = pga_measure.read_record(make_record(tmp_path / "r.txt", inputs, outputs))
+    figures = pga_measure.dcgain(record, VDD, gain)
+    assert figures["gain_err_pct"] == pytest.approx(100 * error, abs=1e-4)
+    assert figures["vos_uv"] == pytest.approx(1e6 * offset, abs=0.01)
+    assert pga_measure.main(["dcgain", str(tmp_path / "r.txt"), "--vdd", "3.3", "--gain", "16"]) == 1
 
 
 def test_settle_compares_the_same_sample(tmp_path):
