@@ -16,7 +16,7 @@ endif
 endif
 DATASHEET_LABEL = signoff sim at $(shell git describe --always --dirty 2>/dev/null || echo "a tree outside git")
 
-.PHONY: sim datasheet layout layout-png pn-table test unit model-test model rules signoff crossings settled-check netlist clean tools-spice tools-sim tools-layout tools-model
+.PHONY: sim datasheet layout layout-png pn-table test unit model-test model rules signoff crossings settled-check sweep-modes netlist clean tools-spice tools-sim tools-layout tools-model
 
 # Wave bench at the typical corner in both ranges, with the staircase and sine plot
 sim: tools-sim layout
@@ -117,6 +117,12 @@ SETTLED_JOBS ?= 2
 settled-check: tools-spice layout
 	$(SIGNOFF) sim signoff/saicds_pga.toml dcgain wave --corner $(SETTLED_CORNERS) --samples 0 -j $(SETTLED_JOBS) --out build/signoff/settled
 	$(PYTHON) scripts/settled_check.py build/signoff/settled/spec --corners $(SETTLED_CORNERS)
+
+# The mismatch rows of gain 32 at every corner, outside CI; doc/sweep_modes.rst records them,
+# misses too. Rerun it whenever the core changes.
+SWEEP_JOBS ?= 2
+sweep-modes: tools-spice layout
+	$(PYTHON) scripts/sweep_modes.py --jobs $(SWEEP_JOBS) --commit "$(shell git describe --always --dirty 2>/dev/null || echo "a tree outside git")"
 
 netlist:
 	$(PYTHON) scripts/gen_cap_array.py
