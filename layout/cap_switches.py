@@ -1,3 +1,4 @@
+import itertools
 import sys
 from collections import defaultdict, namedtuple
 from pathlib import Path
@@ -20,18 +21,29 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 VIAS = [("Via1", 0.19, 0.40, 0.40), ("Via2", 0.19, 0.40, 0.40), ("Via3", 0.19, 0.40, 0.40),
         ("Via4", 0.19, 0.40, 0.40), ("TopVia1", 0.42, 0.62, 1.64), ("TopVia2", 0.90, 1.90, 2.00)]
 DEVICE_LAYERS = ["Activ", "GatPoly", "Cont", "pSD", "NWell", "ThickGateOx"]
+GRID = 0.005
+
+
+def refuse(text):
+    raise SystemExit(f"cap_switches: the placement table cannot be drawn: {text}")
+
 
 # ARRAY
 PITCH = 18.0         # room for a 2 um TopMetal1 bus between plates at 1.7 um on each side
-TOP_HALF = 6.30      # TopMetal1 plate of the cmim PCell, about its centre
-M5_HALF = 7.03       # Metal5 bottom plate
+TOP_HALF = 6.30      # TopMetal1 plate of a full unit, about its centre
+M5_HALF = 7.03       # Metal5 bottom plate of a full unit
 ARRAY_TOP = -26.0
 UNITS = gen_cap_array.units()
 ROWS = 1 + max(unit.row for unit in UNITS)
 COLUMNS = 1 + max(unit.column for unit in UNITS)
+HALF = COLUMNS // 2  # columns below HALF form the P half, on the left
+CENTRE_ROW = (ROWS - 1) / 2
 ARRAY_BOTTOM = ARRAY_TOP - ROWS * PITCH
-TRACK_ORDER = ["AP", "YP", "AN", "YN"]
-TRACK_OFFSETS = {1: [0.0], 2: [-3.0, 3.0], 3: [-3.0, 0.0, 3.0], 4: [-4.5, -1.5, 1.5, 4.5]}
+ACTIVE = [unit for unit in UNITS if unit.kind != "D"]
+X_NETS = ("XN", "XP")  # the P half's own summing node first
+TRACK_OFFSETS = {1: [0.0], 2: [-3.0, 3.0], 3: [-1.6, 0.0, 1.6], 4: [-2.4, -0.8, 0.8, 2.4]}
+DROP_X = 4.0         # centre-gap drops, from the axis
+GAP_TRACK_X = 0.9    # centre-gap tracks, the P half's net on the left
 
 
 def xc(column):
@@ -46,10 +58,31 @@ def channel(column):
     return xc(column) + PITCH / 2
 
 
+def twin(kind):
+    return kind[:-1] + {"p": "n", "n": "p"}.get(kind[-1], kind[-1])
+
+
+def net_twins():
+    """Each net against its mirror image: the plates of a kind against those of its twin."""
+    twins = {"OUTP": "OUTN", "OUTN": "OUTP", "INP": "INN", "INN": "INP"}
+    for kind, plates in gen_cap_array.PLATES.items():
+        for net, other in zip(plates, gen_cap_array.PLATES[twin(kind)]):
+            if twins.setdefault(net, other) != other:
+                refuse(f"{net} mirrors both {twins[net]} and {other}")
+    return twins
+
+
+TWINS = net_twins()
+P_NETS = {net for kind, plates in gen_cap_array.PLATES.items() if kind.endswith("p") for net in plates}
+
+
+def mirrored(net):
+    return TWINS.get(net, net)
+
+
 def floor(net):
     """The lower corridor of the pair that net belongs to, where the tracks of both nets end."""
-    pair = ("AP", "AN") if net in ("AP", "AN") else ("YP", "YN")
-    return min(Y_CORRIDOR[name] for name in pair)
+    return min(Y_CORRIDOR[net], Y_CORRIDOR[mirrored(net)])
 
 
 # TOP REGION
@@ -64,22 +97,6 @@ TRIM = 1.8            # XN's lower line runs on past its last channel to match X
 SHIELD_END = 12.0
 PLANE_X = 81.0
 
-# BOTTOM REGION
-# Every corridor bus lies between two VSS lines, and the last of these keeps the ports apart.
-# The tracks of both nets of a pair run down to the pair's lower corridor and match their
-# mirror images in length.
-Y_CORRIDOR = {"YP": ARRAY_BOTTOM - 1.0, "YN": ARRAY_BOTTOM - 3.0, "AP": ARRAY_BOTTOM - 5.0,
-              "AN": ARRAY_BOTTOM - 7.0}
-Y_CORRIDOR_SHIELDS = [ARRAY_BOTTOM, ARRAY_BOTTOM - 2.0, ARRAY_BOTTOM - 4.0, ARRAY_BOTTOM - 6.0,
-                      ARRAY_BOTTOM - 8.0]
-CORRIDOR_SHIELD_X = 72.0
-
-# The range lines are static, so they lie next to the corridors and the p1e pair beyond them.
-Y_PORT = {"rng": ARRAY_BOTTOM - 9.4, "rngb": ARRAY_BOTTOM - 10.6, "p1eb": ARRAY_BOTTOM - 11.8,
-          "p1e": ARRAY_BOTTOM - 13.0}
-Y_VDD_LOW = ARRAY_BOTTOM - 14.4
-Y_EDGE = ARRAY_BOTTOM - 15.4
-
 # SWITCH COLUMNS
 # Written for the P side (x < 0). The N side is its mirror image with the nets renamed.
 # Local x runs from the substrate-tie rail (0) toward the array.
@@ -87,9 +104,10 @@ COLUMN_X = -93.4
 N_MAIN, N_DUMMY, P_DUMMY, P_MAIN = 2.0, 4.0, 7.0, 9.0
 VSS_RAIL, VDD_RAIL = (0.08, 0.92), (11.58, 12.42)
 NWELL_BAND, OXIDE_BAND = (6.2, 13.0), (1.6, 10.75)
+# The sel32 lines share the p1 tracks' x below the last p1 switch.
 OUTER = {"OUTP": -1.1, "vcm": -2.3, "INP": -3.5, "p1": -4.7, "p1b": -5.9, "p2": -7.1, "p2b": -8.3,
-         "p1e": -9.5, "p1eb": -10.7, "rng": -11.9, "rngb": -13.1}
-INNER = {"XN": 14.4, "AP": 14.4, "ZP": 17.4, "AN": 17.4, "YP": 20.4}
+         "p1e": -9.5, "p1eb": -10.7, "rng": -11.9, "rngb": -13.1, "sel32": -4.7, "sel32b": -5.9}
+INNER = {"XN": 14.4, "AP": 14.4, "ZP": 17.4, "AN": 17.4, "YP": 20.4, "F8P": 21.6, "F32P": 22.8}
 SHIELDS = (15.9, 18.9)
 Y_SHIELD_TIE = -19.8   # between the XN drop and the column's ring
 RING = (0.0, 13.8)     # local x of the two tie columns of the ring
@@ -100,13 +118,51 @@ SWITCHES = [
     Switch("XRGP", "XN", "ZP", "rng", "rngb", 2.0, 4.0, -40.0),
     Switch("XRVP", "vcm", "ZP", "rngb", "rng", 1.0, 2.0, -50.0),
     Switch("XS5P", "OUTP", "YP", "p2", "p2b", 2.0, 4.0, -70.0),
-    Switch("XS4P", "vcm", "YP", "p1", "p1b", 2.0, 4.0, -82.0),
-    Switch("XS1P", "INP", "AP", "p1", "p1b", 4.0, 8.0, -102.0),
-    Switch("XS2", "AP", "AN", "p2", "p2b", 2.0, 4.0, -120.0),
+    Switch("XS4P", "vcm", "YP", "p1", "p1b", 2.0, 4.0, -80.3),
+    Switch("XS1P", "INP", "AP", "p1", "p1b", 4.0, 8.0, -94.6),
+    Switch("XS2", "AP", "AN", "p2", "p2b", 2.0, 4.0, -104.9),
+    Switch("XF8P", "YP", "F8P", "sel32b", "sel32", 4.0, 8.0, -119.2),
+    Switch("XF8VP", "vcm", "F8P", "sel32", "sel32b", 1.0, 2.0, -127.5),
+    Switch("XF32P", "YP", "F32P", "sel32", "sel32b", 1.0, 2.0, -135.8),
+    Switch("XF32VP", "vcm", "F32P", "sel32b", "sel32", 1.0, 2.0, -144.1),
 ]
-MIRROR = {"OUTP": "OUTN", "XN": "XP", "ZP": "ZN", "YP": "YN", "INP": "INN", "AP": "AN", "AN": "AP"}
 Side = namedtuple("Side", "sign names switches")
-SIDES = [Side(1, {}, SWITCHES), Side(-1, MIRROR, SWITCHES)]
+SIDES = [Side(1, {}, SWITCHES), Side(-1, TWINS, SWITCHES)]
+
+
+def column_name(net):
+    """The name under which the switch columns take a net of the array, or None."""
+    for name in (net, mirrored(net)):
+        if name in INNER:
+            return name
+    return None
+
+
+# BOTTOM REGION
+# Every corridor bus lies between two VSS lines, and the last of these keeps the ports apart.
+# A corridor runs above those of the tracks that lie nearer the array in the switch column, so it
+# crosses none of them. The tracks of both nets of a pair run down to the pair's lower corridor
+# and match their mirror images in length.
+def corridor_order():
+    nets = {unit.bottom for unit in ACTIVE}
+    for net in nets:
+        if column_name(net) is None:
+            refuse(f"no switch column takes the bottom-plate net {net}")
+
+    def depth(net):
+        return -max(INNER[column_name(net)], INNER[column_name(mirrored(net))]), net not in P_NETS
+    return sorted(nets, key=depth)
+
+
+Y_CORRIDOR = {net: ARRAY_BOTTOM - 1.0 - 2.0 * k for k, net in enumerate(corridor_order())}
+Y_CORRIDOR_SHIELDS = [ARRAY_BOTTOM - 2.0 * k for k in range(len(Y_CORRIDOR) + 1)]
+CORRIDOR_SHIELD_X = -(COLUMN_X + max(INNER.values()) + 1.0)
+
+# The range lines are static, so they lie next to the corridors and the p1e pair beyond them.
+Y_PORT = {net: min(Y_CORRIDOR_SHIELDS) - 1.4 - 1.2 * k
+          for k, net in enumerate(["rng", "rngb", "sel32", "sel32b", "p1eb", "p1e"])}
+Y_VDD_LOW = min(Y_PORT.values()) - 1.4
+Y_EDGE = Y_VDD_LOW - 1.0
 
 
 class Pen:
@@ -137,12 +193,21 @@ class Pen:
             self.square(METALS[level], x, y, below)
             self.square(METALS[level + 1], x, y, above)
 
-    def place(self, pcell, params, x, y, mirror=False):
+    def pcell(self, pcell, params):
         key = (pcell, tuple(sorted(params.items())))
         if key not in self.pcells:
             self.pcells[key] = self.layout.create_cell(pcell, "SG13_dev", params)
+        return self.pcells[key]
+
+    def place(self, pcell, params, x, y, mirror=False):
         trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
-        self.cell.insert(db.DCellInstArray(self.pcells[key].cell_index(), trans))
+        self.cell.insert(db.DCellInstArray(self.pcell(pcell, params).cell_index(), trans))
+
+    def plate(self, unit):
+        """Half sizes (x, y) of the TopMetal1 and Metal5 plates of a unit's cmim."""
+        cell = self.pcell("cmim", cmim_params(unit))
+        boxes = [cell.dbbox_per_layer(self.layer(name)) for name in ("TopMetal1", "Metal5")]
+        return [(box.width() / 2, box.height() / 2) for box in boxes]
 
 
 def label(cell, layer, text, x, y):
@@ -152,6 +217,7 @@ def label(cell, layer, text, x, y):
 
 
 def draw(layout, cell):
+    check_table()
     pen = Pen(layout, cell)
     draw_array(pen)
     draw_top_plates(pen)
@@ -176,13 +242,51 @@ def unit_at(row, column, net):
     return unit
 
 
+def cmim_params(unit):
+    return {"w": unit.width * 1e-6, "l": unit.length * 1e-6}
+
+
+def check_table():
+    """The drawing's own limits on the placement table."""
+    cells = {(unit.row, unit.column): unit for unit in UNITS}
+    for unit in UNITS:
+        other = cells.get((unit.row, COLUMNS - 1 - unit.column))
+        if other is None or other.kind != twin(unit.kind) or other[-2:] != unit[-2:]:
+            refuse(f"{unit.name} has no mirror image {twin(unit.kind)} of its size at r{unit.row}c{COLUMNS - 1 - unit.column}")
+
+    # Interior dummies reach the ring through other dummies.
+    dummies = {cell for cell, unit in cells.items() if unit.kind == "D"}
+    reached = {(row, column) for row, column in dummies if row in (0, ROWS - 1) or column in (0, COLUMNS - 1)}
+    frontier = list(reached)
+    while frontier:
+        row, column = frontier.pop()
+        for cell in ((row + 1, column), (row - 1, column), (row, column + 1), (row, column - 1)):
+            if cell in dummies and cell not in reached:
+                reached.add(cell)
+                frontier.append(cell)
+    if dummies - reached:
+        refuse(f"the dummies at {sorted(dummies - reached)} touch no other dummy on the way to the ring")
+
+    for unit in ACTIVE:
+        if unit.top not in X_NETS and unit.column not in (HALF - 1, HALF):
+            refuse(f"{unit.name} has its top plate on {unit.top}, which only the columns beside the centre gap can take")
+
+
 def bottom_tracks(taps):
-    """Metal4 track x for each (column, net) that some bottom plate taps."""
+    """Metal4 track x for each (column, net) that some bottom plate taps.
+
+    The N half takes the offsets of the P half's mirror image, so each track has its twin.
+    """
+    order = list(Y_CORRIDOR)
     tracks = {}
     for column in {column for column, _, _ in taps}:
-        nets = sorted({net for c, _, net in taps if c == column}, key=TRACK_ORDER.index)
+        left = column < HALF
+        nets = sorted({net for c, _, net in taps if c == column},
+                      key=lambda net: order.index(net if left else mirrored(net)))
+        if len(nets) not in TRACK_OFFSETS:
+            refuse(f"column {column} needs {len(nets)} bottom-plate tracks and takes at most {max(TRACK_OFFSETS)}")
         for net, offset in zip(nets, TRACK_OFFSETS[len(nets)]):
-            tracks[column, net] = xc(column) + offset
+            tracks[column, net] = xc(column) + (offset if left else -offset)
     return tracks
 
 
@@ -197,19 +301,28 @@ def bottom_taps():
 
 def draw_array(pen):
     for unit in UNITS:
-        pen.place("cmim", {"w": gen_cap_array.UNIT_UM * 1e-6, "l": gen_cap_array.UNIT_UM * 1e-6},
-                  xc(unit.column) - gen_cap_array.UNIT_UM / 2, yr(unit.row) - gen_cap_array.UNIT_UM / 2)
+        x = round((xc(unit.column) - unit.width / 2) / GRID) * GRID
+        y = round((yr(unit.row) - unit.length / 2) / GRID) * GRID
+        pen.place("cmim", cmim_params(unit), x, y)
 
     # BOTTOM PLATES
-    # Each plate is tapped onto the Metal4 track of its net under its column.
+    # Each plate is tapped onto the Metal4 track of its net under its column. Every track that
+    # passes a small unit or ends in it stays under that unit's Metal5, which shields it from the
+    # X plate and its strap.
     taps = bottom_taps()
     tracks = bottom_tracks(taps)
     for column, row, net in taps:
         for step in range(-4, 5):
             pen.square("Via4", tracks[column, net], yr(row) + 0.8 * step, 0.19)
     for (column, net), x in tracks.items():
-        top = max(yr(row) for c, row, n in taps if (c, n) == (column, net))
-        pen.vline("Metal4", x, floor(net) - 0.3, top + 3.5, 1.0)
+        rows = [row for c, row, n in taps if (c, n) == (column, net)]
+        for unit in ACTIVE:
+            (_, _), (m5_x, m5_y) = pen.plate(unit)
+            if unit.column == column and unit.row >= min(rows) and abs(x - xc(column)) + 0.5 > m5_x - 0.25:
+                refuse(f"the {net} track of column {column} leaves the Metal5 of {unit.name}")
+            if (unit.column, unit.bottom) == (column, net) and m5_y < 0.8 * 4 + 0.4:
+                refuse(f"{unit.name} is too short for its taps")
+        pen.vline("Metal4", x, floor(net) - 0.3, yr(min(rows)) + 3.5, 1.0)
         pen.via(x, Y_CORRIDOR[net], "Metal3", "Metal4")
 
     # DUMMY RING
@@ -220,8 +333,8 @@ def draw_array(pen):
             pen.box("Metal5", xc(column) + M5_HALF, yr(row) - M5_HALF, xc(column + 1) - M5_HALF, yr(row) + M5_HALF)
         if (row + 1, column) in ring:
             pen.box("Metal5", xc(column) - M5_HALF, yr(row + 1) + M5_HALF, xc(column) + M5_HALF, yr(row) - M5_HALF)
-        # Each dummy's top plate drops to the ring through a tab, outward on the sides and
-        # downward in the top and bottom rows, where the channels carry the X risers.
+        # Each dummy's top plate drops to its Metal5 through a tab, outward on the sides and
+        # downward elsewhere, where the channels carry the X risers.
         dx, dy = (-1, 0) if column == 0 else (1, 0) if column == COLUMNS - 1 else (0, -1)
         x, y = xc(column), yr(row)
         pen.box("TopMetal1", *reach(x, y, dx, dy, TOP_HALF - 1.0, TOP_HALF + 2.43, 1.0))
@@ -233,30 +346,79 @@ def draw_array(pen):
         pen.box("Metal5", x - 1.0, yr(0) + M5_HALF, x + 1.0, ARRAY_TOP - 1.2)
 
 
-def mirrored(net):
-    return {"XN": "XP", "XP": "XN", "ZP": "ZN", "ZN": "ZP"}.get(net, net)
+def channel_buses():
+    """The X net of each channel of the P half, or None: the fewest buses that reach every X plate.
+
+    Channel k lies between columns k and k + 1. The centre gap takes no X bus.
+    """
+    plates = [unit for unit in ACTIVE if unit.column < HALF and unit.top in X_NETS]
+    best = None
+    for choice in itertools.product((None,) + X_NETS, repeat=HALF - 1):
+        if all(unit.top in choice[unit.column - 1:unit.column + 1] for unit in plates):
+            count = sum(net is not None for net in choice)
+            if best is None or count < best[0]:
+                best = count, choice
+    if best is None:
+        refuse("the X plates of a half cannot all sit beside a channel of their own net")
+    if X_NETS[1] not in best[1]:
+        refuse(f"the P half has no channel of {X_NETS[1]} to end its lower X line")
+    return best[1]
+
+
+def gap_tracks():
+    """x of the centre-gap track of each net that the top plates beside the gap carry."""
+    nets = {unit.top for unit in ACTIVE if unit.top not in X_NETS}
+    own = [net for net in nets if net in INNER]
+    if len(own) != 1 or nets != {own[0], mirrored(own[0])}:
+        refuse(f"the centre gap carries one net a side, not {sorted(nets)}")
+    return {own[0]: -GAP_TRACK_X, mirrored(own[0]): GAP_TRACK_X}
+
+
+def gap_drops():
+    """(unit, direction) of each centre-gap plate of the P half, +1 for a drop into the gap above.
+
+    A plate drops away from the centre row if it can, and each gap between rows takes one drop.
+    """
+    taken, drops = set(), []
+    for unit in sorted(ACTIVE, key=lambda unit: abs(unit.row - CENTRE_ROW), reverse=True):
+        if unit.top in X_NETS or unit.column >= HALF:
+            continue
+        for direction in ((1, -1) if unit.row < CENTRE_ROW else (-1, 1)):
+            gap = unit.row - 1 if direction > 0 else unit.row
+            if gap not in taken:
+                taken.add(gap)
+                drops.append((unit, direction))
+                break
+        else:
+            refuse(f"{unit.name} finds no free gap between rows for its drop")
+    return drops
 
 
 def draw_top_plates(pen):
     tm1 = "TopMetal1"
 
     # X BUSES IN THE CHANNELS
-    # The P half (columns 1 to 3) is drawn and mirrored with the nets swapped. A plate joins the
-    # bus of its net in the channel beside it.
-    left_buses = {0: "XP", 1: "XN", 2: "XP"}
+    # The P half is drawn and mirrored with the nets swapped. A plate joins the bus of its net
+    # in the channel beside it, the left one if both carry it.
+    buses = channel_buses()
     for sign in (-1, 1):
-        for left, base in left_buses.items():
+        for left, base in enumerate(buses):
+            if base is None:
+                continue
             channel_index = left if sign < 0 else COLUMNS - 2 - left
             net = base if sign < 0 else mirrored(base)
             x = channel(channel_index)
-            touched = [(unit.row, unit.column) for unit in UNITS
-                       if unit.top == net and unit.column in (channel_index, channel_index + 1)]
-            bottom = min(yr(row) for row, _ in touched) - 2.0
-            for row, column in touched:
-                unit_at(row, column, net)
-                plate = xc(column) + (TOP_HALF - 1.0 if column <= channel_index else 1.0 - TOP_HALF)
-                pen.box(tm1, plate, yr(row) - 2.0, x, yr(row) + 2.0)
-            if net == ("XN" if sign < 0 else "XP"):
+            joined = []
+            for unit in ACTIVE:
+                column = unit.column if sign < 0 else COLUMNS - 1 - unit.column
+                if unit.column < HALF and unit.top == base and buses.index(base, unit.column - 1) == left:
+                    joined.append(unit_at(unit.row, column, net))
+            for unit in joined:
+                (top_x, _), _ = pen.plate(unit)
+                plate = xc(unit.column) + (top_x - 1.0 if unit.column <= channel_index else 1.0 - top_x)
+                pen.box(tm1, plate, yr(unit.row) - 2.0, x, yr(unit.row) + 2.0)
+            bottom = min(yr(unit.row) for unit in joined) - 2.0
+            if net == X_NETS[0 if sign < 0 else 1]:
                 # The bus of the upper line hops the lower line and the shield in TopMetal2.
                 pen.vline(tm1, x, bottom, Y_HOP + 0.95, 2.0)
                 pen.vline("TopMetal2", x, Y_HOP - 0.95, Y_UPPER + 0.95, 2.0)
@@ -269,11 +431,11 @@ def draw_top_plates(pen):
     # Each half has its own X on the upper line and the other X on the lower line, with a VSS
     # shield between. Each X leaves its crossing wire down a TopMetal2 riser, and the two meet
     # only where the XN riser passes over the TopMetal1 jog of XP.
-    drop = -(COLUMN_X + INNER["XN"])
+    drop = -(COLUMN_X + INNER[X_NETS[0]])
+    lower_end = -channel(buses.index(X_NETS[1]))
     for sign in (-1, 1):
         pen.hline(tm1, Y_UPPER, sign * (drop + 0.82), sign * (X_CROSS - 1.0), 2.0)
-        pen.hline(tm1, Y_LOWER, sign * (channel(COLUMNS - 2) + 1.0 + (TRIM if sign > 0 else 0.0)),
-                  sign * (TWIST - 1.0), 2.0)
+        pen.hline(tm1, Y_LOWER, sign * (lower_end + 1.0 + (TRIM if sign > 0 else 0.0)), sign * (TWIST - 1.0), 2.0)
         pen.hline(tm1, Y_SHIELD, sign * (drop + 0.82), sign * SHIELD_END, 2.0)
         for x in (sign * 30.0, sign * 60.0):
             pen.via(x, Y_SHIELD, "Metal5", "TopMetal1")
@@ -285,29 +447,34 @@ def draw_top_plates(pen):
     for x, y in ((X_CROSS, Y_UPPER), (X_CROSS, Y_SHIELD), (-X_CROSS, Y_UPPER), (-X_CROSS, Y_LOWER)):
         pen.square("TopVia2", x, y, 0.9)
 
-    # CENTRE CAPACITORS (Cx TOP PLATES)
-    # Each Cx plate drops through a tab and a Metal5 island to the Metal4 track of its net in the
-    # centre gap, which climbs to the Z buses. Row 3 crosses the other track in Metal3, the N half
-    # 0.6 um lower than the P half. (row, net on the P half, tab direction, via height, jog layer)
-    tracks = {"ZP": -0.9, "ZN": 0.9}
-    drops = [(1, "ZP", 1, yr(1) + 9.0, "Metal4"), (4, "ZP", -1, yr(4) - 9.0, "Metal4"),
-             (3, "ZN", -1, yr(3) - 9.0, "Metal3")]
+    # CENTRE-GAP PLATES
+    # Each plate beside the centre gap drops through a tab and a Metal5 island into a gap between
+    # rows, to the Metal4 track of its net in the centre gap, which climbs to the Z buses. A drop
+    # to the track across the axis crosses the other track in Metal3, the N half 0.6 um lower.
+    tracks = gap_tracks()
     lows = {}
-    for sign, column in ((-1, (COLUMNS - 1) // 2), (1, COLUMNS // 2)):
-        for row, base, direction, y, jog in drops:
-            net = base if sign < 0 else mirrored(base)
-            unit_at(row, column, net)
-            x = sign * 4.0
-            pen.box(tm1, x - 1.0, yr(row) + direction * (TOP_HALF - 1.0), x + 1.0, y + direction * 0.63)
-            pen.via(x, y, jog, "TopMetal1")
-            if jog == "Metal3":
+    for base, direction in gap_drops():
+        for sign in (-1, 1):
+            column = base.column if sign < 0 else COLUMNS - 1 - base.column
+            net = base.top if sign < 0 else mirrored(base.top)
+            unit = unit_at(base.row, column, net)
+            (top_x, top_y), _ = pen.plate(unit)
+            x = sign * DROP_X
+            if not abs(xc(column)) - top_x + 1.0 <= DROP_X <= abs(xc(column)) + top_x - 1.0:
+                refuse(f"the drop of {unit.name} misses its plate")
+            y = yr(unit.row) + direction * PITCH / 2
+            pen.box(tm1, x - 1.0, yr(unit.row) + direction * (top_y - 1.0), x + 1.0, y + direction * 0.63)
+            if (tracks[net] > 0) != (x > 0):
                 step = y - (0.6 if sign > 0 else 0.0)
-                pen.vline(jog, x, step - 0.15, y, 0.3)
-                pen.hline(jog, step, x, tracks[net], 0.3)
+                pen.via(x, y, "Metal3", "TopMetal1")
+                pen.vline("Metal3", x, step - 0.15, y, 0.3)
+                pen.hline("Metal3", step, x, tracks[net], 0.3)
                 pen.via(tracks[net], step, "Metal3", "Metal4")
             else:
-                pen.hline(jog, y, x, tracks[net], 0.6)
-            lows[net] = min(lows.get(net, y), y)
+                step = y
+                pen.via(x, y, "Metal4", "TopMetal1")
+                pen.hline("Metal4", y, x, tracks[net], 0.6)
+            lows[net] = min(lows.get(net, step), step)
     for net, x in tracks.items():
         pen.vline("Metal4", x, lows[net] - 0.3, Y_Z + 0.3, 0.6)
 
@@ -386,25 +553,39 @@ def draw_column(pen, side):
         draw_switch(pen, side, gx, box, hline, switch, points)
 
     # TRACKS
-    sources = {"OUTP": Y_OUT, "INP": Y_EDGE, "XN": Y_UPPER, "ZP": Y_Z,
-               **Y_BUS, **Y_PORT}
+    # Nets that share an x must not overlap in height.
+    sources = {"OUTP": Y_OUT, "INP": Y_EDGE, "XN": Y_UPPER, "ZP": Y_Z, **Y_BUS, **Y_PORT}
+    spans = defaultdict(list)
     for net, ys in points.items():
         local = OUTER.get(net, INNER.get(net))
-        corridor = Y_CORRIDOR.get(name(net))
-        source = corridor if net in ("YP", "AP", "AN") else sources[net]
-        if net == "AN":
-            # The inner A track passes the outer A bus in Metal4.
-            step = Y_CORRIDOR["AP"] + 1.0
-            vline("Metal4", local, floor(net) - 0.3, step + 0.3, 0.6)
-            pen.via(gx(local), step, "Metal3", "Metal4")
-            pen.via(gx(local), source, "Metal3", "Metal4")
-            source = step
-        low = floor(net) if net == "AP" else min(ys + [source])
-        vline("Metal3", local, low - 0.2, max(ys + [source]) + 0.2, 0.4)
+        real = name(net)
+        if real in Y_CORRIDOR:
+            source = low = Y_CORRIDOR[real]
+            if INNER.get(mirrored(net), local) < local:
+                # The inner track of a pair passes the outer track's corridor in Metal4.
+                step = max(Y_CORRIDOR[real], Y_CORRIDOR[mirrored(real)]) + 1.0
+                vline("Metal4", local, floor(real) - 0.3, step + 0.3, 0.6)
+                pen.via(gx(local), step, "Metal3", "Metal4")
+                pen.via(gx(local), source, "Metal3", "Metal4")
+                source = step
+                low = min(ys + [step])
+            else:
+                low = min(ys + [floor(real)])
+        else:
+            source = sources[net]
+            low = min(ys + [source])
+        high = max(ys + [source])
+        vline("Metal3", local, low - 0.2, high + 0.2, 0.4)
+        spans[local].append((low - 0.2, high + 0.2, net))
         if net in Y_BUS or net in Y_PORT or net == "ZP":
             pen.via(gx(local), source, "Metal3", "Metal4")
         if net == "INP":
             label(pen.cell, "Metal3", name(net), gx(local), Y_EDGE)
+    for local, parts in spans.items():
+        parts.sort()
+        for (_, high, first), (low, _, second) in zip(parts, parts[1:]):
+            if low - high < 0.3:
+                raise ValueError(f"cap_switches: the {first} and {second} tracks meet at local x {local}")
 
     # SUPPLIES
     bottom = min(s.y0 for s in side.switches) - 1.5
@@ -498,12 +679,15 @@ def draw_bottom_region(pen):
     # Each runs from the bottom-plate tracks to the column tracks of its net.
     ends = defaultdict(list)
     for side in SIDES:
-        for net in ("AP", "AN", "YP"):
-            if any(net in (s.a, s.b) for s in side.switches):
-                ends[side.names.get(net, net)].append(side.sign * (COLUMN_X + INNER[net]))
+        for net, local in INNER.items():
+            real = side.names.get(net, net)
+            if real in Y_CORRIDOR and any(net in (s.a, s.b) for s in side.switches):
+                ends[real].append(side.sign * (COLUMN_X + local))
     for (column, net), x in bottom_tracks(bottom_taps()).items():
         ends[net].append(x)
     for net, xs in ends.items():
+        if len(xs) < 2:
+            refuse(f"the {net} corridor has nothing to join")
         pen.hline("Metal3", Y_CORRIDOR[net], min(xs) - 0.5, max(xs) + 0.5, 0.6)
 
     # CORRIDOR SHIELDS
