@@ -10,7 +10,7 @@ UNIT_UM = 12.86  # 250 fF of cap_cmim with its edge term
 # model gives 62.5 fF at 6.40 um, and the drawn side is smaller by the top-plate fringe that the
 # extraction adds to a small unit and by the X to Y and X to OUT coupling of the core, so that
 # Cin/Cf32 on the extracted netlist is 32 (design notes, the gain table).
-SMALL_UM = (6.40, 6.40)  # w, l
+SMALL_UM = (6.38, 6.375)  # w, l
 
 # PLACEMENT
 # Rows top to bottom. I: Cin, F: Cf8, X: Cx, T: Cf32, D: dummy; p and n name the output side
