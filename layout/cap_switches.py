@@ -140,9 +140,9 @@ def column_name(net):
 
 # BOTTOM REGION
 # Every corridor bus lies between two VSS lines, and the last of these keeps the ports apart.
-# A corridor runs above those of the tracks that lie nearer the array in the switch column, so it
-# crosses none of them. The tracks of both nets of a pair run down to the pair's lower corridor
-# and match their mirror images in length.
+# The corridors are stacked by the x of their switch-column tracks, the one nearest the array on
+# top, so a corridor crosses no column track on its way. The tracks of both nets of a pair run
+# down to the pair's lower corridor and match their mirror images in length.
 def corridor_order():
     nets = {unit.bottom for unit in ACTIVE}
     for net in nets:
@@ -250,9 +250,10 @@ def check_table():
     """The drawing's own limits on the placement table."""
     cells = {(unit.row, unit.column): unit for unit in UNITS}
     for unit in UNITS:
-        other = cells.get((unit.row, COLUMNS - 1 - unit.column))
+        where = unit.row, COLUMNS - 1 - unit.column
+        other = cells.get(where)
         if other is None or other.kind != twin(unit.kind) or other[-2:] != unit[-2:]:
-            refuse(f"{unit.name} has no mirror image {twin(unit.kind)} of its size at r{unit.row}c{COLUMNS - 1 - unit.column}")
+            refuse(f"{unit.name} has no mirror image {twin(unit.kind)} of its size at r{where[0]}c{where[1]}")
 
     # Interior dummies reach the ring through other dummies.
     dummies = {cell for cell, unit in cells.items() if unit.kind == "D"}
@@ -269,7 +270,7 @@ def check_table():
 
     for unit in ACTIVE:
         if unit.top not in X_NETS and unit.column not in (HALF - 1, HALF):
-            refuse(f"{unit.name} has its top plate on {unit.top}, which only the columns beside the centre gap can take")
+            refuse(f"{unit.name} has its top plate on {unit.top}, which only the centre columns can take")
 
 
 def bottom_tracks(taps):
@@ -365,6 +366,11 @@ def channel_buses():
     return best[1]
 
 
+def bus_of(unit, buses):
+    """The channel whose bus a P-half X plate joins, the left one if both carry its net."""
+    return unit.column - 1 if buses[unit.column - 1] == unit.top else unit.column
+
+
 def gap_tracks():
     """x of the centre-gap track of each net that the top plates beside the gap carry."""
     nets = {unit.top for unit in ACTIVE if unit.top not in X_NETS}
@@ -408,11 +414,10 @@ def draw_top_plates(pen):
             channel_index = left if sign < 0 else COLUMNS - 2 - left
             net = base if sign < 0 else mirrored(base)
             x = channel(channel_index)
-            joined = []
-            for unit in ACTIVE:
-                column = unit.column if sign < 0 else COLUMNS - 1 - unit.column
-                if unit.column < HALF and unit.top == base and buses.index(base, unit.column - 1) == left:
-                    joined.append(unit_at(unit.row, column, net))
+            plates = [unit for unit in ACTIVE
+                      if unit.column < HALF and unit.top == base and bus_of(unit, buses) == left]
+            joined = [unit_at(unit.row, unit.column if sign < 0 else COLUMNS - 1 - unit.column, net)
+                      for unit in plates]
             for unit in joined:
                 (top_x, _), _ = pen.plate(unit)
                 plate = xc(unit.column) + (top_x - 1.0 if unit.column <= channel_index else 1.0 - top_x)
@@ -507,8 +512,9 @@ def draw_top_region(pen):
     for net, y in Y_BUS.items():
         x = -(COLUMN_X + OUTER[net])
         pen.hline("Metal4", y, -x - 0.3, x + 0.3, 1.0 if net == "vcm" else 0.6)
-    for sign, net in ((1, "ZP"), (-1, "ZN")):
-        pen.hline("Metal4", Y_Z, -sign * 0.6, sign * (COLUMN_X + INNER["ZP"] - 0.2), 0.6)
+    for net, x in gap_tracks().items():
+        sign = 1 if x > 0 else -1
+        pen.hline("Metal4", Y_Z, x - sign * 0.3, -sign * (COLUMN_X + INNER[column_name(net)] - 0.2), 0.6)
 
     # VSS PLANE
     # Metal5 under the X lines shields them from every bus of this region.
@@ -554,7 +560,8 @@ def draw_column(pen, side):
 
     # TRACKS
     # Nets that share an x must not overlap in height.
-    sources = {"OUTP": Y_OUT, "INP": Y_EDGE, "XN": Y_UPPER, "ZP": Y_Z, **Y_BUS, **Y_PORT}
+    gap_nets = set(gap_tracks()) & set(INNER)
+    sources = {"OUTP": Y_OUT, "INP": Y_EDGE, "XN": Y_UPPER, **dict.fromkeys(gap_nets, Y_Z), **Y_BUS, **Y_PORT}
     spans = defaultdict(list)
     for net, ys in points.items():
         local = OUTER.get(net, INNER.get(net))
@@ -577,7 +584,7 @@ def draw_column(pen, side):
         high = max(ys + [source])
         vline("Metal3", local, low - 0.2, high + 0.2, 0.4)
         spans[local].append((low - 0.2, high + 0.2, net))
-        if net in Y_BUS or net in Y_PORT or net == "ZP":
+        if net in Y_BUS or net in Y_PORT or net in gap_nets:
             pen.via(gx(local), source, "Metal3", "Metal4")
         if net == "INP":
             label(pen.cell, "Metal3", name(net), gx(local), Y_EDGE)

@@ -150,13 +150,16 @@ def rows(coupling, diffusion):
 # feedback sides. A capacitance from X to the other side's net therefore counts against the one
 # to its own side's net, in Cin and in Cf alike.
 
-def reach(coupling, plates, side, nodes, roles, own=True):
+def reach(tables, side, nodes, roles, own=True):
     """Capacitance in fF from the summing nodes of a side to the nets of the roles on its own
-    side or on the other side: the plates in the kit model and the parasitic coupling."""
-    other = SIDES["N" if side == "P" else "P"]
-    targets = SIDES[side] if own else other
+    side or on the other side, summed over the tables (coupling, plates)."""
+    targets = SIDES[side if own else "N" if side == "P" else "P"]
     return sum(between(table, SIDES[side][node], targets[role])
-               for table in (coupling, plates) for node in nodes for role in roles)
+               for table in tables for node in nodes for role in roles)
+
+
+def net_reach(tables, side, nodes, roles):
+    return reach(tables, side, nodes, roles) - reach(tables, side, nodes, roles, False)
 
 
 def gains(coupling, plates):
@@ -167,8 +170,8 @@ def gains(coupling, plates):
             for node, role in groups:
                 if between(plates, nets[node], nets[role]) <= 0.0:
                     raise TableError(f"{name}: no cap_cmim from {nets[node]} to {nets[role]}")
-            cin = reach(coupling, plates, side, nodes, ("A",)) - reach(coupling, plates, side, nodes, ("A",), False)
-            cf = reach(coupling, plates, side, nodes, feedback) - reach(coupling, plates, side, nodes, feedback, False)
+            cin = net_reach((coupling, plates), side, nodes, ("A",))
+            cf = net_reach((coupling, plates), side, nodes, feedback)
             if cin <= 0.0 or cf <= 0.0:
                 raise TableError(f"{name}: Cin {cin:.3f} fF and Cf {cf:.3f} fF on the {side} side")
             results[side] = cin, cf
@@ -187,7 +190,7 @@ def cf32_group(coupling, plates):
     lines.append(("Cf32 unit, kit model", *unit))
     excess = [0.0, 0.0]
     for label, own, role in terms:
-        values = [reach(coupling, {}, side, ("X",), (role,), own) for side in SIDES]
+        values = [reach((coupling,), side, ("X",), (role,), own) for side in SIDES]
         lines.append((label, *values))
         for index, figure in enumerate(values):
             excess[index] += figure if own else -figure
