@@ -7,9 +7,10 @@ from pathlib import Path
 
 UNIT_UM = 12.86  # 250 fF of cap_cmim with its edge term
 # Cf32, Cin/32 a side, is the only small unit. It is sized on its extracted capacitance: the kit
-# model gives 62.5 fF at 6.40 um, and the drawn side is smaller by the top-plate fringe that the
+# model gives 62.5 fF at 6.40 um, and the drawn unit is smaller by the top-plate fringe that the
 # extraction adds to a small unit and by the X to Y and X to OUT coupling of the core, so that
-# Cin/Cf32 on the extracted netlist is 32 (design notes, the gain table).
+# Cin/Cf32 on the extracted netlist is 32 (make pn-table, the gain table). Width and length
+# differ by one grid step, which halves the step of Cf32 to 0.05 fF.
 SMALL_UM = (6.38, 6.375)  # w, l
 
 # PLACEMENT
