@@ -301,24 +301,34 @@ Drawn core
 ----------
 
 ``layout/pga_core.py`` places the kit's PCells for ota_fc, cmfb_sc, every switch and cap_array,
-and ``make layout`` writes ``build/gds/pga_core.gds``. The core is 213.6 x 340.4 um (72,709 um2)
+and ``make layout`` writes ``build/gds/pga_core.gds``. The core is 213.6 x 368.8 um (78,776 um2)
 and is mirrored about its vertical axis, P side on the left. ``layout/floorplan.py`` fixes the
 boundary at y = 0 between the amplifier half above and the capacitor and switch half below, and
 the x position, layer and width of every net that crosses it.
 
-* The capacitor units sit on an 18 um pitch, placed from ``gen_cap_array.units()``. Each row of
-  the table is its own mirror image with P and N swapped, so the top-plate wiring is drawn once
-  and mirrored. Cin P and N share the array's centre, and the Cf + Cx groups of the two sides
-  share the centre of the middle columns.
+* The capacitor units sit on an 18 um pitch, placed from ``gen_cap_array.units()``. The array
+  has five active rows inside its dummy ring, with four interior dummies and the two Cf32 units
+  in the centre row. Each row of the table is its own mirror image with P and N swapped, so the
+  wiring is drawn once and mirrored. Cin P and N share the array's centre, and so do the Cf8 +
+  Cx groups of the two sides.
+* The drawing takes the X channel buses, the centre-gap drops of the Cx top plates, the
+  bottom-plate tracks and the corridors from the placement table in
+  ``scripts/gen_cap_array.py``, so one table moves the netlist and the layout together. A table
+  that the drawing cannot take (one that is not its own mirror image, an interior dummy cut off
+  from the ring, a Cx plate away from the centre gap, more than four bottom nets in a column)
+  stops ``make layout`` with the reason.
 * The two X lines above the ring carry each side's own X on the upper line and the other X on
   the lower line, with a TopMetal1 VSS line between them. They change lines at the centre, each
   down a TopMetal2 riser from its crossing wire. VSS shields beside the crossings run on up to
   the input pair's top gate track.
 * The bottom-plate corridors each lie between two Metal3 VSS lines under a Metal5 plane, and both
-  nets of a pair run their tracks down to the pair's lower corridor. The static range lines lie
-  next to the corridors and the p1e pair beyond them.
-* S2 is two half-size switches, one in each switch column. Each column has its own substrate
-  tie ring, closed in diffusion.
+  nets of a pair run their tracks down to the pair's lower corridor. Cf8 and Cf32 have corridors
+  of their own. The static range lines (rng, sel32 and their bars) lie next to the corridors and
+  the p1e pair beyond them. A track that passes a Cf32 unit stays under its Metal5, so the X
+  plate and its strap see no Y or F8 wire there.
+* S2 is two half-size switches, one in each switch column, and the four switches of each
+  feedback group sit at the foot of each column. Each column has its own substrate tie ring,
+  closed in diffusion.
 * The input pair is two rows of ten 10u/0.5u fingers, ``DABBABAABD`` over its P/N swap. XN gates
   meet below each row and XP gates above it, so each X has one outer and one middle track. The
   sources and both cascode rows are ABBA with end dummies, and the sinks form a 3 x 4 block in
@@ -326,9 +336,9 @@ the x position, layer and width of every net that crosses it.
   source and drain on one net, so LVS drops it. The OTA's tie ring is closed in diffusion.
 
 ``signoff run signoff/pga_core.toml --only drc,lvs,pex`` passes: no DRC marker, LVS matches,
-and Magic extracts 204 MOS (against 101 in the schematic core, because each gate stripe is its
-own device) and 52 cap_cmim. ``scripts/layout_rules.py`` finds the largest N+ distance to a
-substrate tie at 15.2 um (LU.b, 20 um) and no wide-metal space under its limit.
+and Magic extracts 236 MOS (each gate stripe is its own device) and 60 cap_cmim.
+``scripts/layout_rules.py`` finds the largest N+ distance to a substrate tie at 15.2 um (LU.b,
+20 um) and no wide-metal space under its limit.
 
 ``make pn-table`` writes the balance of the extracted core to ``doc/pn_table.rst``
 (``doc/pn_table_before.rst`` holds that of d4413e8). XN and XP now differ by 0.08 fF in total
