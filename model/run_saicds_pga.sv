@@ -6,17 +6,17 @@ module run_saicds_pga;
 
   localparam int RECORD = 4096;
 
-  logic CLK, RANGE, rst_n, valid;
+  logic CLK, RANGE, G32, rst_n, valid;
   real  inp, inn, outp, outn;
 
   saicds_pga dut (
-    .CLK(CLK), .RANGE(RANGE), .rst_n(rst_n), .inp(inp), .inn(inn),
+    .CLK(CLK), .RANGE(RANGE), .G32(G32), .rst_n(rst_n), .inp(inp), .inn(inn),
     .outp(outp), .outn(outn), .valid(valid)
   );
 
   string input_file, output_file;
   int    line_number;
-  bit    ranges [$];
+  int    ranges [$];  // 0 at gain 8, 1 at gain 2, 2 at gain 32
   real   inputs [$];
   real   outputs [$];
 
@@ -41,11 +41,11 @@ module run_saicds_pga;
       if (hash >= 0) line = line.substr(0, hash - 1);
       tokens = $sscanf(line, "%s %s %s", level, vin_text, tail);
       if (tokens <= 0) continue;
-      if (tokens != 2 || (level != "0" && level != "1"))
-        $fatal(1, "%s:%0d: expected 'range vin_diff' with range 0 or 1", input_file, line_number);
+      if (tokens != 2 || (level != "0" && level != "1" && level != "2"))
+        $fatal(1, "%s:%0d: expected 'range vin_diff' with range 0, 1 or 2", input_file, line_number);
       if ($sscanf(vin_text, "%f%s", vin, tail) != 1 || !finite(vin))
         $fatal(1, "%s:%0d: '%s' is not a finite number", input_file, line_number, vin_text);
-      ranges.push_back(level == "1");
+      ranges.push_back(level.atoi());
       inputs.push_back(vin);
     end
     $fclose(file);
@@ -75,6 +75,7 @@ module run_saicds_pga;
     // RESET
     CLK = 0;
     RANGE = 0;
+    G32 = 0;
     rst_n = 0;
 
     // vcm is taken once the model has read its parameter file at time zero
@@ -84,9 +85,10 @@ module run_saicds_pga;
     #2000;
 
     // CLOCK CYCLES
-    // RANGE goes 1 us ahead of its own p1, because the PGA takes it at the rising edge.
+    // RANGE and G32 go 1 us ahead of their own p1, because the PGA takes them at the rising edge.
     for (int index = 0; index < inputs.size(); index++) begin
-      RANGE = ranges[index];
+      RANGE = ranges[index] == 1;
+      G32 = ranges[index] == 2;
       #1000 CLK = 1;
       #100 if (index > 0) write_sample(file, index - 1);
       inp = dut.vcm + inputs[index] / 2.0;

@@ -6,6 +6,7 @@ module saicds_pga #(
 ) (
   input  logic CLK,    // p1 high, p2 low
   input  logic RANGE,  // low for gain 8, high for gain 2
+  input  logic G32,    // high for gain 32, whatever RANGE is
   input  logic rst_n,
   input  real  inp,
   input  real  inn,
@@ -15,25 +16,35 @@ module saicds_pga #(
 );
 
   localparam int TABLE_SIZE = 80;
-  localparam int SCALARS = 11;
+  localparam int RANGES = 3;
+  localparam int SCALARS = 17;
   localparam real RESOLUTION = 1e-12;  // V, where the bisection stops
 
-  // PARAMETERS, INDEX 0 AT GAIN 8 AND 1 AT GAIN 2
-  real gain [0:1];
-  real beta [0:1];
-  real vos [0:1];
-  real tau, dead_time, clip_high, clip_low, vcm;
-  real table_vout [0:1][0:TABLE_SIZE-1];
-  real table_a [0:1][0:TABLE_SIZE-1];
-  real table_error [0:1][0:TABLE_SIZE-1];  // integral of dv/A from the first point
-  real error_at_zero [0:1];
-  int  table_count [0:1];
-  bit  table_even [0:1];  // no negative vout, read at |vout|
+  // RANGE INDEX
+  localparam int GAIN8 = 0;
+  localparam int GAIN2 = 1;
+  localparam int GAIN32 = 2;
+
+  // PARAMETERS BY RANGE INDEX
+  // Gains 8 and 2 share one tau and one pair of clip levels, gain 32 has its own.
+  real gain [0:RANGES-1];
+  real beta [0:RANGES-1];
+  real vos [0:RANGES-1];
+  real tau [0:RANGES-1];
+  real clip_high [0:RANGES-1];
+  real clip_low [0:RANGES-1];
+  real dead_time, vcm;
+  real table_vout [0:RANGES-1][0:TABLE_SIZE-1];
+  real table_a [0:RANGES-1][0:TABLE_SIZE-1];
+  real table_error [0:RANGES-1][0:TABLE_SIZE-1];  // integral of dv/A from the first point
+  real error_at_zero [0:RANGES-1];
+  int  table_count [0:RANGES-1];
+  bit  table_even [0:RANGES-1];  // no negative vout, read at |vout|
 
   // SAMPLING STATE
   logic clock_was;
   bit   armed, pending, spoiled, fault;
-  bit   range_p1, sample_range;
+  int   range_p1, sample_range;
   real  sample_vin, p2_start;
   int   fault_reports;
 
@@ -49,20 +60,40 @@ module saicds_pga #(
     return value - value == 0.0;
   endfunction
 
+  // Keys 0 to 9 must be above zero, 10 and 11 below zero, 12 not below zero
   function automatic string scalar_name(int index);
     case (index)
       0: return "g8";
       1: return "g2";
-      2: return "beta8";
-      3: return "beta2";
-      4: return "vos8";
-      5: return "vos2";
+      2: return "g32";
+      3: return "beta8";
+      4: return "beta2";
+      5: return "beta32";
       6: return "tau";
-      7: return "dead_time";
+      7: return "tau32";
       8: return "clip_high";
-      9: return "clip_low";
+      9: return "clip_high32";
+      10: return "clip_low";
+      11: return "clip_low32";
+      12: return "dead_time";
+      13: return "vos8";
+      14: return "vos2";
+      15: return "vos32";
       default: return "vcm";
     endcase
+  endfunction
+
+  // Icarus 13 stops at run time on a case statement over a string, so plain comparisons are used.
+  function automatic int table_side(string key);
+    if (key == "a8") return GAIN8;
+    if (key == "a2") return GAIN2;
+    if (key == "a32") return GAIN32;
+    return -1;
+  endfunction
+
+  function automatic int selected_range(logic range_pin, logic g32_pin);
+    if (g32_pin) return GAIN32;
+    return range_pin ? GAIN2 : GAIN8;
   endfunction
 
   function automatic real number(string token);
@@ -109,7 +140,7 @@ module saicds_pga #(
       $fatal(1, "saicds_pga: cannot open parameter file '%s'", params_file);
 
     line_number = 0;
-    table_count = '{0, 0};
+    for (side = 0; side < RANGES; side++) table_count[side] = 0;
     for (index = 0; index < SCALARS; index++) seen[index] = 0;
 
     while ($fgets(line, file)) begin
@@ -121,10 +152,10 @@ module saicds_pga #(
       tokens = $sscanf(line, "%s %s %s %s", key, first, second, extra);
       if (tokens <= 0) continue;
 
-      if (key == "a8" || key == "a2") begin
+      side = table_side(key);
+      if (side >= 0) begin
         if (tokens != 3)
           $fatal(1, "%s:%0d: expected '%s vout A'", params_file, line_number, key);
-        side = key == "a8" ? 0 : 1;
         add_point(side, number(first), number(second));
         continue;
       end
@@ -140,33 +171,34 @@ module saicds_pga #(
         $fatal(1, "%s:%0d: '%s' is given twice", params_file, line_number, key);
       value[index] = number(first);
       seen[index] = 1;
-      if (index <= 3 || index == 6 || index == 8) begin
+      if (index <= 9) begin
         if (value[index] <= 0.0)
           $fatal(1, "%s:%0d: '%s' must be above zero", params_file, line_number, key);
-      end else if (index == 7) begin
-        if (value[index] < 0.0)
-          $fatal(1, "%s:%0d: '%s' must not be below zero", params_file, line_number, key);
-      end else if (index == 9 && value[index] >= 0.0)
-        $fatal(1, "%s:%0d: '%s' must be below zero", params_file, line_number, key);
+      end else if (index <= 11) begin
+        if (value[index] >= 0.0)
+          $fatal(1, "%s:%0d: '%s' must be below zero", params_file, line_number, key);
+      end else if (index == 12 && value[index] < 0.0)
+        $fatal(1, "%s:%0d: '%s' must not be below zero", params_file, line_number, key);
     end
     $fclose(file);
 
     for (index = 0; index < SCALARS; index++)
       if (!seen[index]) $fatal(1, "%s: '%s' is missing", params_file, scalar_name(index));
-    if (table_count[0] == 0) $fatal(1, "%s: no 'a8' line", params_file);
-    if (table_count[1] == 0) $fatal(1, "%s: no 'a2' line", params_file);
+    if (table_count[GAIN8] == 0) $fatal(1, "%s: no 'a8' line", params_file);
+    if (table_count[GAIN2] == 0) $fatal(1, "%s: no 'a2' line", params_file);
+    if (table_count[GAIN32] == 0) $fatal(1, "%s: no 'a32' line", params_file);
 
-    gain = '{value[0], value[1]};
-    beta = '{value[2], value[3]};
-    vos = '{value[4], value[5]};
-    tau = value[6];
-    dead_time = value[7];
-    clip_high = value[8];
-    clip_low = value[9];
-    vcm = value[10];
+    gain = '{value[0], value[1], value[2]};
+    beta = '{value[3], value[4], value[5]};
+    tau = '{value[6], value[6], value[7]};
+    clip_high = '{value[8], value[8], value[9]};
+    clip_low = '{value[10], value[10], value[11]};
+    dead_time = value[12];
+    vos = '{value[13], value[14], value[15]};
+    vcm = value[16];
 
     // running integral of dv/A at each point
-    for (side = 0; side < 2; side++) begin
+    for (side = 0; side < RANGES; side++) begin
       table_even[side] = table_vout[side][0] >= 0.0;
       table_error[side][0] = 0.0;
       for (index = 1; index < table_count[side]; index++)
@@ -210,7 +242,7 @@ module saicds_pga #(
   endfunction
 
   // Differential OTA input that holds the output at vout, the integral of dv/A from zero
-  function automatic real input_error(real vout, bit range);
+  function automatic real input_error(real vout, int range);
     if (table_even[range] && vout < 0.0) return error_at_zero[range] - from_first(range, -vout);
     return from_first(range, vout) - error_at_zero[range];
   endfunction
@@ -219,7 +251,7 @@ module saicds_pga #(
   // The static output solves vout (1 + 1/(A(vout) beta)) = G vin with the large-signal
   // A(vout) = vout / error(vout), that is vout + error(vout) / beta = G vin. The left side rises
   // with vout, so bisection between 0 and G vin finds the one root.
-  function automatic real static_output(real vin, bit range);
+  function automatic real static_output(real vin, int range);
     real target, low, high, middle;
     target = gain[range] * vin;
     low = target < 0.0 ? target : 0.0;
@@ -233,16 +265,16 @@ module saicds_pga #(
   endfunction
 
   // t2 is the part of the model's own p2 that the OTA has for settling
-  function automatic real settled(real vin, bit range, real t2);
+  function automatic real settled(real vin, int range, real t2);
     real vout;
-    vout = static_output(vin, range) * (t2 > 0.0 ? 1.0 - $exp(-t2 / tau) : 0.0) + gain[range] * vos[range];
-    if (vout > clip_high) return clip_high;
-    if (vout < clip_low) return clip_low;
+    vout = static_output(vin, range) * (t2 > 0.0 ? 1.0 - $exp(-t2 / tau[range]) : 0.0) + gain[range] * vos[range];
+    if (vout > clip_high[range]) return clip_high[range];
+    if (vout < clip_low[range]) return clip_low[range];
     return vout;
   endfunction
 
   // PHASES, RESET AND BAD INPUTS
-  always @(CLK, RANGE, rst_n, inp, inn) begin
+  always @(CLK, RANGE, G32, rst_n, inp, inn) begin
     bit rising, falling;
     real vout;
     rising = clock_was === 1'b0 && CLK === 1'b1;
@@ -252,11 +284,11 @@ module saicds_pga #(
     // An unknown control or a non-finite input spoils the sample in flight, whatever the phase,
     // and the outputs stay NaN until a whole clean cycle has delivered a new one. Icarus 13
     // gives $isunknown of a concatenation as 1 for clean bits, so the XOR reduction is used.
-    if ((^{CLK, RANGE, rst_n}) === 1'bx || !finite(inp) || !finite(inn)) begin
+    if ((^{CLK, RANGE, G32, rst_n}) === 1'bx || !finite(inp) || !finite(inn)) begin
       if (!fault) begin
         fault_reports++;
-        $error("saicds_pga: CLK %b RANGE %b rst_n %b inp %g inn %g, outputs set to NaN",
-               CLK, RANGE, rst_n, inp, inn);
+        $error("saicds_pga: CLK %b RANGE %b G32 %b rst_n %b inp %g inn %g, outputs set to NaN",
+               CLK, RANGE, G32, rst_n, inp, inn);
       end
       fault = 1;
       spoiled = 1;
@@ -272,7 +304,7 @@ module saicds_pga #(
         outn = vcm;
         valid = 0;
       end else begin
-        // end of p2: deliver, then take RANGE for the new p1
+        // end of p2: deliver, then take RANGE and G32 for the new p1
         if (rising) begin
           if (pending) begin
             // $realtime counts ns in this module
@@ -284,7 +316,7 @@ module saicds_pga #(
             pending = 0;
           end
           spoiled = 0;
-          range_p1 = RANGE;
+          range_p1 = selected_range(RANGE, G32);
           armed = 1;
         end
 

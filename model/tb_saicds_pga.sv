@@ -8,10 +8,19 @@ module tb_saicds_pga;
   localparam real VCM = 1.65;
   localparam real CLIP_HIGH = 1.1;
   localparam real CLIP_LOW = -1.05;
+  localparam real CLIP_HIGH32 = 1.05;
+  localparam real CLIP_LOW32 = -1.0;
   localparam real VOS8 = 50e-6;
   localparam real VOS2 = -30e-6;
+  localparam real VOS32 = 20e-6;
   localparam real TAU = 40e-9;
+  localparam real TAU32 = 120e-9;
   localparam real DEAD_TIME = 50e-9;
+
+  // RANGE INDEX
+  localparam int GAIN8 = 0;
+  localparam int GAIN2 = 1;
+  localparam int GAIN32 = 2;
 
   // STEEP TABLE OF tests/cases/model_params_steep.txt
   localparam real STEEP_GAIN = 7.99;
@@ -22,11 +31,11 @@ module tb_saicds_pga;
 
   typedef enum {HELD_RESET, SAMPLE, BAD} outcome_t;
 
-  logic CLK, RANGE, rst_n, valid;
+  logic CLK, RANGE, G32, rst_n, valid;
   real  inp, inn, outp, outn;
 
   saicds_pga dut (
-    .CLK(CLK), .RANGE(RANGE), .rst_n(rst_n), .inp(inp), .inn(inn),
+    .CLK(CLK), .RANGE(RANGE), .G32(G32), .rst_n(rst_n), .inp(inp), .inn(inn),
     .outp(outp), .outn(outn), .valid(valid)
   );
 
@@ -34,7 +43,7 @@ module tb_saicds_pga;
   real  steep_inp, steep_inn, steep_outp, steep_outn;
 
   saicds_pga #(.PARAMS_KEY("steep_params")) steep (
-    .CLK(steep_clock), .RANGE(1'b0), .rst_n(1'b1), .inp(steep_inp), .inn(steep_inn),
+    .CLK(steep_clock), .RANGE(1'b0), .G32(1'b0), .rst_n(1'b1), .inp(steep_inp), .inn(steep_inn),
     .outp(steep_outp), .outn(steep_outn), .valid(steep_valid)
   );
 
@@ -44,7 +53,8 @@ module tb_saicds_pga;
   logic     expect_valid;
 
   // STATE OF THE CYCLE IN FLIGHT
-  bit  cycle_run, cycle_range, cycle_fault, cycle_reset;
+  bit  cycle_run, cycle_fault, cycle_reset;
+  int  cycle_range;
   real cycle_vin, cycle_t2;
   real p2_length = 2000.0;  // ns
   bit  fault_active, reset_active;
@@ -66,40 +76,48 @@ module tb_saicds_pga;
   endfunction
 
   // REFERENCE EQUATION
-  // Points of the two tables, the gain 8 one read at |vout|
-  function automatic real point_level(bit range, int index);
-    case ({range, 3'(index)})
-      {1'b0, 3'd0}: return 0.0;
-      {1'b0, 3'd1}: return 0.25;
-      {1'b0, 3'd2}: return 0.5;
-      {1'b0, 3'd3}: return 0.75;
-      {1'b0, 3'd4}: return 1.0;
-      {1'b1, 3'd0}: return -1.0;
-      {1'b1, 3'd1}: return 0.0;
-      {1'b1, 3'd2}: return 0.5;
-      {1'b1, 3'd3}: return 1.0;
+  // Points of the three tables, the gain 8 one read at |vout|
+  function automatic real point_level(int range, int index);
+    case ({2'(range), 3'(index)})
+      {2'd0, 3'd0}: return 0.0;
+      {2'd0, 3'd1}: return 0.25;
+      {2'd0, 3'd2}: return 0.5;
+      {2'd0, 3'd3}: return 0.75;
+      {2'd0, 3'd4}: return 1.0;
+      {2'd1, 3'd0}: return -1.0;
+      {2'd1, 3'd1}: return 0.0;
+      {2'd1, 3'd2}: return 0.5;
+      {2'd1, 3'd3}: return 1.0;
+      {2'd2, 3'd0}: return -1.0;
+      {2'd2, 3'd1}: return 0.0;
+      {2'd2, 3'd2}: return 0.6;
+      {2'd2, 3'd3}: return 1.0;
       default: return not_a_number();
     endcase
   endfunction
 
-  function automatic real point_gain(bit range, int index);
-    case ({range, 3'(index)})
-      {1'b0, 3'd0}: return 3e4;
-      {1'b0, 3'd1}: return 2.8e4;
-      {1'b0, 3'd2}: return 2.2e4;
-      {1'b0, 3'd3}: return 1.4e4;
-      {1'b0, 3'd4}: return 5e3;
-      {1'b1, 3'd0}: return 6e3;
-      {1'b1, 3'd1}: return 3e4;
-      {1'b1, 3'd2}: return 2e4;
-      {1'b1, 3'd3}: return 5e3;
+  function automatic real point_gain(int range, int index);
+    case ({2'(range), 3'(index)})
+      {2'd0, 3'd0}: return 3e4;
+      {2'd0, 3'd1}: return 2.8e4;
+      {2'd0, 3'd2}: return 2.2e4;
+      {2'd0, 3'd3}: return 1.4e4;
+      {2'd0, 3'd4}: return 5e3;
+      {2'd1, 3'd0}: return 6e3;
+      {2'd1, 3'd1}: return 3e4;
+      {2'd1, 3'd2}: return 2e4;
+      {2'd1, 3'd3}: return 5e3;
+      {2'd2, 3'd0}: return 4e3;
+      {2'd2, 3'd1}: return 2.5e4;
+      {2'd2, 3'd2}: return 1.5e4;
+      {2'd2, 3'd3}: return 3e3;
       default: return not_a_number();
     endcase
   endfunction
 
-  function automatic real open_loop_gain(real position, bit range);
+  function automatic real open_loop_gain(real position, int range);
     int points;
-    points = range ? 4 : 5;
+    points = range == GAIN8 ? 5 : 4;
     if (position <= point_level(range, 0)) return point_gain(range, 0);
     if (position >= point_level(range, points - 1)) return point_gain(range, points - 1);
     for (int segment = points - 2; segment >= 0; segment--)
@@ -111,7 +129,7 @@ module tb_saicds_pga;
   endfunction
 
   // Integral of 1/A from left to right inside one piece, where log A is a straight line
-  function automatic real piece_integral(real left, real right, bit range);
+  function automatic real piece_integral(real left, real right, int range);
     real first, last;
     first = open_loop_gain(left, range);
     last = open_loop_gain(right, range);
@@ -120,13 +138,13 @@ module tb_saicds_pga;
   endfunction
 
   // OTA input error for the output vout, summed piece by piece outward from zero
-  function automatic real reference_error(real vout, bit range);
+  function automatic real reference_error(real vout, int range);
     real edges [0:5];
     real sign, total, left, right, low_end, high_end;
     int points;
-    points = range ? 4 : 5;
+    points = range == GAIN8 ? 5 : 4;
     sign = 1.0;
-    if (range == 0 && vout < 0.0) begin
+    if (range == GAIN8 && vout < 0.0) begin
       sign = -1.0;
       vout = -vout;
     end
@@ -145,10 +163,28 @@ module tb_saicds_pga;
   endfunction
 
   // Plain bisection over a wide interval, apart from the model's own bracket
-  function automatic real expected(real vin, bit range, real t2);
-    real closed_gain, beta, low, high, middle, vout;
-    closed_gain = range ? 2.0 : 8.0;
-    beta = range ? 0.35 : 0.1;
+  function automatic real expected(real vin, int range, real t2);
+    real closed_gain, beta, vos, tau, clip_high, clip_low, low, high, middle, vout;
+    case (range)
+      GAIN8: begin
+        closed_gain = 8.0;
+        beta = 0.1;
+        vos = VOS8;
+      end
+      GAIN2: begin
+        closed_gain = 2.0;
+        beta = 0.35;
+        vos = VOS2;
+      end
+      default: begin
+        closed_gain = 32.0;
+        beta = 0.025;
+        vos = VOS32;
+      end
+    endcase
+    tau = range == GAIN32 ? TAU32 : TAU;
+    clip_high = range == GAIN32 ? CLIP_HIGH32 : CLIP_HIGH;
+    clip_low = range == GAIN32 ? CLIP_LOW32 : CLIP_LOW;
     low = -4.0;
     high = 4.0;
     repeat (200) begin
@@ -156,9 +192,9 @@ module tb_saicds_pga;
       if (middle + reference_error(middle, range) / beta > closed_gain * vin) high = middle;
       else low = middle;
     end
-    vout = middle * (1.0 - $exp(-t2 / TAU)) + closed_gain * (range ? VOS2 : VOS8);
-    if (vout > CLIP_HIGH) return CLIP_HIGH;
-    if (vout < CLIP_LOW) return CLIP_LOW;
+    vout = middle * (1.0 - $exp(-t2 / tau)) + closed_gain * vos;
+    if (vout > clip_high) return clip_high;
+    if (vout < clip_low) return clip_low;
     return vout;
   endfunction
 
@@ -241,7 +277,7 @@ module tb_saicds_pga;
       end
     end
     cycle_run = 1;
-    cycle_range = RANGE;
+    cycle_range = G32 ? GAIN32 : RANGE ? GAIN2 : GAIN8;
     cycle_fault = fault_active;
     cycle_reset = reset_active;
     CLK = 1;
@@ -261,35 +297,46 @@ module tb_saicds_pga;
     for (int step = 0; step <= 8; step++) clock_cycle(full_scale * (step - 4) / 4.0);
   endtask
 
-  // RANGE toggles at `offset` ns into a cycle, and the next cycle is the first in the new range.
-  // At offset 0 the change lands in the same time step as the edge, as a register driving RANGE
-  // would, so the edge still takes the old value.
-  task automatic range_change(real offset, real vin);
+  // RANGE and G32 take new levels together at `offset` ns into a cycle, and the next cycle is the
+  // first in the new range. At offset 0 the change lands in the same time step as the edge, as a
+  // register driving the pins would, so the edge still takes the old levels.
+  task automatic select_change(real offset, logic range_next, logic g32_next, real vin);
     fork
       clock_cycle(vin);
-      if (offset == 0.0) RANGE <= ~RANGE;
-      else #(offset) RANGE = ~RANGE;
+      if (offset == 0.0) begin
+        RANGE <= range_next;
+        G32 <= g32_next;
+      end else begin
+        #(offset);
+        RANGE = range_next;
+        G32 = g32_next;
+      end
     join
     clock_cycle(-vin);
     clock_cycle(vin / 2.0);
   endtask
 
-  // A p2 of 150 ns leaves 100 ns for settling, 2.5 tau, against about 50 tau at 2 us
-  task automatic faster_clock;
+  task automatic range_change(real offset, real vin);
+    select_change(offset, ~RANGE, G32, vin);
+  endtask
+
+  // A p2 of 150 ns leaves 100 ns for settling, 2.5 tau at gain 8 and 0.83 tau32 at gain 32
+  task automatic faster_clock(logic g32_level, real vin, real low_ratio, real high_ratio);
     real slow, fast;
     RANGE = 0;
-    clock_cycle(0.1);
-    clock_cycle(0.1);
+    G32 = g32_level;
+    clock_cycle(vin);
+    clock_cycle(vin);
     p2_length = 150.0;
-    clock_cycle(0.1);
+    clock_cycle(vin);
     slow = outp - outn;
-    clock_cycle(0.1);
+    clock_cycle(vin);
     fast = outp - outn;
-    clock_cycle(0.1);
+    clock_cycle(vin);
     p2_length = 2000.0;
-    clock_cycle(0.05);
-    record_check(fast < 0.95 * slow && fast > 0.9 * slow,
-                 $sformatf("faster clock: %.9g V at a 150 ns p2 against %.9g V at 2 us", fast, slow));
+    clock_cycle(vin / 2.0);
+    record_check(fast < high_ratio * slow && fast > low_ratio * slow,
+                 $sformatf("faster clock, G32 %b: %.9g V at a 150 ns p2 against %.9g V at 2 us", g32_level, fast, slow));
   endtask
 
   // The steep table at gain 8 from -3 to +3 times full scale: every output must rise with the
@@ -377,6 +424,7 @@ module tb_saicds_pga;
   initial begin
     CLK = 0;
     RANGE = 0;
+    G32 = 0;
     inp = VCM;
     inn = VCM;
     steep_clock = 0;
@@ -415,6 +463,26 @@ module tb_saicds_pga;
     range_change(3999.0, 0.08); // just before the rising edge
     range_change(3999.0, -0.08);
 
+    // GAIN 32 AND ITS LATCH
+    // G32 is taken with RANGE at the rising edge, and G32 high is gain 32 whatever RANGE is.
+    RANGE = 0;
+    clock_cycle(0.0);
+    staircase(1.0 / 32.0);
+    select_change(0.0, 0, 1, 0.02);       // with the rising edge, 8 to 32
+    select_change(0.0, 1, 0, -0.02);      // both pins together, 32 to 2
+    select_change(10.0, 1, 1, 0.021);     // early in p1, 2 to 32 with RANGE high
+    select_change(10.0, 0, 0, -0.021);    // both fall, 32 to 8
+    select_change(1990.0, 1, 1, 0.019);   // late in p1, both rise, 8 to 32
+    select_change(1990.0, 0, 1, -0.019);  // RANGE alone falls, 32 stays
+    select_change(2000.0, 0, 0, 0.022);   // with the falling edge, 32 to 8
+    select_change(2000.0, 1, 1, -0.022);  // both rise, 8 to 32
+    select_change(3000.0, 1, 0, 0.018);   // in p2, 32 to 2
+    select_change(3000.0, 0, 1, -0.018);  // RANGE falls as G32 rises, 2 to 32
+    select_change(3999.0, 0, 0, 0.017);   // just before the rising edge, 32 to 8
+    select_change(3999.0, 0, 1, -0.017);  // 8 to 32
+    staircase(1.0 / 32.0);
+    G32 = 0;
+
     // OVER-RANGE
     RANGE = 0;
     clock_cycle(0.05);
@@ -426,7 +494,15 @@ module tb_saicds_pga;
     clock_cycle(0.7);
     clock_cycle(-0.6);
     clock_cycle(0.3);
+    G32 = 1;
+    clock_cycle(0.0);
+    clock_cycle(0.0335);  // between the two clip_high levels
+    clock_cycle(-0.032);  // between the two clip_low levels
+    clock_cycle(0.1);
+    clock_cycle(-0.1);
+    clock_cycle(0.02);
     RANGE = 0;
+    G32 = 0;
     clock_cycle(0.05);
 
     // UNKNOWN CONTROLS AND NON-FINITE INPUTS
@@ -448,6 +524,12 @@ module tb_saicds_pga;
     join
     clock_cycle(0.03);
     clock_cycle(0.02);
+    fork
+      clock_cycle(-0.04);
+      begin #2500 G32 = 1'bx; fault_on(); #300 G32 = 0; fault_off(); end
+    join
+    clock_cycle(-0.03);
+    clock_cycle(-0.02);
     fork
       clock_cycle(0.04);
       begin #3500 RANGE = 1'bz; fault_on(); end
@@ -498,7 +580,10 @@ module tb_saicds_pga;
     clock_cycle(0.0);
 
     // FASTER CLOCK
-    faster_clock();
+    faster_clock(1'b0, 0.1, 0.9, 0.95);
+    faster_clock(1'b1, 0.025, 0.5, 0.6);
+    G32 = 0;
+    clock_cycle(0.0);
 
     record_check(dut.fault_reports == faults_injected,
                  $sformatf("model reported %0d bad-input episodes, %0d were injected", dut.fault_reports,

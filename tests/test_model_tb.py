@@ -16,18 +16,25 @@ FAULTS = ["model_range_at_p1_end.patch", "model_vos_sign.patch", "model_table_sw
 RUN_PARAMS = """\
 g8 8.0
 g2 2.0
+g32 32.0
 beta8 0.1
 beta2 0.35
+beta32 0.02
 vos8 1e-3
 vos2 -2e-3
+vos32 0.5e-3
 tau 0.5e-6
+tau32 0.25e-6
 dead_time 0.1e-6
 clip_high 1.1
 clip_low -1.2
+clip_high32 0.9
+clip_low32 -1.0
 vcm 1.5
 a8 0.0 2e4
 a8 1.0 4e3
 a2 0.0 1e3
+a32 0.0 5e3
 """
 
 
@@ -61,9 +68,12 @@ def run(runner, folder, lines, params=RUN_PARAMS, *extra):
 
 
 def input_error(level, vout):
-    """Integral of dv/A from 0 to vout for RUN_PARAMS: A = 2e4 * 0.2 ** |v| up to 1 V at gain 8, 1e3 at gain 2."""
-    if level:
+    """Integral of dv/A from 0 to vout for RUN_PARAMS: A = 2e4 * 0.2 ** |v| up to 1 V at gain 8, 1e3 at
+    gain 2 and 5e3 at gain 32."""
+    if level == 1:
         return vout / 1e3
+    if level == 2:
+        return vout / 5e3
     rate, size = math.log(5.0), abs(vout)
     total = (math.exp(rate * min(size, 1.0)) - 1) / (rate * 2e4) + max(size - 1.0, 0.0) / 4e3
     return math.copysign(total, vout)
@@ -71,7 +81,8 @@ def input_error(level, vout):
 
 def expected(level, vin):
     """The model's equation for RUN_PARAMS, solved by bisection, with its 2 us p2."""
-    gain, beta, vos = (2.0, 0.35, -2e-3) if level else (8.0, 0.1, 1e-3)
+    gain, beta, vos, tau, clip_high, clip_low = {0: (8.0, 0.1, 1e-3, 0.5e-6, 1.1, -1.2), 1: (2.0, 0.35, -2e-3, 0.5e-6, 1.1, -1.2),
+                                       2: (32.0, 0.02, 0.5e-3, 0.25e-6, 0.9, -1.0)}[level]
     low, high = -10.0, 10.0
     for _ in range(100):
         middle = (low + high) / 2
@@ -79,8 +90,8 @@ def expected(level, vin):
             high = middle
         else:
             low = middle
-    vout = middle * (1.0 - math.exp(-1.9e-6 / 0.5e-6)) + gain * vos
-    return max(-1.2, min(1.1, vout))
+    vout = middle * (1.0 - math.exp(-1.9e-6 / tau)) + gain * vos
+    return max(clip_low, min(clip_high, vout))
 
 
 def thd_db(record, bin):
@@ -113,7 +124,8 @@ def test_testbench_catches_the_faults(tmp_path, fault):
 
 
 def test_runner_known_answer(runner, tmp_path):
-    lines = [(0, 0.1), (0, -0.05), (1, 0.2), (1, -0.7), (0, 0.125), (0, 0.3), (1, 0.0), (0, -0.01)]
+    lines = [(0, 0.1), (0, -0.05), (1, 0.2), (1, -0.7), (0, 0.125), (0, 0.3), (1, 0.0), (0, -0.01),
+             (2, 0.02), (2, -0.025), (2, 0.03), (2, -0.04), (1, 0.02), (0, 0.02)]
     result = run(runner, tmp_path, [f"{level} {vin}" for level, vin in lines])
     assert result.returncode == 0, result.stdout
     rows = [line.split() for line in (tmp_path / "output.txt").read_text().splitlines()]
@@ -124,6 +136,10 @@ def test_runner_known_answer(runner, tmp_path):
         assert float(row[2]) == pytest.approx(expected(level, vin), abs=1e-9)
     assert float(rows[5][2]) == pytest.approx(1.1, abs=1e-12)
     assert float(rows[3][2]) == pytest.approx(-1.2, abs=1e-12)
+    assert float(rows[10][2]) == pytest.approx(0.9, abs=1e-12)
+    assert float(rows[11][2]) == pytest.approx(-1.0, abs=1e-12)
+    # 0.02 V in: 32 times against 2 and 8 times, with beta32 and vos32 in the first
+    assert float(rows[8][2]) == pytest.approx(0.64 / (1 + 1 / (5e3 * 0.02)) * (1 - math.exp(-7.6)) + 0.016, rel=1e-9)
 
 
 def test_runner_thd_of_the_last_record(runner, tmp_path):
@@ -153,6 +169,11 @@ def test_runner_fails_without_its_params_file(runner, tmp_path):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("tau 0.5e-6\n", ""), "'tau' is missing"),
     (lambda text: text.replace("vos2 -2e-3\n", ""), "'vos2' is missing"),
+    (lambda text: text.replace("tau32 0.25e-6\n", ""), "'tau32' is missing"),
+    (lambda text: text.replace("beta32 0.02", "beta32 0"), "'beta32' must be above zero"),
+    (lambda text: text.replace("clip_low32 -1.0", "clip_low32 1.0"), "'clip_low32' must be below zero"),
+    (lambda text: text.replace("clip_high32 0.9", "clip_high32 -0.9"), "'clip_high32' must be above zero"),
+    (lambda text: text.replace("a32 0.0 5e3\n", ""), "no 'a32' line"),
     (lambda text: text.replace("clip_low -1.2", "clip_low 0.2"), "'clip_low' must be below zero"),
     (lambda text: text.replace("clip_high 1.1", "clip_high -1.1"), "'clip_high' must be above zero"),
     (lambda text: text.replace("dead_time 0.1e-6", "dead_time -1e-9"), "'dead_time' must not be below zero"),
@@ -171,7 +192,7 @@ def test_runner_fails_on_a_bad_params_file(runner, tmp_path, edit, message):
     assert message in result.stdout
 
 
-@pytest.mark.parametrize("lines", [["0 0.1", "2 0.1"], ["0 0.1x"], ["0"], ["0 0.1 0.2"], ["0 nan"], ["# nothing"]])
+@pytest.mark.parametrize("lines", [["0 0.1", "3 0.1"], ["0 0.1x"], ["0"], ["0 0.1 0.2"], ["0 nan"], ["# nothing"]])
 def test_runner_fails_on_a_bad_input_file(runner, tmp_path, lines):
     result = run(runner, tmp_path, lines)
     assert result.returncode != 0 and "FATAL" in result.stdout
