@@ -23,6 +23,8 @@ CM_LIMIT = 0.030                # operating-point output CM from vcm, V
 CM_STEADY = 0.001               # output CM change over the last settling cycles, V
 STEADY_CYCLES = 4
 DC_PHASE = 1e-3                 # largest imag/real of the OTA gain that still reads DC
+FEEDBACK_FREQUENCY = 1e3        # Hz
+FEEDBACK_PHASE = 0.1            # largest imag/real of the OTA's own feedback capacitance
 TAU_WINDOW = (0.1, 0.002)       # share of the step left over which tau is fitted
 THD_BIN = 17
 THD_POINTS = 4096
@@ -30,28 +32,39 @@ THD_LEAD = 8                    # tone samples ahead of the analysed record
 PERIOD = 4e-6
 EDGE = 10e-9                    # SIG and RANGE steps, in the middle of p2
 MODEL_RUNNER = "vvp build/model/run"
-RANGE_CODE = {8: 0, 2: 1}
+GAINS = (8, 2, 32)
+RANGE_CODE = {8: 0, 2: 1, 32: 2}
 
 # The transistor record as (gain, output level in full scales, group). Fourteen zeros let the
-# output CM settle from the deck's start. The two clip levels come last, so that no sample
-# is taken after the OTA has been driven into its rails.
+# output CM settle from the deck's start. The clip levels come last, so that no sample is taken
+# after the OTA has been driven into its rails. A cycle costs about 5 s, so gain 32 has one zero
+# and only the outer over-range level.
 IN_RANGE = (1.0, -1.0, 0.5, -0.5)
 OVER_RANGE = (1.5, -1.5, 2.0, -2.0)
+OVER_RANGE_32 = (2.0, -2.0)
 CLIP_LEVEL = 4.0
 RECORD = ([(8, 0.0, "settle")] * 14
           + [(8, level, "in") for level in IN_RANGE] + [(8, level, "over") for level in OVER_RANGE]
           + [(2, 0.0, "settle")] * 2
           + [(2, level, "in") for level in IN_RANGE] + [(2, level, "over") for level in OVER_RANGE]
-          + [(8, CLIP_LEVEL, "clip"), (8, -CLIP_LEVEL, "clip")])
+          + [(32, 0.0, "settle")]
+          + [(32, level, "in") for level in IN_RANGE] + [(32, level, "over") for level in OVER_RANGE_32]
+          + [(32, CLIP_LEVEL, "clip"), (32, -CLIP_LEVEL, "clip"), (8, CLIP_LEVEL, "clip"), (8, -CLIP_LEVEL, "clip")])
 
-# Nets of the flat extracted core. The P output's summing node is xn: S3 joins xn to OUTP in p1,
-# Cin runs from ap to xn, Cf from xn to yp, and S5 joins yp to OUTP in p2. The range TG joins zp
-# to xn at gain 2, and the Cx units run from zp to yp. The N side is its mirror.
+# Nets of the core. The P output's summing node is xn: S3 joins xn to OUTP in p1, Cin runs from
+# ap to xn, and S5 joins yp to OUTP in p2. Cf8 runs from xn to f8p, which XF8P joins to yp at
+# gains 8 and 2, and Cf32 from xn to f32p, which XF32P joins to yp at gain 32. A group that is
+# out has its bottom plate parked on vcm. The range TG joins zp to xn at gain 2, and the Cx units
+# run from zp to yp. The N side is its mirror.
 SIDES = (
-    {"x": "xn", "a": "ap", "y": "yp", "z": "zp", "out": "outp"},
-    {"x": "xp", "a": "an", "y": "yn", "z": "zn", "out": "outn"},
+    {"x": "xn", "a": "ap", "y": "yp", "z": "zp", "f8": "f8p", "f32": "f32p", "out": "outp"},
+    {"x": "xp", "a": "an", "y": "yn", "z": "zn", "f8": "f8n", "f32": "f32n", "out": "outn"},
 )
 CORE = "pga_core"
+
+# cap_cmim of the kit at its typical capacitance corner, for a G without ngspice
+KIT_MIM_AREA = 1.5e-15       # F/um2
+KIT_MIM_PERIMETER = 40e-18   # F/um
 
 
 class BenchError(Exception):
@@ -87,23 +100,93 @@ def logical_lines(text):
     return lines
 
 
-def read_subckt(path, name):
+def subcircuits(path):
+    """Every complete subcircuit of a netlist as name: (ports, lines), the .subckt line first."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such netlist")
-    body, inside = None, False
+    cells, name = {}, None
     for line in logical_lines(path.read_text(errors="replace")):
         words = line.split()
         keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            body, inside = [line], True
-        elif keyword == ".ends" and inside:
-            inside = False
-        elif inside:
+        if keyword == ".subckt" and len(words) > 1:
+            name = words[1].lower()
+            cells[name] = None
+            ports, body = [word.lower() for word in words[2:] if "=" not in word], [line]
+        elif keyword == ".ends" and name is not None:
+            cells[name] = (ports, body)
+            name = None
+        elif name is not None:
             body.append(line)
-    if body is None or inside:
+    return {name: cell for name, cell in cells.items() if cell is not None}
+
+
+NODES = {"c": 2, "r": 2, "l": 2, "d": 2, "m": 4}
+
+
+def holds_capacitors(cells, name, seen=()):
+    for line in cells[name][1][1:]:
+        words = [word.lower() for word in line.split()]
+        model = [word for word in words[1:] if "=" not in word][-1:]
+        if words[0][0] == "c" or model in (["cap_cmim"], ["cparasitic"]):
+            return True
+        if words[0][0] == "x" and model and model[0] in cells and model[0] not in seen:
+            if holds_capacitors(cells, model[0], (*seen, name)):
+                return True
+    return False
+
+
+def flatten(cells, name, prefix="", mapping=None):
+    """The lines of a cell with every instance of a cell that holds capacitors expanded in place.
+
+    Inside an expanded instance a port takes the net it is joined to, and any other net is
+    named after the instance path (xcmfb.csp_top).
+    """
+    ports, body = cells[name]
+
+    def rename(net):
+        net = net.lower()
+        if mapping is None or net == "0":
+            return net
+        return mapping.get(net, prefix + net)
+
+    lines = [] if mapping is not None else [body[0]]
+    for line in body[1:]:
+        words = line.split()
+        first = words[0].lower()
+        if first[0] == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) < 2:
+                raise BenchError(f"an instance without nodes and a cell: {line}")
+            model = nodes[-1].lower()
+            if model in cells and model != name and holds_capacitors(cells, model, (name,)):
+                inner = cells[model][0]
+                if len(inner) != len(nodes) - 1:
+                    raise BenchError(f"{len(nodes) - 1} nodes on {len(inner)} ports of {model}: {line}")
+                joined = dict(zip(inner, (rename(net) for net in nodes[:-1])))
+                lines += flatten(cells, model, f"{prefix}{first}.", joined)
+                continue
+            count = len(nodes) - 1
+        elif first[0] in NODES:
+            count = NODES[first[0]]
+        elif first[0] == ".":
+            continue
+        elif mapping is None:
+            count = 0
+        else:
+            raise BenchError(f"cannot read the element {line}")
+        if mapping is not None:
+            words = [words[0], *(rename(net) for net in words[1:1 + count]), *words[1 + count:]]
+        lines.append(" ".join(words))
+    return lines
+
+
+def read_subckt(path, name):
+    """A cell's lines, flat: the extracted core as it is, the schematic with its cap_array expanded."""
+    cells = subcircuits(path)
+    if name not in cells:
         raise BenchError(f"{path}: no complete subcircuit {name}")
-    return body
+    return flatten(cells, name)
 
 
 def core_elements(lines):
@@ -119,6 +202,11 @@ def core_elements(lines):
             if len(words) < 4:
                 raise BenchError(f"capacitor with no value: {line}")
             parasitics.append((words[1].lower(), words[2].lower(), spice_number(words[3])))
+        elif first[0] == "x" and any(word.lower() == "cparasitic" for word in words):
+            settings = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            if len(words) < 4 or words[3].lower() != "cparasitic" or "c" not in settings:
+                raise BenchError(f"cparasitic without two nodes and c: {line}")
+            parasitics.append((words[1].lower(), words[2].lower(), spice_number(settings["c"])))
         elif first[0] == "x" and any(word.lower() == "cap_cmim" for word in words):
             model = [word.lower() for word in words].index("cap_cmim")
             settings = dict(word.lower().split("=", 1) for word in words[model + 1:] if "=" in word)
@@ -165,22 +253,25 @@ def capacitances(units, parasitics, unit_value, driven=None):
 
 
 def phase2_net(net, gain):
-    # In p2 each Y plate sits on its output through S5. At gain 2 each Z plate is joined to its X.
+    # In p2 each Y plate sits on its output through S5, and with it the bottom plate of the
+    # feedback group that the range joins to Y. The other group stays parked on vcm, so it loads
+    # X and carries no signal charge. At gain 2 each Z plate is joined to its X.
     for side in SIDES:
-        if net == side["y"]:
+        if net in (side["y"], side["f32"] if gain == 32 else side["f8"]):
             return side["out"]
         if gain == 2 and net == side["z"]:
             return side["x"]
     return net
 
 
-def feedback_network(caps, gain, gate=0.0):
+def feedback_network(caps, gain, gate=0.0, feedback=0.0):
     """Closed-loop gain from the capacitors and feedback factor, in p2 at this gain.
 
     Each X node's charge is kept from p1 to p2. A capacitance to its own A counts in Cin and one
     to the other A against it, likewise to its own and the other output (Y included) for Cf.
     Every capacitance on X counts in the total, and one to the other X twice, since that node
-    moves the opposite way. gate is the OTA's input capacitance on each X.
+    moves the opposite way. gate is the OTA's input capacitance on each X, and feedback the OTA's
+    own capacitance from each X to its output, which counts in Cf.
 
     When S2 joins the two A nodes they share their charge, so AP moves by vin C_AN / (C_AP + C_AN)
     and AN by vin C_AP / (C_AP + C_AN). Each side's Cin/Cf is weighted by the other A's share.
@@ -211,11 +302,31 @@ def feedback_network(caps, gain, gate=0.0):
                 total += value
         if cin <= 0 or cf <= 0:
             raise BenchError(f"{side['x']} at gain {gain}: no input or no feedback capacitance")
-        total += gate
+        cf += feedback
+        total += gate + feedback
         gains.append(cin / cf)
         betas.append(cf / total)
         plates.append(sum(value for a, b, value in caps if side["a"] in (a, b) and other["a"] not in (a, b) and a != b))
     return (gains[0] * plates[1] + gains[1] * plates[0]) / (plates[0] + plates[1]), sum(betas) / 2
+
+
+def kit_unit_value(size):
+    width, length = (1e6 * value for value in size)
+    return KIT_MIM_AREA * width * length + KIT_MIM_PERIMETER * 2 * (width + length)
+
+
+def extracted_gains(netlist, unit_value=None, feedback=0.0):
+    """Closed-loop G of each range from the charge balance of a pga_core netlist.
+
+    unit_value maps each cap_cmim size (w, l) in metres to its capacitance. Without it every unit
+    takes the kit's typical MIM capacitance, area and perimeter. feedback is the OTA's own
+    capacitance from each X to its output (ota_feedback_ff of the model bench), which the
+    netlist does not hold; without it G is that of the capacitors alone.
+    """
+    units, parasitics, driven = core_elements(read_subckt(netlist, CORE))
+    values = unit_value or {size: kit_unit_value(size) for _, _, size in units}
+    caps = capacitances(units, parasitics, values, driven)
+    return {gain: feedback_network(caps, gain, feedback=feedback)[0] for gain in GAINS}
 
 
 # DECKS
@@ -333,7 +444,8 @@ def ota_levels(vdd):
 
 
 def ota_sweep(header, netlist, provided, vdd, folder):
-    """DC gain of ota_fc at each differential output level, and its input capacitance on each X."""
+    """DC gain of ota_fc at each differential output level, its input capacitance on each X, and its
+    own feedback capacitance from each X to its output."""
     levels = ota_levels(vdd)
     body = inline(ROOT / "spice/ota_fc.sp", provided, top=False) + OTA_FIXTURE.splitlines()
     body += [".control",
@@ -353,6 +465,15 @@ def ota_sweep(header, netlist, provided, vdd, folder):
              "  let a = real(v(outp) - v(outn))",
              "  let b = imag(v(outp) - v(outn))",
              '  echo "gain $level $&a $&b"',
+             "* current into XP less that into XN, the feedback inductors' share taken off",
+             f"  ac lin 1 {FEEDBACK_FREQUENCY:g} {FEEDBACK_FREQUENCY:g}",
+             "  let drive = i(vinn) - i(von) - i(vinp) + i(vop)",
+             "  let loop = (v(outp) - v(outn)) / (v(xp) - v(xn))",
+             "  let dr = real(drive)",
+             "  let di = imag(drive)",
+             "  let lr = real(loop)",
+             "  let li = imag(loop)",
+             '  echo "feedback $level $&dr $&di $&lr $&li"',
              "  destroy all",
              "end",
              ".endc"]
@@ -360,12 +481,30 @@ def ota_sweep(header, netlist, provided, vdd, folder):
     return read_sweep(output, levels)
 
 
+def own_feedback(gate, drive, loop):
+    """The OTA's capacitance from each X to its own output, from the input current at 1 kHz.
+
+    The input pair's Cgd sits on the folding node, which follows the output, so each X draws
+    jw (C_gate + C_feedback (1 + A)) per volt of differential drive. At 1 kHz A is still about
+    25,000, so the feedback term stands some ten times above the gate's.
+    """
+    capacitance = complex(*drive) / (2j * math.pi * FEEDBACK_FREQUENCY)
+    value = (capacitance - gate) / (1 + complex(*loop))
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)) or abs(value.imag) > FEEDBACK_PHASE * abs(value.real):
+        raise BenchError(f"ota: the feedback capacitance {value.real:.4g} {value.imag:+.4g}j F is not a capacitive reading")
+    return value.real
+
+
 def read_sweep(output, levels):
     gate = re.findall(r"(?m)^gate (\S+)\s*$", output)
     points = {float(level): (float(vout), float(cm)) for level, vout, cm in re.findall(r"(?m)^level (\S+) (\S+) (\S+)\s*$", output)}
     gains = {float(level): (float(real), float(imag)) for level, real, imag in re.findall(r"(?m)^gain (\S+) (\S+) (\S+)\s*$", output)}
+    currents = {float(level): ((float(dr), float(di)), (float(lr), float(li)))
+                for level, dr, di, lr, li in re.findall(r"(?m)^feedback (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", output)}
     if len(gate) != 1 or not float(gate[0]) > 0:
         raise BenchError("ota: no input capacitance")
+
+    # GAIN TABLE
     table = []
     for level in levels:
         if level not in points or level not in gains:
@@ -381,7 +520,21 @@ def read_sweep(output, levels):
         if abs(imag) > DC_PHASE * real:
             raise BenchError(f"ota: the gain at {level:g} V is not a DC reading ({real:.4g} {imag:+.4g}j)")
         table.append((vout, real))
-    return table, float(gate[0])
+
+    # FEEDBACK CAPACITANCE
+    # The gain from -FS to +FS sees the mean over that span.
+    inside = sorted(level for level in levels if abs(level) <= FULL_SCALE + 1e-9)
+    if not inside:
+        raise BenchError("ota: no level within full scale")
+    for level in inside:
+        if level not in currents:
+            raise BenchError(f"ota: no feedback reading at {level:g} V")
+    values = [own_feedback(float(gate[0]), *currents[level]) for level in inside]
+    feedback = values[0]
+    if len(inside) > 1:
+        feedback = sum((left + right) / 2 * (high - low) for left, right, low, high
+                       in zip(values, values[1:], inside, inside[1:])) / (inside[-1] - inside[0])
+    return table, float(gate[0]), feedback
 
 
 def input_error(table, vout):
@@ -421,18 +574,22 @@ def pwl(name, points):
 
 
 def stimulus(vdd, plan=RECORD):
-    """SIG and RANGE for the record. Each cycle's level and range arrive in the middle of the p2 before its p1."""
+    """SIG, RANGE and G32 for the record. Each cycle's level and range arrive in the middle of the
+    p2 before its p1. RANGE is high at gain 2 only and G32 at gain 32 only."""
     if plan[0][0] != 8:
         raise BenchError("the record must open at gain 8, the range the deck starts in")
-    signal, pin = [(0.0, plan[0][1] * FULL_SCALE / 8)], [(0.0, 0.0)]
-    for index, ((gain, level, _), (before, _, _)) in enumerate(zip(plan[1:], plan), start=1):
+    signal = [(0.0, plan[0][1] * FULL_SCALE / 8)]
+    pins = {2: [(0.0, 0.0)], 32: [(0.0, 0.0)]}
+    for index, (gain, level, _) in enumerate(plan[1:], start=1):
         moment = index * PERIOD - PERIOD / 4
         vin, last = level * FULL_SCALE / gain, signal[-1][1]
         if vin != last:
             signal += [(moment, last), (moment + EDGE, vin)]
-        if gain != before:
-            pin += [(moment, pin[-1][1]), (moment + EDGE, vdd if gain == 2 else 0.0)]
-    return pwl("VSIG SIG 0", signal) + pwl("VRANGE RANGE 0", pin)
+        for selected, pin in pins.items():
+            wanted, held = vdd if gain == selected else 0.0, pin[-1][1]
+            if wanted != held:
+                pin += [(moment, held), (moment + EDGE, wanted)]
+    return pwl("VSIG SIG 0", signal) + pwl("VRANGE RANGE 0", pins[2]) + pwl("VG32 G32 0", pins[32])
 
 
 def whole_circuit(bench, gain, header, netlist, provided, folder, record, extra=()):
@@ -508,11 +665,13 @@ def level_index(gain, level, plan=RECORD):
 
 
 def record_figures(record, found, vdd, gains, plan=RECORD):
-    """vcm, vos in each range, tau and the dead time of p2, and the clip, from the transistor record.
+    """vcm, vos in each range, tau and the clip at gains 8 and 32, and the dead time of p2, from
+    the transistor record.
 
     vos is read on the last zero of each range once the output CM has settled. tau is fitted to
-    the first +FS sample's p2, and the dead time is the part of CLK's low phase that is not
-    spent settling (non-overlap, the P2E lead and the read before it).
+    the p2 of the first +FS sample at its gain, and the dead time is the part of CLK's low phase
+    that is not spent settling at gain 8 (non-overlap, the P2E lead and the read before it).
+    Gains 8 and 2 share tau and the clip in the model.
     """
     try:
         time = record[next(iter(record))]
@@ -529,36 +688,40 @@ def record_figures(record, found, vdd, gains, plan=RECORD):
     figures["cm_drift"] = max(cm) - min(cm)
     if len(cm) < STEADY_CYCLES or figures["cm_drift"] > CM_STEADY:
         raise BenchError(f"the output CM moves by {1000 * figures['cm_drift']:.2f} mV over the last zeros at gain 8")
-    for gain in (8, 2):
+    for gain in GAINS:
         zero = found[last_index("settle", gain, plan)]
         figures[f"vos{gain}"] = zero["vout"] / gains[gain] - zero["vin"]
     figures["vcm"] = pga_measure.value_at(time, vcm, found[settle[-1]]["t_out"])
 
     # SETTLING
-    index = level_index(8, 1.0, plan)
-    step = found[index]
-    starts = [moment for moment in pga_measure.crossings(time, p2, vdd / 2, "rise") if moment < step["t_out"]]
-    if not starts or starts[-1] < found[index - 1]["t_out"]:
-        raise BenchError("no p2 start before the full-scale sample")
-    start = starts[-1]
-    falls = [moment for moment in pga_measure.crossings(time, clock, vdd / 2, "fall") if moment < start]
-    # The output is read as P2E falls, a few ns either side of CLK's rise, so the end of this
-    # low phase is the first rise after p2 started.
-    rises = [moment for moment in pga_measure.crossings(time, clock, vdd / 2, "rise") if moment > start]
-    if not falls or not rises:
-        raise BenchError("no CLK edges around the full-scale sample's p2")
     output = [high - low for high, low in zip(outp, outn)]
-    figures["tau"] = fit_tau(time, output, start, step["t_out"])
-    figures["dead_time"] = (rises[0] - falls[-1]) - (step["t_out"] - start)
-    if figures["dead_time"] < 0:
-        raise BenchError("p2 settles for longer than CLK is low")
+    for gain, name in ((8, "tau"), (32, "tau32")):
+        index = level_index(gain, 1.0, plan)
+        step = found[index]
+        starts = [moment for moment in pga_measure.crossings(time, p2, vdd / 2, "rise") if moment < step["t_out"]]
+        if not starts or starts[-1] < found[index - 1]["t_out"]:
+            raise BenchError(f"no p2 start before the full-scale sample at gain {gain}")
+        start = starts[-1]
+        figures[name] = fit_tau(time, output, start, step["t_out"])
+        if gain != 8:
+            continue
+        falls = [moment for moment in pga_measure.crossings(time, clock, vdd / 2, "fall") if moment < start]
+        # The output is read as P2E falls, a few ns either side of CLK's rise, so the end of this
+        # low phase is the first rise after p2 started.
+        rises = [moment for moment in pga_measure.crossings(time, clock, vdd / 2, "rise") if moment > start]
+        if not falls or not rises:
+            raise BenchError("no CLK edges around the full-scale sample's p2")
+        figures["dead_time"] = (rises[0] - falls[-1]) - (step["t_out"] - start)
+        if figures["dead_time"] < 0:
+            raise BenchError("p2 settles for longer than CLK is low")
 
     # CLIP
-    for name, level in (("clip_high", CLIP_LEVEL), ("clip_low", -CLIP_LEVEL)):
-        sample = found[level_index(8, level, plan)]
-        if not abs(sample["vout"]) < 0.95 * abs(sample["vin"]) * gains[8]:
-            raise BenchError(f"the output does not clip at {level:+g} FS ({sample['vout']:.4g} V)")
-        figures[name] = sample["vout"]
+    for gain, suffix in ((8, ""), (32, "32")):
+        for name, level in (("clip_high", CLIP_LEVEL), ("clip_low", -CLIP_LEVEL)):
+            sample = found[level_index(gain, level, plan)]
+            if not abs(sample["vout"]) < 0.95 * abs(sample["vin"]) * gains[gain]:
+                raise BenchError(f"the output does not clip at {level:+g} FS at gain {gain} ({sample['vout']:.4g} V)")
+            figures[name + suffix] = sample["vout"]
     return figures
 
 
@@ -572,17 +735,19 @@ def full_scale_gain(found, gain, plan=RECORD, value="vout"):
                     for level in (1.0, -1.0)])
 
 
-def model_params(corner, caps, gate, record, found, vdd, plan=RECORD):
+def model_params(corner, caps, ota, record, found, vdd, plan=RECORD):
+    _, gate, feedback = ota
     params = {"corner": corner}
-    params["g8"], params["beta8"] = feedback_network(caps, 8, gate)
-    params["g2"], params["beta2"] = feedback_network(caps, 2, gate)
-    params.update(record_figures(record, found, vdd, {8: params["g8"], 2: params["g2"]}, plan))
+    for gain in GAINS:
+        params[f"g{gain}"], params[f"beta{gain}"] = feedback_network(caps, gain, gate, feedback)
+    params.update(record_figures(record, found, vdd, {gain: params[f"g{gain}"] for gain in GAINS}, plan))
     return params
 
 
 # MODEL
 
-PARAMS = ("g8", "g2", "beta8", "beta2", "vos8", "vos2", "tau", "dead_time", "clip_high", "clip_low", "vcm")
+PARAMS = ("g8", "g2", "g32", "beta8", "beta2", "beta32", "vos8", "vos2", "vos32", "tau", "tau32", "dead_time",
+          "clip_high", "clip_low", "clip_high32", "clip_low32", "vcm")
 
 
 def write_params(path, params, table):
@@ -590,9 +755,9 @@ def write_params(path, params, table):
     for key in PARAMS:
         lines.append(f"{key} {params[key]:.10g}")
     # two sweep steps beyond the clip, so that A is interpolated up to it
-    reach = max(params["clip_high"], -params["clip_low"]) + 2 * OUTER_STEP
+    reach = max(params["clip_high"], -params["clip_low"], params["clip_high32"], -params["clip_low32"]) + 2 * OUTER_STEP
     inside = [(vout, gain) for vout, gain in table if abs(vout) <= reach]
-    for key in ("a8", "a2"):
+    for key in ("a8", "a2", "a32"):
         lines += [f"{key} {vout:.10g} {gain:.10g}" for vout, gain in inside]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -692,13 +857,14 @@ def corner_setting():
 
 
 def network(header, netlist, vdd, folder):
-    """The core's capacitances with the cells its netlist provides, and the OTA's gain table and gate capacitance."""
+    """The core's capacitances with the cells its netlist provides, and the OTA's gain table, gate
+    capacitance and own feedback capacitance."""
     units, parasitics, driven = core_elements(read_subckt(netlist, CORE))
     unit_value = measure_units({size for _, _, size in units}, header, folder / "units")
     caps = capacitances(units, parasitics, unit_value, driven)
     provided = provided_cells(netlist)
-    table, gate = ota_sweep(header, netlist, provided, vdd, folder / "ota")
-    return caps, provided, table, gate
+    ota = ota_sweep(header, netlist, provided, vdd, folder / "ota")
+    return caps, provided, ota
 
 
 def own_gain(runner):
@@ -709,18 +875,21 @@ def own_gain(runner):
     """
     header, netlist, folder, corner, vdd = corner_setting()
     check_runner(runner)
-    caps, _, table, gate = network(header, netlist, vdd, folder)
-    params = {"corner": corner, "vos8": 0.0, "vos2": 0.0, "tau": 1e-12, "dead_time": 0.0,
-              "clip_high": 2 * vdd, "clip_low": -2 * vdd, "vcm": vdd / 2}
-    params["g8"], params["beta8"] = feedback_network(caps, 8, gate)
-    params["g2"], params["beta2"] = feedback_network(caps, 2, gate)
+    caps, _, ota = network(header, netlist, vdd, folder)
+    table, gate, feedback = ota
+    params = {"corner": corner, "vos8": 0.0, "vos2": 0.0, "vos32": 0.0, "tau": 1e-12, "tau32": 1e-12,
+              "dead_time": 0.0, "clip_high": 2 * vdd, "clip_low": -2 * vdd, "clip_high32": 2 * vdd,
+              "clip_low32": -2 * vdd, "vcm": vdd / 2}
+    for gain in GAINS:
+        params[f"g{gain}"], params[f"beta{gain}"] = feedback_network(caps, gain, gate, feedback)
     write_params(folder / "model_own.params", params, table)
-    inputs = [(RANGE_CODE[gain], sign * FULL_SCALE / gain) for gain in (8, 2) for sign in (1, -1)]
+    inputs = [(RANGE_CODE[gain], sign * FULL_SCALE / gain) for gain in GAINS for sign in (1, -1)]
     rows, _ = run_model(runner, folder / "model_own.params", inputs, folder, spectrum=False)
     figures = {}
-    for index, gain in enumerate((8, 2)):
+    for index, gain in enumerate(GAINS):
         figures[f"model_gain_g{gain}"] = gain_of([(vin, vout) for _, vin, vout in rows[2 * index:2 * index + 2]])
         figures[f"cap_gain_g{gain}"] = params[f"g{gain}"]
+    figures["ota_feedback_ff"] = 1e15 * feedback
     return figures
 
 
@@ -728,7 +897,8 @@ def bench(runner):
     header, netlist, folder, corner, vdd = corner_setting()
     check_runner(runner)
 
-    caps, provided, table, gate = network(header, netlist, vdd, folder)
+    caps, provided, ota = network(header, netlist, vdd, folder)
+    table, _, feedback = ota
 
     # TRANSISTOR RECORD
     record = whole_circuit("benches/model_step.sp", 8, header, netlist, provided, folder / "record",
@@ -736,7 +906,7 @@ def bench(runner):
     found = record_samples(record, vdd)
 
     # MODEL
-    params = model_params(corner, caps, gate, record, found, vdd)
+    params = model_params(corner, caps, ota, record, found, vdd)
     write_params(folder / "model.params", params, table)
     inputs = [(RANGE_CODE[gain], sample["vin"]) for (gain, _, _), sample in zip(RECORD, found)]
     inputs += [(RANGE_CODE[8], vin) for vin in tone()]
@@ -747,22 +917,26 @@ def bench(runner):
     figures = {}
     worst = compare(found, rows)
     for group, name in (("in", "inrange"), ("over", "overrange")):
-        figures[f"model_{name}_err_pct_fs"] = max(worst[(group, gain)] for gain in (8, 2))
-        for gain in (8, 2):
+        figures[f"model_{name}_err_pct_fs"] = max(worst[(group, gain)] for gain in GAINS)
+        for gain in GAINS:
             figures[f"model_{name}_err_g{gain}_pct_fs"] = worst[(group, gain)]
-    for gain in (8, 2):
+    for gain in GAINS:
         model_gain, transistor_gain = full_scale_gain(modelled, gain), full_scale_gain(found, gain)
         figures[f"gain_err_g{gain}_pct"] = 100 * (model_gain / transistor_gain - 1)
         figures[f"model_gain_g{gain}"] = model_gain
         figures[f"transistor_gain_g{gain}"] = transistor_gain
     figures["thd_db"] = thd
-    figures["cap_gain_g8"], figures["cap_gain_g2"] = params["g8"], params["g2"]
-    figures["beta_g8"], figures["beta_g2"] = params["beta8"], params["beta2"]
-    figures["vos_g8_uv"], figures["vos_g2_uv"] = 1e6 * params["vos8"], 1e6 * params["vos2"]
+    for gain in GAINS:
+        figures[f"cap_gain_g{gain}"] = params[f"g{gain}"]
+        figures[f"beta_g{gain}"] = params[f"beta{gain}"]
+        figures[f"vos_g{gain}_uv"] = 1e6 * params[f"vos{gain}"]
+    figures["ota_feedback_ff"] = 1e15 * feedback
     figures["cm_drift_mv"] = 1e3 * params["cm_drift"]
     figures["tau_ns"] = 1e9 * params["tau"]
+    figures["tau_g32_ns"] = 1e9 * params["tau32"]
     figures["dead_time_ns"] = 1e9 * params["dead_time"]
     figures["clip_high_v"], figures["clip_low_v"] = params["clip_high"], params["clip_low"]
+    figures["clip_high_g32_v"], figures["clip_low_g32_v"] = params["clip_high32"], params["clip_low32"]
     figures["a_fs_db"] = 20 * math.log10(min(gain for vout, gain in table if abs(vout) <= FULL_SCALE + 1e-6))
     figures["a_large_fs_db"] = 20 * math.log10(min(large_signal_gain(table, level) for level in (FULL_SCALE, -FULL_SCALE)))
     return figures

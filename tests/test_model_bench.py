@@ -12,7 +12,14 @@ from model_bench import BenchError
 
 CASES = Path(__file__).resolve().parent / "cases"
 UNIT = 250e-15
+SMALL_UNIT = 62.5e-15
+UNITS = {(12.86e-6, 12.86e-6): UNIT, (6.4e-6, 6.4e-6): SMALL_UNIT}
 FEMTO = 1e-15
+
+# Sums of tests/cases/model_core.spice on XN in fF. Every gain has Cin 2000 + 10 - 4. Each X
+# carries 2431.4 in all: 8 Cin, Cf8, Cf32, its couplings and the 20 fF to the other X twice.
+CIN = 2006.0
+X_TOTAL = 2431.4
 
 
 def core_caps(path=CASES / "model_core.spice", text=None):
@@ -20,50 +27,83 @@ def core_caps(path=CASES / "model_core.spice", text=None):
         path = Path(text[0]) / "core.spice"
         path.write_text(text[1])
     units, parasitics, driven = model_bench.core_elements(model_bench.read_subckt(path, "pga_core"))
-    return model_bench.capacitances(units, parasitics, {(12.86e-6, 12.86e-6): UNIT}, driven)
+    return model_bench.capacitances(units, parasitics, UNITS, driven)
 
 
 # CAPACITANCE SUMS
 
 def test_gain_8_from_the_capacitors():
-    # Cin 2000 + 10 - 4, Cf 250 + 1 + 0.3 - 0.2 - 0.1; the X-X coupling of 20 fF counts twice
+    # Cf 250 + 0.4 - 0.1 on F8, 1 - 0.2 on Y, 0.3 - 0.1 on OUT
     gain, beta = model_bench.feedback_network(core_caps(), 8)
-    assert gain == pytest.approx(2006 / 251.0, rel=1e-9)
-    assert beta == pytest.approx(251.0 / 2367.6, rel=1e-9)
+    assert gain == pytest.approx(CIN / 251.3, rel=1e-9)
+    assert beta == pytest.approx(251.3 / X_TOTAL, rel=1e-9)
 
 
 def test_gain_2_joins_cx_to_cf():
-    # Cx adds 750 to Cf, and the X-Z couplings of 0.5 fF each way become X-X couplings
+    # Cx adds 750 to Cf. X-Z own (1.5) leaves the total, and the X-Z couplings of 0.5 fF each
+    # way become X-X couplings that count twice.
     gain, beta = model_bench.feedback_network(core_caps(), 2)
-    assert gain == pytest.approx(2006 / 1001.0, rel=1e-9)
-    assert beta == pytest.approx(1001.0 / 3117.6, rel=1e-9)
+    assert gain == pytest.approx(CIN / 1001.3, rel=1e-9)
+    assert beta == pytest.approx(1001.3 / (X_TOTAL - 2.0 + 750 + 2.0), rel=1e-9)
 
 
-def test_gate_capacitance_counts_in_beta_only():
-    gain, beta = model_bench.feedback_network(core_caps(), 8, gate=100 * FEMTO)
-    assert gain == pytest.approx(2006 / 251.0, rel=1e-9)
-    assert beta == pytest.approx(251.0 / 2467.6, rel=1e-9)
+def test_gain_32_parks_cf8():
+    # Cf 62.5 + 0.6 - 0.2 on F32, 1 - 0.2 on Y, 0.3 - 0.1 on OUT. Cf8 and its couplings stay in
+    # the total, because its bottom plate is parked on vcm.
+    gain, beta = model_bench.feedback_network(core_caps(), 32)
+    assert gain == pytest.approx(CIN / 63.9, rel=1e-9)
+    assert gain == pytest.approx(31.39280125, rel=1e-9)
+    assert beta == pytest.approx(63.9 / X_TOTAL, rel=1e-9)
 
 
-def test_coupling_to_the_other_side_lowers_the_gain():
+@pytest.mark.parametrize("gain, feedback, total", [(8, 251.3, X_TOTAL), (2, 1001.3, X_TOTAL + 750), (32, 63.9, X_TOTAL)])
+def test_gate_capacitance_counts_in_beta_only(gain, feedback, total):
+    loaded_gain, loaded_beta = model_bench.feedback_network(core_caps(), gain, gate=100 * FEMTO)
+    assert loaded_gain == pytest.approx(CIN / feedback, rel=1e-9)
+    assert loaded_beta == pytest.approx(feedback / (total + 100), rel=1e-9)
+
+
+@pytest.mark.parametrize("gain, feedback, total", [(8, 251.3, X_TOTAL), (2, 1001.3, X_TOTAL + 750), (32, 63.9, X_TOTAL)])
+def test_own_feedback_of_the_ota_counts_in_cf(gain, feedback, total):
+    # 0.5 fF from each X to its own output: 0.8 % of Cf at gain 32, 0.2 % at gain 8
+    found_gain, found_beta = model_bench.feedback_network(core_caps(), gain, gate=100 * FEMTO, feedback=0.5 * FEMTO)
+    assert found_gain == pytest.approx(CIN / (feedback + 0.5), rel=1e-9)
+    assert found_beta == pytest.approx((feedback + 0.5) / (total + 100.5), rel=1e-9)
+
+
+@pytest.mark.parametrize("gain, feedback", [(8, 251.3), (32, 63.9)])
+def test_coupling_to_the_other_side_lowers_the_gain(gain, feedback):
     caps = core_caps()
-    plain, _ = model_bench.feedback_network(caps, 8)
-    more_own, _ = model_bench.feedback_network(caps + [("xn", "yp", FEMTO), ("xp", "yn", FEMTO)], 8)
-    more_other, _ = model_bench.feedback_network(caps + [("xn", "yn", FEMTO), ("xp", "yp", FEMTO)], 8)
-    assert more_own == pytest.approx(2006 / 252.0, rel=1e-9)
-    assert more_other == pytest.approx(2006 / 250.0, rel=1e-9)
+    plain, _ = model_bench.feedback_network(caps, gain)
+    more_own, _ = model_bench.feedback_network(caps + [("xn", "yp", FEMTO), ("xp", "yn", FEMTO)], gain)
+    more_other, _ = model_bench.feedback_network(caps + [("xn", "yn", FEMTO), ("xp", "yp", FEMTO)], gain)
+    assert more_own == pytest.approx(CIN / (feedback + 1), rel=1e-9)
+    assert more_other == pytest.approx(CIN / (feedback - 1), rel=1e-9)
     assert more_own < plain < more_other
+
+
+@pytest.mark.parametrize("net, joined, parked", [("f8p", 8, 32), ("f32p", 32, 8), ("f8n", 2, 32), ("f32n", 32, 2)])
+def test_a_coupling_counts_only_in_its_own_range(net, joined, parked):
+    # 1 fF from XN to a group's bottom plate is feedback, with the sign of its side, while the
+    # group is joined to Y, and load while it is parked. Only the P side changes, and G weighs it
+    # by AN's 2014 fF against AP's 2017 fF.
+    feedback = {8: 251.3, 2: 1001.3, 32: 63.9}
+    sign = 1 if net.endswith("p") else -1
+    extra = core_caps() + [("xn", net, FEMTO)]
+    for gain, change in ((joined, sign), (parked, 0)):
+        want = (CIN / (feedback[gain] + change) * 2014 + CIN / feedback[gain] * 2017) / 4031
+        assert model_bench.feedback_network(extra, gain)[0] == pytest.approx(want, rel=1e-9)
 
 
 def test_the_a_nodes_share_charge(tmp_path):
     # One Cin unit of the P side on a plate of its own: AP keeps 7 units plus 10 + 4 + 3 fF and
     # the floating plate's 250 fF in series with its 2 fF to VSS, AN keeps 8 units plus 14 fF.
-    text = (CASES / "model_core.spice").read_text().replace("X14 xn ap", "X14 xfloat ap") + ""
+    text = (CASES / "model_core.spice").read_text().replace("X14 xn ap", "X14 xfloat ap")
     text = text.replace(".ends pga_core", "Cw21 xfloat VSS 2f\n.ends pga_core")
     gain, _ = model_bench.feedback_network(core_caps(text=(tmp_path, text)), 8)
     plate = 250 * 2 / 252.0
     cap_ap, cap_an = 1750 + 17 + plate, 2014.0
-    p_gain, n_gain = (1750 + 10 - 4) / 251.0, 2006 / 251.0
+    p_gain, n_gain = (1750 + 10 - 4) / 251.3, CIN / 251.3
     assert gain == pytest.approx((p_gain * cap_an + n_gain * cap_ap) / (cap_ap + cap_an), rel=1e-9)
     assert gain < (p_gain + n_gain) / 2
 
@@ -85,12 +125,77 @@ def test_missing_netlist_fails(tmp_path):
     (lambda text: text.replace(".ends pga_core", ""), "no complete subcircuit"),
     (lambda text: text.replace("cap_cmim l=12.86u w=12.86u", "cap_cmim l=12.86u"), "w and l"),
     (lambda text: text.replace(" yn ", " yq ").replace(" yn\n", " yq\n"), "no net yn"),
+    (lambda text: text.replace(" f32n ", " f32q ").replace(" f32n\n", " f32q\n"), "no net f32n"),
+    (lambda text: text.replace("X29 xn f32p cap_cmim", "X29 xn f32n cap_cmim"), "xn at gain 32: no input or no feedback"),
+    (lambda text: text.replace(".ends pga_core", "XW1 xn VSS cparasitic\n.ends pga_core"), "cparasitic without"),
 ])
 def test_garbled_netlist_fails(tmp_path, change, message):
     path = tmp_path / "core.spice"
     path.write_text(change((CASES / "model_core.spice").read_text()))
     with pytest.raises(BenchError, match=message):
-        model_bench.feedback_network(core_caps(path), 8)
+        for gain in model_bench.GAINS:
+            model_bench.feedback_network(core_caps(path), gain)
+
+
+def hierarchical(text):
+    """tests/cases/model_core.spice as the schematic holds it: the units in a cap_array of their own."""
+    units = [line for line in text.splitlines() if "cap_cmim" in line]
+    ports = ["ap", "an", "xp", "xn", "yp", "yn", "zp", "zn", "f8p", "f8n", "f32p", "f32n", "VSS"]
+    inner = [" ".join([line.split()[0], line.split()[1].upper(), line.split()[2].upper(), *line.split()[3:]])
+             for line in units]
+    cell = [f".subckt cap_array {' '.join(port.upper() for port in ports)}", *inner, ".ends cap_array"]
+    core = [line for line in text.splitlines() if line not in units]
+    index = next(number for number, line in enumerate(core) if line.startswith(".subckt pga_core"))
+    core.insert(index + 1, f"XCAP {' '.join(ports)} cap_array")
+    return "\n".join(cell + core) + "\n"
+
+
+@pytest.mark.parametrize("gain", [8, 2, 32])
+def test_schematic_cap_array_is_expanded(tmp_path, gain):
+    flat = model_bench.feedback_network(core_caps(), gain)
+    text = hierarchical((CASES / "model_core.spice").read_text())
+    assert model_bench.feedback_network(core_caps(text=(tmp_path, text)), gain) == pytest.approx(flat, rel=1e-12)
+
+
+def test_schematic_cap_array_with_a_missing_port_fails(tmp_path):
+    text = hierarchical((CASES / "model_core.spice").read_text()).replace(" f32n VSS cap_array", " VSS cap_array")
+    with pytest.raises(BenchError, match="12 nodes on 13 ports of cap_array"):
+        core_caps(text=(tmp_path, text))
+
+
+def test_schematic_cell_with_an_unknown_element_fails(tmp_path):
+    text = hierarchical((CASES / "model_core.spice").read_text()).replace(".ends cap_array", "Q1 XN AP VSS npn\n.ends cap_array")
+    with pytest.raises(BenchError, match="cannot read the element Q1"):
+        core_caps(text=(tmp_path, text))
+
+
+def test_wire_load_counts_as_a_capacitance(tmp_path):
+    # 20 fF from each X to VSS through the kit's cparasitic
+    text = (CASES / "model_core.spice").read_text().replace(
+        ".ends pga_core", "XWXN xn VSS cparasitic c=20f\nXWXP xp VSS cparasitic c=20f\n.ends pga_core")
+    gain, beta = model_bench.feedback_network(core_caps(text=(tmp_path, text)), 32)
+    assert gain == pytest.approx(CIN / 63.9, rel=1e-9)
+    assert beta == pytest.approx(63.9 / (X_TOTAL + 20), rel=1e-9)
+
+
+def test_kit_unit_values():
+    # 1.5 fF/um2 and 0.04 fF/um of perimeter
+    assert model_bench.kit_unit_value((12.86e-6, 12.86e-6)) == pytest.approx(250.1270e-15, rel=1e-6)
+    assert model_bench.kit_unit_value((6.4e-6, 6.4e-6)) == pytest.approx(62.464e-15, rel=1e-6)
+
+
+def test_extracted_gains_of_each_range(tmp_path):
+    unit, small = 250.127, 62.464
+    gains = model_bench.extracted_gains(CASES / "model_core.spice")
+    assert gains == pytest.approx({8: (8 * unit + 6) / (unit + 1.3), 2: (8 * unit + 6) / (4 * unit + 1.3),
+                                   32: (8 * unit + 6) / (small + 1.4)}, rel=1e-6)
+    assert model_bench.extracted_gains(CASES / "model_core.spice", UNITS) == pytest.approx(
+        {8: CIN / 251.3, 2: CIN / 1001.3, 32: CIN / 63.9}, rel=1e-9)
+    text = hierarchical((CASES / "model_core.spice").read_text())
+    (tmp_path / "schematic.spice").write_text(text)
+    assert model_bench.extracted_gains(tmp_path / "schematic.spice") == pytest.approx(gains, rel=1e-12)
+    with pytest.raises(BenchError, match="no such netlist"):
+        model_bench.extracted_gains(tmp_path / "none.spice")
 
 
 def test_spice_numbers():
@@ -131,19 +236,50 @@ def test_tau_fails_on_a_flat_output():
 
 # OTA SWEEP
 
-def sweep_output(points, gate=2.9e-13):
+def feedback_line(level, gate, feedback, loop=25000 - 20000j, frequency=1e3):
+    """The 1 kHz reading of an OTA whose X draws jw (gate + feedback (1 + A)) per volt of drive."""
+    drive = 2j * math.pi * frequency * (gate + feedback * (1 + loop))
+    return f"feedback {level:g} {drive.real} {drive.imag} {loop.real} {loop.imag}"
+
+
+def sweep_output(points, gate=2.9e-13, feedback=None):
     lines = [f"gate {gate}"]
     for level, vout, cm, real, imag in points:
         lines += [f"level {level:g} {vout} {cm}", f"gain {level:g} {real} {imag}"]
+        if feedback is None or level in feedback:
+            lines.append(feedback_line(level, gate, 0.1 * FEMTO if feedback is None else feedback[level]))
     return "\n".join(lines) + "\n"
 
 
-def test_sweep_reads_gain_and_gate():
+def test_sweep_reads_gain_gate_and_feedback():
     levels = [-0.1, 0.0, 0.1]
-    text = sweep_output([(level, level * 0.99997, 0.0015, 37000 - abs(level) * 1000, -0.03) for level in levels])
-    table, gate = model_bench.read_sweep(text, levels)
+    # trapezoids over -0.1 to 0.1 V, (0.06 + 0.1) / 2 and (0.1 + 0.2) / 2: 0.115 fF, not the 0.12 of a plain mean
+    own = {-0.1: 0.06 * FEMTO, 0.0: 0.1 * FEMTO, 0.1: 0.2 * FEMTO}
+    text = sweep_output([(level, level * 0.99997, 0.0015, 37000 - abs(level) * 1000, -0.03) for level in levels], feedback=own)
+    table, gate, feedback = model_bench.read_sweep(text, levels)
     assert gate == pytest.approx(2.9e-13)
     assert table == [(-0.1 * 0.99997, 36900), (0.0, 37000), (0.1 * 0.99997, 36900)]
+    assert feedback == pytest.approx(0.115 * FEMTO, rel=1e-9)
+
+
+@pytest.mark.parametrize("loop", [30000 + 0j, 20000 - 25000j, 300 - 3000j])
+def test_feedback_of_a_known_ota(loop):
+    # 0.09 fF beside 290 fF of gate: the drive is 0.09 fF (1 + A) above the gate's at any A
+    drive = 2j * math.pi * 1e3 * (290 * FEMTO + 0.09 * FEMTO * (1 + loop))
+    found = model_bench.own_feedback(290 * FEMTO, (drive.real, drive.imag), (loop.real, loop.imag))
+    assert found == pytest.approx(0.09 * FEMTO, rel=1e-9)
+
+
+def test_feedback_that_is_no_capacitance_fails():
+    drive = 2 * math.pi * 1e3 * 0.09 * FEMTO * 30000  # in phase with the drive, a conductance
+    with pytest.raises(BenchError, match="not a capacitive reading"):
+        model_bench.own_feedback(290 * FEMTO, (drive, 0.0), (30000.0, 0.0))
+
+
+def test_sweep_fails_without_a_feedback_reading():
+    text = sweep_output([(level, level, 0.0, 37000, 0.0) for level in (-1.0, 0.0, 1.0, 1.5)], feedback={-1.0: 0.0, 1.0: 0.0, 1.5: 0.0})
+    with pytest.raises(BenchError, match="no feedback reading at 0 V"):
+        model_bench.read_sweep(text, [-1.0, 0.0, 1.0, 1.5])
 
 
 @pytest.mark.parametrize("point, message", [
@@ -251,15 +387,17 @@ def test_missing_include_fails(tmp_path):
 # KNOWN ANSWER THROUGH THE RUNNER
 # Made-up simulator outputs go through bench(): the capacitors of tests/cases/model_core.spice,
 # an OTA whose gain is low enough that beta shows in every sample, and a transistor record whose
-# samples follow the model's equation. A swap of the two ranges' parameters moves the model's
-# samples by about 1 % of full scale.
+# samples follow the model's equation. A swap of two ranges' parameters moves the model's samples
+# by 1 % of full scale or more.
 
 MADE_UP_TABLE = [(-3.0, 20.0), (-2.0, 100.0), (0.0, 400.0), (2.0, 100.0), (3.0, 20.0)]
 MADE_UP_GATE = 100 * FEMTO
-MADE_UP_VOS = {8: 30e-6, 2: -20e-6}
-MADE_UP_CLIP = (2.6, -2.7)
-MADE_UP_TAU = 40e-9
-MADE_UP_NETWORK = {8: (2006 / 251.0, 251.0 / 2467.6), 2: (2006 / 1001.0, 1001.0 / 3217.6)}
+MADE_UP_FEEDBACK = 0.4 * FEMTO
+MADE_UP_VOS = {8: 30e-6, 2: -20e-6, 32: 10e-6}
+MADE_UP_CLIP = {8: (2.6, -2.7), 2: (2.6, -2.7), 32: (2.5, -2.55)}
+MADE_UP_TAU = {8: 40e-9, 2: 40e-9, 32: 110e-9}
+MADE_UP_NETWORK = {8: (CIN / 251.7, 251.7 / (X_TOTAL + 100.4)), 2: (CIN / 1001.7, 1001.7 / (X_TOTAL + 850.4)),
+                   32: (CIN / 64.3, 64.3 / (X_TOTAL + 100.4))}
 
 
 def made_up_gain(level):
@@ -293,7 +431,8 @@ def made_up_output(vin, gain):
             high = middle
         else:
             low = middle
-    return max(MADE_UP_CLIP[1], min(MADE_UP_CLIP[0], middle + closed * MADE_UP_VOS[gain]))
+    high_clip, low_clip = MADE_UP_CLIP[gain]
+    return max(low_clip, min(high_clip, middle + closed * MADE_UP_VOS[gain]))
 
 
 def edge(phase, rise, fall, vdd=3.3, width=2e-9):
@@ -305,7 +444,7 @@ def edge(phase, rise, fall, vdd=3.3, width=2e-9):
 
 def made_up_record(plan, outputs, vdd=3.3, step=2e-9):
     names = ["time", "v(outp)", "v(outn)", "v(sampp)", "v(sampn)", "v(inp)", "v(inn)", "v(xdut.p1e)", "v(xdut.p1)",
-             "v(xdut.p2)", "v(p2e)", "v(xdut.vcm)", "v(clk)", "v(range)"]
+             "v(xdut.p2)", "v(p2e)", "v(xdut.vcm)", "v(clk)", "v(range)", "v(g32)"]
     record = {name: [] for name in names}
     period, cycles = 4e-6, len(plan)
     for index in range(round((cycles * period + 0.2e-6) / step) + 1):
@@ -315,11 +454,12 @@ def made_up_record(plan, outputs, vdd=3.3, step=2e-9):
         gain, level, _ = plan[ahead]
         vin = level / gain
         start = 2.011e-6
-        vout = outputs[cycle] * (1 - math.exp(-(phase - start) / MADE_UP_TAU)) if phase > start else 0.0
+        tau = MADE_UP_TAU[plan[cycle][0]]
+        vout = outputs[cycle] * (1 - math.exp(-(phase - start) / tau)) if phase > start else 0.0
         clock = vdd if phase < 2e-6 - 2.5e-9 else 0.0 if phase < 4e-6 - 2.5e-9 else vdd
         values = [moment, 1.65 + vout / 2, 1.65 - vout / 2, 1.65, 1.65, 1.65 + vin / 2, 1.65 - vin / 2,
                   edge(phase, -1e-9, 1.98e-6), edge(phase, 5e-9, 1.995e-6), edge(phase, 2.01e-6, 3.99e-6),
-                  edge(phase, 2.01e-6, 3.98e-6), 1.651, clock, vdd if plan[ahead][0] == 2 else 0.0]
+                  edge(phase, 2.01e-6, 3.98e-6), 1.651, clock, vdd if gain == 2 else 0.0, vdd if gain == 32 else 0.0]
         for name, value in zip(names, values):
             record[name].append(value)
     return record
@@ -339,35 +479,42 @@ def test_made_up_record_through_the_runner(tmp_path, monkeypatch, built_runner):
     outputs = []
     for gain, level, group in plan:
         if group == "clip":
-            outputs.append(MADE_UP_CLIP[0] if level > 0 else MADE_UP_CLIP[1])
+            outputs.append(MADE_UP_CLIP[gain][0] if level > 0 else MADE_UP_CLIP[gain][1])
         else:
             outputs.append(made_up_output(level / gain, gain))
     record = made_up_record(plan, outputs)
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", str(CASES / "model_core.spice")),
                         ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "made_up"), ("SIGNOFF_VDD", "3.3")):
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(model_bench, "measure_units", lambda sizes, header, folder: {size: UNIT for size in sizes})
-    monkeypatch.setattr(model_bench, "ota_sweep", lambda *arguments: (MADE_UP_TABLE, MADE_UP_GATE))
+    monkeypatch.setattr(model_bench, "measure_units", lambda sizes, header, folder: {size: UNITS[size] for size in sizes})
+    monkeypatch.setattr(model_bench, "ota_sweep", lambda *arguments: (MADE_UP_TABLE, MADE_UP_GATE, MADE_UP_FEEDBACK))
     monkeypatch.setattr(model_bench, "whole_circuit", lambda *arguments: record)
 
     figures = model_bench.bench(built_runner)
-    for gain in (8, 2):
+    for gain in (8, 2, 32):
         closed, beta = MADE_UP_NETWORK[gain]
         assert figures[f"cap_gain_g{gain}"] == pytest.approx(closed, rel=1e-9)
         assert figures[f"beta_g{gain}"] == pytest.approx(beta, rel=1e-9)
         assert figures[f"vos_g{gain}_uv"] == pytest.approx(1e6 * MADE_UP_VOS[gain], abs=1e-3)
         assert figures[f"model_gain_g{gain}"] == pytest.approx(figures[f"transistor_gain_g{gain}"], rel=1e-7)
+        assert figures[f"model_inrange_err_g{gain}_pct_fs"] < 1e-5
+        assert figures[f"model_overrange_err_g{gain}_pct_fs"] < 1e-5
     assert figures["tau_ns"] == pytest.approx(40.0, rel=0.01)
+    assert figures["tau_g32_ns"] == pytest.approx(110.0, rel=0.01)
     assert figures["clip_high_v"] == pytest.approx(2.6) and figures["clip_low_v"] == pytest.approx(-2.7)
+    assert figures["clip_high_g32_v"] == pytest.approx(2.5) and figures["clip_low_g32_v"] == pytest.approx(-2.55)
     assert figures["model_inrange_err_pct_fs"] < 1e-5
     assert figures["model_overrange_err_pct_fs"] < 1e-5
+    assert figures["ota_feedback_ff"] == pytest.approx(0.4, rel=1e-9)
 
-    # the gain is low enough that A and beta move every sample
+    # the gain is low enough that A and beta move every sample: 1/(A beta) is about 0.1 at gain 32
     assert figures["transistor_gain_g8"] < 0.98 * MADE_UP_NETWORK[8][0]
+    assert figures["transistor_gain_g32"] < 0.9 * MADE_UP_NETWORK[32][0]
 
 
-def test_known_answer_catches_a_swap_of_the_betas(tmp_path):
-    patch = model_bench.ROOT / "tests" / "faults" / "model_bench_beta_swap.patch"
+@pytest.mark.parametrize("name", ["model_bench_beta_swap.patch", "model_bench_beta32_swap.patch"])
+def test_known_answer_catches_a_swap_of_the_betas(tmp_path, name):
+    patch = model_bench.ROOT / "tests" / "faults" / name
     assert patch.read_text().startswith("# Deliberate test bug")
     for folder in ("scripts", "model", "tests"):
         shutil.copytree(model_bench.ROOT / folder, tmp_path / folder)
@@ -380,17 +527,25 @@ def test_known_answer_catches_a_swap_of_the_betas(tmp_path):
 
 # RECORD
 
-SMALL_PLAN = [(8, 0.0, "settle")] * 5 + [(8, 1.0, "in"), (8, 4.0, "clip"), (8, -4.0, "clip"),
-                                         (2, 0.0, "settle"), (2, -1.0, "in")]
+SMALL_PLAN = ([(8, 0.0, "settle")] * 5 + [(8, 1.0, "in"), (8, 4.0, "clip"), (8, -4.0, "clip"),
+                                          (2, 0.0, "settle"), (2, -1.0, "in"),
+                                          (32, 0.0, "settle"), (32, 1.0, "in"), (32, 4.0, "clip"), (32, -4.0, "clip")])
+SMALL_OUTPUTS = [8 * 1e-5] * 5 + [0.99, 3.1, -3.2, 2 * -1e-5, -0.99, 32 * 2e-5, 0.97, 2.9, -2.95]
+SMALL_GAINS = {8: 8.0, 2: 2.0, 32: 32.0}
 
 
 def test_stimulus_steps_in_the_p2_before_each_sample():
-    lines = model_bench.stimulus(3.3, [(8, 0.0, "settle"), (8, 1.0, "in"), (2, 0.5, "in")])
+    plan = [(8, 0.0, "settle"), (8, 1.0, "in"), (2, 0.5, "in"), (32, 1.0, "in"), (32, -1.0, "in"), (8, 0.0, "in")]
+    lines = model_bench.stimulus(3.3, plan)
     text = " ".join(line.lstrip("+ ") for line in lines)
-    signal, pin = text.split("VRANGE")
+    signal, rest = text.split("VRANGE")
+    pin, g32 = rest.split("VG32")
     numbers = lambda part: [float(word) for word in part.split("pwl(")[1].replace(")", "").split()]
-    assert numbers(signal) == pytest.approx([0, 0, 3e-6, 0, 3.01e-6, 0.125, 7e-6, 0.125, 7.01e-6, 0.25])
-    assert numbers(pin) == pytest.approx([0, 0, 7e-6, 0, 7.01e-6, 3.3])
+    assert numbers(signal) == pytest.approx([0, 0, 3e-6, 0, 3.01e-6, 0.125, 7e-6, 0.125, 7.01e-6, 0.25,
+                                             11e-6, 0.25, 11.01e-6, 1 / 32, 15e-6, 1 / 32, 15.01e-6, -1 / 32,
+                                             19e-6, -1 / 32, 19.01e-6, 0])
+    assert numbers(pin) == pytest.approx([0, 0, 7e-6, 0, 7.01e-6, 3.3, 11e-6, 3.3, 11.01e-6, 0])
+    assert numbers(g32) == pytest.approx([0, 0, 11e-6, 0, 11.01e-6, 3.3, 19e-6, 3.3, 19.01e-6, 0])
 
 
 def test_stimulus_must_open_at_gain_8():
@@ -398,8 +553,7 @@ def test_stimulus_must_open_at_gain_8():
         model_bench.stimulus(3.3, [(2, 0.0, "settle")])
 
 
-def small_record(outputs=None, drift=0.0):
-    outputs = outputs or [8 * 1e-5] * 5 + [0.99, 3.1, -3.2, 2 * -1e-5, -0.99]
+def small_record(outputs=SMALL_OUTPUTS, drift=0.0):
     record = made_up_record(SMALL_PLAN, outputs)
     for name in ("v(outp)", "v(outn)"):
         record[name] = [value + drift * moment / 4e-6 for value, moment in zip(record[name], record["time"])]
@@ -409,11 +563,14 @@ def small_record(outputs=None, drift=0.0):
 def test_record_gives_offset_tau_dead_time_and_clip():
     record = small_record()
     found = model_bench.record_samples(record, 3.3, SMALL_PLAN)
-    figures = model_bench.record_figures(record, found, 3.3, {8: 8.0, 2: 2.0}, SMALL_PLAN)
+    figures = model_bench.record_figures(record, found, 3.3, SMALL_GAINS, SMALL_PLAN)
     assert figures["vos8"] == pytest.approx(1e-5, rel=1e-6)
     assert figures["vos2"] == pytest.approx(-1e-5, rel=1e-6)
-    assert figures["tau"] == pytest.approx(MADE_UP_TAU, rel=0.01)
+    assert figures["vos32"] == pytest.approx(2e-5, rel=1e-6)
+    assert figures["tau"] == pytest.approx(MADE_UP_TAU[8], rel=0.01)
+    assert figures["tau32"] == pytest.approx(MADE_UP_TAU[32], rel=0.01)
     assert figures["clip_high"] == pytest.approx(3.1) and figures["clip_low"] == pytest.approx(-3.2)
+    assert figures["clip_high32"] == pytest.approx(2.9) and figures["clip_low32"] == pytest.approx(-2.95)
     assert figures["vcm"] == pytest.approx(1.651)
     # CLK is low for 2 us, and p2 settles from its rise (2.011 us) to 2 ns before P2E falls
     assert figures["dead_time"] == pytest.approx(2e-6 - (3.98e-6 + 0.1e-9 - 2e-9 - 2.011e-6), abs=2e-9)
@@ -430,14 +587,31 @@ def test_record_with_a_moving_cm_fails():
     record = small_record(drift=1e-3)
     found = model_bench.record_samples(record, 3.3, SMALL_PLAN)
     with pytest.raises(BenchError, match="output CM moves"):
-        model_bench.record_figures(record, found, 3.3, {8: 8.0, 2: 2.0}, SMALL_PLAN)
+        model_bench.record_figures(record, found, 3.3, SMALL_GAINS, SMALL_PLAN)
 
 
-def test_record_without_a_clip_fails():
-    record = small_record([8 * 1e-5] * 5 + [0.99, 3.99, -3.2, 2 * -1e-5, -0.99])
+@pytest.mark.parametrize("index, value, message", [(6, 3.99, "\\+4 FS at gain 8"), (13, -3.99, "-4 FS at gain 32")])
+def test_record_without_a_clip_fails(index, value, message):
+    outputs = list(SMALL_OUTPUTS)
+    outputs[index] = value
+    record = small_record(outputs)
     found = model_bench.record_samples(record, 3.3, SMALL_PLAN)
-    with pytest.raises(BenchError, match="does not clip at \\+4 FS"):
-        model_bench.record_figures(record, found, 3.3, {8: 8.0, 2: 2.0}, SMALL_PLAN)
+    with pytest.raises(BenchError, match=f"does not clip at {message}"):
+        model_bench.record_figures(record, found, 3.3, SMALL_GAINS, SMALL_PLAN)
+
+
+def test_record_with_the_gain_32_pin_low_fails():
+    record = small_record()
+    record["v(g32)"] = [0.0] * len(record["time"])
+    with pytest.raises(BenchError, match="sample 11 is .* at gain 8, not .* at gain 32"):
+        model_bench.record_samples(record, 3.3, SMALL_PLAN)
+
+
+def test_record_without_the_gain_32_pin_fails():
+    record = small_record()
+    del record["v(g32)"]
+    with pytest.raises(BenchError, match="no column v\\(g32\\)"):
+        model_bench.record_samples(record, 3.3, SMALL_PLAN)
 
 
 @pytest.mark.parametrize("first, second", [(0.004, 0.001), (0.001, 0.004)])
@@ -453,11 +627,11 @@ def test_own_gain_from_made_up_capacitors_and_table(tmp_path, monkeypatch, built
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", str(CASES / "model_core.spice")),
                         ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "made_up"), ("SIGNOFF_VDD", "3.3")):
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(model_bench, "measure_units", lambda sizes, header, folder: {size: UNIT for size in sizes})
-    monkeypatch.setattr(model_bench, "ota_sweep", lambda *arguments: (MADE_UP_TABLE, MADE_UP_GATE))
+    monkeypatch.setattr(model_bench, "measure_units", lambda sizes, header, folder: {size: UNITS[size] for size in sizes})
+    monkeypatch.setattr(model_bench, "ota_sweep", lambda *arguments: (MADE_UP_TABLE, MADE_UP_GATE, MADE_UP_FEEDBACK))
     monkeypatch.setattr(model_bench, "whole_circuit", lambda *arguments: pytest.fail("no record for the own gain"))
     figures = model_bench.own_gain(built_runner)
-    for gain in (8, 2):
+    for gain in (8, 2, 32):
         full_scale = 1.0 / gain
         want = (made_up_output(full_scale, gain) - made_up_output(-full_scale, gain)) / (2 * full_scale)
         assert figures[f"model_gain_g{gain}"] == pytest.approx(want, rel=1e-8)
