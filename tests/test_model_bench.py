@@ -14,6 +14,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 UNIT = 250e-15
 SMALL_UNIT = 62.5e-15
 UNITS = {(12.86e-6, 12.86e-6): UNIT, (6.4e-6, 6.4e-6): SMALL_UNIT}
+# pytest.approx keeps an absolute tolerance of 1e-12 unless abs=0 is given, and would pass any
+# capacitance in farads.
 FEMTO = 1e-15
 
 # Sums of tests/cases/model_core.spice on XN in fF. Every gain has Cin 2000 + 10 - 4. Each X
@@ -180,8 +182,8 @@ def test_wire_load_counts_as_a_capacitance(tmp_path):
 
 def test_kit_unit_values():
     # 1.5 fF/um2 and 0.04 fF/um of perimeter
-    assert model_bench.kit_unit_value((12.86e-6, 12.86e-6)) == pytest.approx(250.1270e-15, rel=1e-6)
-    assert model_bench.kit_unit_value((6.4e-6, 6.4e-6)) == pytest.approx(62.464e-15, rel=1e-6)
+    assert model_bench.kit_unit_value((12.86e-6, 12.86e-6)) == pytest.approx(250.1270e-15, rel=1e-6, abs=0)
+    assert model_bench.kit_unit_value((6.4e-6, 6.4e-6)) == pytest.approx(62.464e-15, rel=1e-6, abs=0)
 
 
 def test_extracted_gains_of_each_range(tmp_path):
@@ -202,7 +204,7 @@ def test_spice_numbers():
     assert model_bench.spice_number("12.86u") == pytest.approx(12.86e-6)
     assert model_bench.spice_number("0.13332m") == pytest.approx(1.3332e-4)
     assert model_bench.spice_number("2meg") == pytest.approx(2e6)
-    assert model_bench.spice_number("5.7335e-16") == pytest.approx(5.7335e-16)
+    assert model_bench.spice_number("5.7335e-16") == pytest.approx(5.7335e-16, abs=0)
 
 
 # TAU
@@ -257,9 +259,9 @@ def test_sweep_reads_gain_gate_and_feedback():
     own = {-0.1: 0.06 * FEMTO, 0.0: 0.1 * FEMTO, 0.1: 0.2 * FEMTO}
     text = sweep_output([(level, level * 0.99997, 0.0015, 37000 - abs(level) * 1000, -0.03) for level in levels], feedback=own)
     table, gate, feedback = model_bench.read_sweep(text, levels)
-    assert gate == pytest.approx(2.9e-13)
+    assert gate == pytest.approx(2.9e-13, abs=0)
     assert table == [(-0.1 * 0.99997, 36900), (0.0, 37000), (0.1 * 0.99997, 36900)]
-    assert feedback == pytest.approx(0.115 * FEMTO, rel=1e-9)
+    assert feedback == pytest.approx(0.115 * FEMTO, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("loop", [30000 + 0j, 20000 - 25000j, 300 - 3000j])
@@ -267,7 +269,7 @@ def test_feedback_of_a_known_ota(loop):
     # 0.09 fF beside 290 fF of gate: the drive is 0.09 fF (1 + A) above the gate's at any A
     drive = 2j * math.pi * 1e3 * (290 * FEMTO + 0.09 * FEMTO * (1 + loop))
     found = model_bench.own_feedback(290 * FEMTO, (drive.real, drive.imag), (loop.real, loop.imag))
-    assert found == pytest.approx(0.09 * FEMTO, rel=1e-9)
+    assert found == pytest.approx(0.09 * FEMTO, rel=1e-9, abs=0)
 
 
 def test_feedback_that_is_no_capacitance_fails():
