@@ -100,3 +100,15 @@ def test_missing_net_or_plate_fails(tmp_path, edit):
     path.write_text(edit(CASE.read_text()))
     with pytest.raises(pn_table.TableError):
         figures(path)
+
+
+def test_against_the_model_in_order_and_missing():
+    ranges = [("G8", 8.0, 8.0), ("G2", 2.0, 2.0), ("G32", 32.0, 31.8)]
+    lines = pn_table.against_model(ranges, {8: 8.008, 2: 2.0, 32: 31.9})
+    assert [line[0] for line in lines] == ["G8", "G2", "G32"]
+    assert lines[0][2] == pytest.approx(8.008) and lines[2][1] == pytest.approx(31.9)
+    text = "\n".join(pn_table.grid(["range", "this table", "model G", "difference %"], lines, 4,
+                                   lambda table, solved: f"{100 * (solved / table - 1):+.3f}"))
+    assert "+0.100" in text and "G32    31.9000" in text
+    with pytest.raises(pn_table.TableError, match="no G32"):
+        pn_table.against_model(ranges, {8: 8.0, 2: 2.0})
