@@ -61,6 +61,13 @@ SIDES = (
     {"x": "xp", "a": "an", "y": "yn", "z": "zn", "f8": "f8n", "f32": "f32n", "out": "outn"},
 )
 CORE = "pga_core"
+X_NETS = {side["x"] for side in SIDES}
+OUTPUT_SWING = {"outp": 0.5, "outn": -0.5}  # per volt of differential output
+
+# ota_fc is XOTA in the core and in the OTA sweep. Once the core is extracted, its inner nets are
+# named xota_foldp and the like.
+OTA = "xota"
+KIT_MOS = re.compile(r"sg13_(?:lv|hv)_[np]mos", re.I)
 
 # cap_cmim of the kit at its typical capacitance corner, for a G without ngspice
 KIT_MIM_AREA = 1.5e-15       # F/um2
@@ -223,6 +230,35 @@ def core_elements(lines):
     return units, parasitics, driven
 
 
+def kit_transistor(words):
+    nodes = [word for word in words[1:] if "=" not in word]
+    return bool(words) and words[0][0].lower() == "x" and bool(nodes) and bool(KIT_MOS.fullmatch(nodes[-1]))
+
+
+def device_mode(lines):
+    """pre_layout of the core's kit transistors: 0 on the drawn core, 1 (the kit's default) on the schematic."""
+    modes = set()
+    for line in lines:
+        words = line.split()
+        if not kit_transistor(words):
+            continue
+        settings = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        modes.add(spice_number(settings.get("pre_layout", "1")))
+    if not modes:
+        raise BenchError("the core holds no kit transistor")
+    if len(modes) > 1:
+        raise BenchError(f"the core mixes drawn and schematic transistors (pre_layout {' and '.join(f'{mode:g}' for mode in sorted(modes))})")
+    return modes.pop()
+
+
+def ota_net(net):
+    """A core net's name inside the OTA, or None for a net outside it."""
+    for mark in ("_", "."):
+        if net.startswith(OTA + mark) and len(net) > len(OTA) + 1:
+            return net[len(OTA) + 1:]
+    return None
+
+
 def capacitances(units, parasitics, unit_value, driven=None):
     """Every capacitance of the core as (a, b, farad), with nets that float folded away.
 
@@ -264,14 +300,22 @@ def phase2_net(net, gain):
     return net
 
 
-def feedback_network(caps, gain, gate=0.0, feedback=0.0):
+def follower(net, side, swing):
+    """How far an OTA net moves per volt of this side's output, 0 for a net the sweep did not read."""
+    inner = ota_net(net)
+    return swing[inner] / OUTPUT_SWING[side["out"]] if inner in swing else 0.0
+
+
+def feedback_network(caps, gain, gate=0.0, feedback=0.0, swing=None):
     """Closed-loop gain from the capacitors and feedback factor, in p2 at this gain.
 
     Each X node's charge is kept from p1 to p2. A capacitance to its own A counts in Cin and one
     to the other A against it, likewise to its own and the other output (Y included) for Cf.
     Every capacitance on X counts in the total, and one to the other X twice, since that node
     moves the opposite way. gate is the OTA's input capacitance on each X, and feedback the OTA's
-    own capacitance from each X to its output, which counts in Cf.
+    own capacitance from each X to its output, which counts in Cf. swing gives the OTA's inner
+    nets in volts per volt of differential output, and a capacitance from X to one of them counts
+    in Cf by the share of X's own output that the net follows.
 
     When S2 joins the two A nodes they share their charge, so AP moves by vin C_AN / (C_AP + C_AN)
     and AN by vin C_AP / (C_AP + C_AN). Each side's Cin/Cf is weighted by the other A's share.
@@ -300,6 +344,8 @@ def feedback_network(caps, gain, gate=0.0, feedback=0.0):
                 cf -= value
             elif b == other["x"]:
                 total += value
+            else:
+                cf += value * follower(b, side, swing or {})
         if cin <= 0 or cf <= 0:
             raise BenchError(f"{side['x']} at gain {gain}: no input or no feedback capacitance")
         cf += feedback
@@ -308,6 +354,16 @@ def feedback_network(caps, gain, gate=0.0, feedback=0.0):
         betas.append(cf / total)
         plates.append(sum(value for a, b, value in caps if side["a"] in (a, b) and other["a"] not in (a, b) and a != b))
     return (gains[0] * plates[1] + gains[1] * plates[0]) / (plates[0] + plates[1]), sum(betas) / 2
+
+
+def ota_wiring(caps, swing):
+    """Feedback from X's wiring to the OTA's inner nets, in farads, the mean of the sides."""
+    share = 0.0
+    for side in SIDES:
+        for a, b, value in caps:
+            if a != b and side["x"] in (a, b):
+                share += value * follower(b if a == side["x"] else a, side, swing)
+    return share / len(SIDES)
 
 
 def kit_unit_value(size):
@@ -443,11 +499,26 @@ def ota_levels(vdd):
     return [-level for level in reversed(outer)] + INNER_LEVELS + outer
 
 
-def ota_sweep(header, netlist, provided, vdd, folder):
-    """DC gain of ota_fc at each differential output level, its input capacitance on each X, and its
-    own feedback capacitance from each X to its output."""
+def with_mode(lines, mode):
+    """The kit transistors of a cell set to pre_layout=mode, unless a line gives its own."""
+    found = []
+    for line in lines:
+        text, mark, comment = line.partition(";")
+        if kit_transistor(text.split()) and "pre_layout=" not in text.lower():
+            line = f"{text.rstrip()} pre_layout={mode:g}" + (f"  {mark}{comment}" if mark else "")
+        found.append(line)
+    return found
+
+
+def ota_sweep(header, netlist, provided, vdd, folder, mode=1, nets=()):
+    """DC gain of ota_fc at each differential output level, its input capacitance on each X, its
+    own feedback capacitance from each X to its output, and the swing of the inner nets named.
+
+    The drawn core's extraction holds the wiring that the kit's pre_layout=1 adds to each
+    transistor as overlap and fringe capacitance, so ota_fc takes the core's mode.
+    """
     levels = ota_levels(vdd)
-    body = inline(ROOT / "spice/ota_fc.sp", provided, top=False) + OTA_FIXTURE.splitlines()
+    body = with_mode(inline(ROOT / "spice/ota_fc.sp", provided, top=False), mode) + OTA_FIXTURE.splitlines()
     body += [".control",
              "* differential drive at vcm: the gate current of one side over half the drive",
              "ac lin 1 1meg 1meg",
@@ -461,6 +532,8 @@ def ota_sweep(header, netlist, provided, vdd, folder):
              "  let vo = v(outp) - v(outn)",
              "  let cm = (v(outp) + v(outn)) / 2 - v(vcm)",
              '  echo "level $level $&vo $&cm"',
+             *[line for index, net in enumerate(nets)
+               for line in (f"  let node{index} = v({OTA}.{net})", f'  echo "node $level {net} $&node{index}"')],
              "  ac lin 1 0.1 0.1",
              "  let a = real(v(outp) - v(outn))",
              "  let b = imag(v(outp) - v(outn))",
@@ -478,7 +551,7 @@ def ota_sweep(header, netlist, provided, vdd, folder):
              "end",
              ".endc"]
     output = ngspice(deck("model bench: ota_fc gain across the output range", header, netlist, body), folder, "ota")
-    return read_sweep(output, levels)
+    return read_sweep(output, levels, nets)
 
 
 def own_feedback(gate, drive, loop):
@@ -486,7 +559,7 @@ def own_feedback(gate, drive, loop):
 
     The input pair's Cgd sits on the folding node, which follows the output, so each X draws
     jw (C_gate + C_feedback (1 + A)) per volt of differential drive. At 1 kHz A is still about
-    25,000, so the feedback term stands some ten times above the gate's.
+    25,000, so the feedback term stands several times above the gate's.
     """
     capacitance = complex(*drive) / (2j * math.pi * FEEDBACK_FREQUENCY)
     value = (capacitance - gate) / (1 + complex(*loop))
@@ -495,7 +568,7 @@ def own_feedback(gate, drive, loop):
     return value.real
 
 
-def read_sweep(output, levels):
+def read_sweep(output, levels, nets=()):
     gate = re.findall(r"(?m)^gate (\S+)\s*$", output)
     points = {float(level): (float(vout), float(cm)) for level, vout, cm in re.findall(r"(?m)^level (\S+) (\S+) (\S+)\s*$", output)}
     gains = {float(level): (float(real), float(imag)) for level, real, imag in re.findall(r"(?m)^gain (\S+) (\S+) (\S+)\s*$", output)}
@@ -534,7 +607,21 @@ def read_sweep(output, levels):
     if len(inside) > 1:
         feedback = sum((left + right) / 2 * (high - low) for left, right, low, high
                        in zip(values, values[1:], inside, inside[1:])) / (inside[-1] - inside[0])
-    return table, float(gate[0]), feedback
+
+    # INNER NETS
+    # The secant from -FS to +FS, as the gain is read
+    nodes = {(float(level), net.lower()): value for level, net, value in re.findall(r"(?m)^node (\S+) (\S+) (\S+)\s*$", output)}
+    outputs = [points.get(level, (math.nan,))[0] for level in (FULL_SCALE, -FULL_SCALE)]
+    swing = {}
+    for net in nets:
+        try:
+            high, low = (float(nodes[(level, net)]) for level in (FULL_SCALE, -FULL_SCALE))
+        except (KeyError, ValueError):
+            raise BenchError(f"ota: no voltage of {OTA}.{net} at +-{FULL_SCALE:g} V") from None
+        swing[net] = (high - low) / (outputs[0] - outputs[1])
+        if not math.isfinite(swing[net]):
+            raise BenchError(f"ota: no swing of {OTA}.{net}")
+    return table, float(gate[0]), feedback, swing
 
 
 def input_error(table, vout):
@@ -736,10 +823,10 @@ def full_scale_gain(found, gain, plan=RECORD, value="vout"):
 
 
 def model_params(corner, caps, ota, record, found, vdd, plan=RECORD):
-    _, gate, feedback = ota
+    _, gate, feedback, swing = ota
     params = {"corner": corner}
     for gain in GAINS:
-        params[f"g{gain}"], params[f"beta{gain}"] = feedback_network(caps, gain, gate, feedback)
+        params[f"g{gain}"], params[f"beta{gain}"] = feedback_network(caps, gain, gate, feedback, swing)
     params.update(record_figures(record, found, vdd, {gain: params[f"g{gain}"] for gain in GAINS}, plan))
     return params
 
@@ -858,12 +945,18 @@ def corner_setting():
 
 def network(header, netlist, vdd, folder):
     """The core's capacitances with the cells its netlist provides, and the OTA's gain table, gate
-    capacitance and own feedback capacitance."""
-    units, parasitics, driven = core_elements(read_subckt(netlist, CORE))
+    capacitance, own feedback capacitance and the swing of its nets beside X."""
+    lines = read_subckt(netlist, CORE)
+    units, parasitics, driven = core_elements(lines)
     unit_value = measure_units({size for _, _, size in units}, header, folder / "units")
     caps = capacitances(units, parasitics, unit_value, driven)
+    mode = device_mode(lines)
+    nets = sorted({ota_net(net) for a, b, _ in caps if {a, b} & X_NETS for net in (a, b) if ota_net(net)})
+    # Without them the input pair's drawn gate-drain wiring would count as load alone.
+    if mode == 0 and not nets:
+        raise BenchError(f"the drawn core has no net of {OTA} beside X ({OTA}_foldp and the like)")
     provided = provided_cells(netlist)
-    ota = ota_sweep(header, netlist, provided, vdd, folder / "ota")
+    ota = ota_sweep(header, netlist, provided, vdd, folder / "ota", mode, nets)
     return caps, provided, ota
 
 
@@ -876,12 +969,12 @@ def own_gain(runner):
     header, netlist, folder, corner, vdd = corner_setting()
     check_runner(runner)
     caps, _, ota = network(header, netlist, vdd, folder)
-    table, gate, feedback = ota
+    table, gate, feedback, swing = ota
     params = {"corner": corner, "vos8": 0.0, "vos2": 0.0, "vos32": 0.0, "tau": 1e-12, "tau32": 1e-12,
               "dead_time": 0.0, "clip_high": 2 * vdd, "clip_low": -2 * vdd, "clip_high32": 2 * vdd,
               "clip_low32": -2 * vdd, "vcm": vdd / 2}
     for gain in GAINS:
-        params[f"g{gain}"], params[f"beta{gain}"] = feedback_network(caps, gain, gate, feedback)
+        params[f"g{gain}"], params[f"beta{gain}"] = feedback_network(caps, gain, gate, feedback, swing)
     write_params(folder / "model_own.params", params, table)
     inputs = [(RANGE_CODE[gain], sign * FULL_SCALE / gain) for gain in GAINS for sign in (1, -1)]
     rows, _ = run_model(runner, folder / "model_own.params", inputs, folder, spectrum=False)
@@ -890,6 +983,8 @@ def own_gain(runner):
         figures[f"model_gain_g{gain}"] = gain_of([(vin, vout) for _, vin, vout in rows[2 * index:2 * index + 2]])
         figures[f"cap_gain_g{gain}"] = params[f"g{gain}"]
     figures["ota_feedback_ff"] = 1e15 * feedback
+    figures["ota_wiring_feedback_ff"] = 1e15 * ota_wiring(caps, swing)
+    figures["ota_gate_ff"] = 1e15 * gate
     return figures
 
 
@@ -898,7 +993,7 @@ def bench(runner):
     check_runner(runner)
 
     caps, provided, ota = network(header, netlist, vdd, folder)
-    table, _, feedback = ota
+    table, gate, feedback, swing = ota
 
     # TRANSISTOR RECORD
     record = whole_circuit("benches/model_step.sp", 8, header, netlist, provided, folder / "record",
@@ -931,6 +1026,8 @@ def bench(runner):
         figures[f"beta_g{gain}"] = params[f"beta{gain}"]
         figures[f"vos_g{gain}_uv"] = 1e6 * params[f"vos{gain}"]
     figures["ota_feedback_ff"] = 1e15 * feedback
+    figures["ota_wiring_feedback_ff"] = 1e15 * ota_wiring(caps, swing)
+    figures["ota_gate_ff"] = 1e15 * gate
     figures["cm_drift_mv"] = 1e3 * params["cm_drift"]
     figures["tau_ns"] = 1e9 * params["tau"]
     figures["tau_g32_ns"] = 1e9 * params["tau32"]

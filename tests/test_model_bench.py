@@ -73,6 +73,42 @@ def test_own_feedback_of_the_ota_counts_in_cf(gain, feedback, total):
     assert found_beta == pytest.approx((feedback + 0.5) / (total + 100.5), rel=1e-9)
 
 
+# 5 fF from each X to its own folding node and 1 fF to the other. The folding nodes move 0.002 V
+# per volt of differential output, so each side gains (5 - 1) x 0.004 = 0.016 fF of Cf.
+FOLD_SWING = {"foldp": 0.002, "foldn": -0.002}
+
+
+def fold_caps(mark="_"):
+    return core_caps() + [("xn", f"xota{mark}foldp", 5 * FEMTO), ("xn", f"xota{mark}foldn", FEMTO),
+                          ("xp", f"xota{mark}foldn", 5 * FEMTO), ("xp", f"xota{mark}foldp", FEMTO)]
+
+
+@pytest.mark.parametrize("mark", ["_", "."])
+@pytest.mark.parametrize("gain, feedback, total", [(8, 251.3, X_TOTAL), (2, 1001.3, X_TOTAL + 750), (32, 63.9, X_TOTAL)])
+def test_ota_nets_beside_x_count_in_cf_by_their_swing(mark, gain, feedback, total):
+    found_gain, found_beta = model_bench.feedback_network(fold_caps(mark), gain, swing=FOLD_SWING)
+    assert found_gain == pytest.approx(CIN / (feedback + 0.016), rel=1e-9)
+    assert found_beta == pytest.approx((feedback + 0.016) / (total + 6), rel=1e-9)
+
+
+def test_ota_nets_count_on_the_side_they_follow():
+    # The N side alone: its own folding node is foldn, which falls as OUTP rises.
+    caps = core_caps() + [("xp", "xota_foldn", 5 * FEMTO)]
+    found, _ = model_bench.feedback_network(caps, 32, swing=FOLD_SWING)
+    assert found == pytest.approx((CIN / 63.9 * 2014 + CIN / (63.9 + 0.02) * 2017) / 4031, rel=1e-9)
+
+
+def test_ota_nets_without_a_swing_are_load_alone():
+    gain, beta = model_bench.feedback_network(fold_caps(), 8)
+    assert gain == pytest.approx(CIN / 251.3, rel=1e-9)
+    assert beta == pytest.approx(251.3 / (X_TOTAL + 6), rel=1e-9)
+
+
+def test_wiring_share_of_the_ota():
+    assert model_bench.ota_wiring(fold_caps(), FOLD_SWING) == pytest.approx(0.016 * FEMTO, rel=1e-9, abs=0)
+    assert model_bench.ota_wiring(core_caps(), FOLD_SWING) == 0.0
+
+
 @pytest.mark.parametrize("gain, feedback", [(8, 251.3), (32, 63.9)])
 def test_coupling_to_the_other_side_lowers_the_gain(gain, feedback):
     caps = core_caps()
@@ -180,6 +216,44 @@ def test_wire_load_counts_as_a_capacitance(tmp_path):
     assert beta == pytest.approx(63.9 / (X_TOTAL + 20), rel=1e-9)
 
 
+def drawn(text):
+    """tests/cases/model_core.spice with every transistor as the extraction gives it."""
+    return "\n".join(f"{line} pre_layout=0" if "mos w=" in line else line for line in text.splitlines()) + "\n"
+
+
+def test_device_mode_of_the_core(tmp_path):
+    text = (CASES / "model_core.spice").read_text()
+    lines = model_bench.read_subckt(CASES / "model_core.spice", "pga_core")
+    assert model_bench.device_mode(lines) == 1
+    (tmp_path / "drawn.spice").write_text(drawn(text))
+    assert model_bench.device_mode(model_bench.read_subckt(tmp_path / "drawn.spice", "pga_core")) == 0
+    (tmp_path / "mixed.spice").write_text(drawn(text).replace("w=1u l=0.45u pre_layout=0", "w=1u l=0.45u"))
+    with pytest.raises(BenchError, match="mixes drawn and schematic transistors"):
+        model_bench.device_mode(model_bench.read_subckt(tmp_path / "mixed.spice", "pga_core"))
+    bare = "\n".join(line for line in text.splitlines() if "mos w=" not in line) + "\n"
+    (tmp_path / "bare.spice").write_text(bare)
+    with pytest.raises(BenchError, match="no kit transistor"):
+        model_bench.device_mode(model_bench.read_subckt(tmp_path / "bare.spice", "pga_core"))
+
+
+def test_ota_takes_the_mode_of_the_core():
+    lines = (model_bench.ROOT / "spice/ota_fc.sp").read_text().splitlines()
+    lines.append("XMX a b c c sg13_hv_pmos w=1u l=1u pre_layout=1")
+    found = model_bench.with_mode(lines, 0)
+    transistors = [line for line in found if line.startswith("XM")]
+    assert len(transistors) == 14
+    assert all(line.count("pre_layout=") == 1 for line in transistors)
+    assert sum("pre_layout=0" in line for line in transistors) == 13
+    assert "XM1 foldn XP tail tail sg13_hv_pmos w=160u l=0.5u ng=16 pre_layout=0  ; weak inversion for gm, 40 uA" in found
+    assert [line for line in found if not line.startswith("XM")] == [line for line in lines if not line.startswith("XM")]
+
+
+@pytest.mark.parametrize("name, value", [("foldp", "xota_foldp"), ("tail", "xota.tail"), (None, "xotafoldp"),
+                                         (None, "xota_"), (None, "xn")])
+def test_names_of_ota_nets(name, value):
+    assert model_bench.ota_net(value) == name
+
+
 def test_kit_unit_values():
     # 1.5 fF/um2 and 0.04 fF/um of perimeter
     assert model_bench.kit_unit_value((12.86e-6, 12.86e-6)) == pytest.approx(250.1270e-15, rel=1e-6, abs=0)
@@ -244,10 +318,11 @@ def feedback_line(level, gate, feedback, loop=25000 - 20000j, frequency=1e3):
     return f"feedback {level:g} {drive.real} {drive.imag} {loop.real} {loop.imag}"
 
 
-def sweep_output(points, gate=2.9e-13, feedback=None):
+def sweep_output(points, gate=2.9e-13, feedback=None, nodes=None):
     lines = [f"gate {gate}"]
     for level, vout, cm, real, imag in points:
         lines += [f"level {level:g} {vout} {cm}", f"gain {level:g} {real} {imag}"]
+        lines += [f"node {level:g} {net} {value}" for (where, net), value in (nodes or {}).items() if where == level]
         if feedback is None or level in feedback:
             lines.append(feedback_line(level, gate, 0.1 * FEMTO if feedback is None else feedback[level]))
     return "\n".join(lines) + "\n"
@@ -258,7 +333,8 @@ def test_sweep_reads_gain_gate_and_feedback():
     # trapezoids over -0.1 to 0.1 V, (0.06 + 0.1) / 2 and (0.1 + 0.2) / 2: 0.115 fF, not the 0.12 of a plain mean
     own = {-0.1: 0.06 * FEMTO, 0.0: 0.1 * FEMTO, 0.1: 0.2 * FEMTO}
     text = sweep_output([(level, level * 0.99997, 0.0015, 37000 - abs(level) * 1000, -0.03) for level in levels], feedback=own)
-    table, gate, feedback = model_bench.read_sweep(text, levels)
+    table, gate, feedback, swing = model_bench.read_sweep(text, levels)
+    assert swing == {}
     assert gate == pytest.approx(2.9e-13, abs=0)
     assert table == [(-0.1 * 0.99997, 36900), (0.0, 37000), (0.1 * 0.99997, 36900)]
     assert feedback == pytest.approx(0.115 * FEMTO, rel=1e-9, abs=0)
@@ -276,6 +352,67 @@ def test_feedback_that_is_no_capacitance_fails():
     drive = 2 * math.pi * 1e3 * 0.09 * FEMTO * 30000  # in phase with the drive, a conductance
     with pytest.raises(BenchError, match="not a capacitive reading"):
         model_bench.own_feedback(290 * FEMTO, (drive, 0.0), (30000.0, 0.0))
+
+
+FOLD_NODES = {(-1.0, "foldp"): 0.5210, (1.0, "foldp"): 0.5250, (-1.0, "foldn"): 0.5250, (1.0, "foldn"): 0.5210,
+              (0.0, "foldp"): 0.9, (0.0, "foldn"): 0.9}
+
+
+def fold_sweep(nodes=FOLD_NODES):
+    # The outputs reach +-0.998 V, so the secant is 0.004 V over 1.996 V.
+    points = [(-1.0, -0.998, 0.0, 37000, 0.0), (0.0, 0.0, 0.0, 37000, 0.0), (1.0, 0.998, 0.0, 37000, 0.0)]
+    return sweep_output(points, nodes=nodes)
+
+
+def test_sweep_reads_the_swing_of_inner_nets():
+    *_, swing = model_bench.read_sweep(fold_sweep(), [-1.0, 0.0, 1.0], ["foldn", "foldp"])
+    assert swing == pytest.approx({"foldp": 0.004 / 1.996, "foldn": -0.004 / 1.996}, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("nodes, message", [
+    ({key: value for key, value in FOLD_NODES.items() if key != (1.0, "foldn")}, "no voltage of xota.foldn"),
+    ({**FOLD_NODES, (-1.0, "foldp"): "x"}, "no voltage of xota.foldp"),
+    ({**FOLD_NODES, (-1.0, "foldp"): "nan"}, "no swing of xota.foldp"),
+])
+def test_sweep_without_an_inner_net_fails(nodes, message):
+    with pytest.raises(BenchError, match=message):
+        model_bench.read_sweep(fold_sweep(nodes), [-1.0, 0.0, 1.0], ["foldn", "foldp"])
+
+
+def test_sweep_deck_asks_for_the_mode_and_the_nets(tmp_path, monkeypatch):
+    decks = []
+
+    def made_up_ngspice(text, folder, name):
+        decks.append(text)
+        return fold_sweep()
+
+    monkeypatch.setattr(model_bench, "ngspice", made_up_ngspice)
+    monkeypatch.setattr(model_bench, "ota_levels", lambda vdd: [-1.0, 0.0, 1.0])
+    *_, swing = model_bench.ota_sweep("header.spice", "cells.spice", set(), 3.3, tmp_path, 0, ["foldn", "foldp"])
+    assert swing == pytest.approx({"foldp": 0.004 / 1.996, "foldn": -0.004 / 1.996}, rel=1e-12, abs=0)
+    transistors = [line for line in decks[0].splitlines() if line.startswith("XM")]
+    assert len(transistors) == 13 and all("pre_layout=0" in line for line in transistors)
+    assert "let node0 = v(xota.foldn)" in decks[0] and "let node1 = v(xota.foldp)" in decks[0]
+    model_bench.ota_sweep("header.spice", "cells.spice", set(), 3.3, tmp_path, 1, [])
+    assert all("pre_layout=1" in line for line in decks[1].splitlines() if line.startswith("XM"))
+    assert "let node" not in decks[1]
+
+
+@pytest.mark.parametrize("couplings, nets", [("Cw30 xn xota_foldp 5f\nCw31 xota_tail VSS 9f\n", ["foldp"]), ("", None)])
+def test_drawn_core_reads_the_ota_nets_beside_x(tmp_path, monkeypatch, couplings, nets):
+    # The tail couples to VSS alone, so the sweep is not asked for it.
+    devices = "X35 xota_foldp vbn VSS VSS sg13_hv_nmos w=1u l=1u pre_layout=0\nX36 xota_tail vbp VDD VDD sg13_hv_pmos w=1u l=1u pre_layout=0\n"
+    text = drawn((CASES / "model_core.spice").read_text()).replace(".ends pga_core", devices + couplings + ".ends pga_core")
+    (tmp_path / "drawn.spice").write_text(text)
+    asked = []
+    monkeypatch.setattr(model_bench, "measure_units", lambda sizes, header, folder: {size: UNITS[size] for size in sizes})
+    monkeypatch.setattr(model_bench, "ota_sweep", lambda *arguments: asked.append(arguments[-2:]) or (MADE_UP_TABLE, 0.0, 0.0, {}))
+    if nets is None:
+        with pytest.raises(BenchError, match="no net of xota beside X"):
+            model_bench.network("header.spice", tmp_path / "drawn.spice", 3.3, tmp_path)
+    else:
+        model_bench.network("header.spice", tmp_path / "drawn.spice", 3.3, tmp_path)
+        assert asked == [(0, nets)]
 
 
 def test_sweep_fails_without_a_feedback_reading():
@@ -489,7 +626,7 @@ def test_made_up_record_through_the_runner(tmp_path, monkeypatch, built_runner):
                         ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "made_up"), ("SIGNOFF_VDD", "3.3")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(model_bench, "measure_units", lambda sizes, header, folder: {size: UNITS[size] for size in sizes})
-    monkeypatch.setattr(model_bench, "ota_sweep", lambda *arguments: (MADE_UP_TABLE, MADE_UP_GATE, MADE_UP_FEEDBACK))
+    monkeypatch.setattr(model_bench, "ota_sweep", lambda *arguments: (MADE_UP_TABLE, MADE_UP_GATE, MADE_UP_FEEDBACK, {}))
     monkeypatch.setattr(model_bench, "whole_circuit", lambda *arguments: record)
 
     figures = model_bench.bench(built_runner)
@@ -630,7 +767,7 @@ def test_own_gain_from_made_up_capacitors_and_table(tmp_path, monkeypatch, built
                         ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "made_up"), ("SIGNOFF_VDD", "3.3")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(model_bench, "measure_units", lambda sizes, header, folder: {size: UNITS[size] for size in sizes})
-    monkeypatch.setattr(model_bench, "ota_sweep", lambda *arguments: (MADE_UP_TABLE, MADE_UP_GATE, MADE_UP_FEEDBACK))
+    monkeypatch.setattr(model_bench, "ota_sweep", lambda *arguments: (MADE_UP_TABLE, MADE_UP_GATE, MADE_UP_FEEDBACK, {}))
     monkeypatch.setattr(model_bench, "whole_circuit", lambda *arguments: pytest.fail("no record for the own gain"))
     figures = model_bench.own_gain(built_runner)
     for gain in (8, 2, 32):
