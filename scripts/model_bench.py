@@ -376,8 +376,9 @@ def extracted_gains(netlist, unit_value=None, feedback=0.0):
 
     unit_value maps each cap_cmim size (w, l) in metres to its capacitance. Without it every unit
     takes the kit's typical MIM capacitance, area and perimeter. feedback is the OTA's own
-    capacitance from each X to its output (ota_feedback_ff of the model bench), which the
-    netlist does not hold; without it G is that of the capacitors alone.
+    capacitance from each X to its output. The model bench gives it as ota_feedback_ff, and on
+    a drawn core ota_wiring_feedback_ff adds to it, since here X's wiring to the OTA's inner nets
+    counts as load alone. Without feedback, G is that of the capacitors alone.
     """
     units, parasitics, driven = core_elements(read_subckt(netlist, CORE))
     values = unit_value or {size: kit_unit_value(size) for _, _, size in units}
