@@ -350,6 +350,64 @@ dcgain read of d4413e8.
 .. include:: pn_table.rst
 
 
+Gain 32
+-------
+
+G32 high selects gain 32 whatever RANGE is. clkgen takes G32 with RANGE at the rising edge of p1
+through a second master-slave latch of the same form, and decodes the two slaves into the core's
+static lines: ``rng`` (RANGE and not G32) joins Cx, and ``sel32`` joins Cf32 and parks Cf8.
+
+=====  ==========================  ====================
+gain   feedback                    parked on vcm
+=====  ==========================  ====================
+8      Cf8 (250 fF)                Cx, Cf32
+2      Cf8 + Cx (1 pF)             Cf32
+32     Cf32 (62.5 fF)              Cf8, Cx
+=====  ==========================  ====================
+
+* Cf8 stays the 250 fF unit of Cin's size, so gains 8 and 2 keep one unit size throughout and
+  the small unit's extraction excess (D2) does not reach them. Only Cf32 is a small unit.
+* Cf8 and Cf32 are switched at their bottom plates, on the Y side, and Cx at its top plate as
+  before. A parked bottom-plate group hangs on X as a capacitor to vcm. It carries no charge a
+  cycle, since X returns to its auto-zero level in p2, and X gains no switch junction or leakage.
+  The cost is beta: at gain 32 the parked Cf8 adds 250 fF on X, so beta is about 0.023 instead
+  of 0.025, and at gain 8 the parked Cf32 takes beta from 0.091 to 0.089. The architecture
+  placed the series switches on X. We moved them to the bottom plates for the clean X node and
+  because the drawing then keeps every top plate of Cin, Cf8 and Cf32 on the X buses.
+* The Cf8 switch (4u/8u, about 0.75 kOhm) is in series with S5 in p2. With 250 fF it is a
+  0.2 ns pole, far above the p2 loop's crossover, and pm_autozero and pm_cmfb moved by less
+  than 1.5 deg at gain 8 (loops, schematic, tt). The other switches are 1u/2u. All of them move
+  only at a range change, inside p1.
+
+Cf32 is sized on its extracted capacitance. The kit model gives 62.5 fF at 6.40 um, but the
+extracted Cf32 group at gain 32 carries 0.76 fF more than its unit: X to its own F32 bottom-plate
+net, X to its own Y and OUT, less X to the other side's Y (the two sides move in opposite
+directions in p2). At gain 32 each fF of that excess costs about 1.6 % of gain, so Cf32 is drawn
+at 6.38 x 6.375 um (``SMALL_UM`` in ``scripts/gen_cap_array.py``), one grid step apart, where one
+step moves G32 by 0.077 %. ``make pn-table`` prints the gain of each range from the extracted
+netlist with each cap_cmim at its kit-model value, the Cf32 group, and the same gains from the
+model bench's charge balance of both sides (``extracted_gains`` in ``scripts/model_bench.py``),
+which agree to the fourth decimal. These tables close ``doc/pn_table.rst`` above.
+
+A coupling to the other side's net is subtracted, and at gain 2 the summing node is X with Z,
+whose added feedback is Cx from Z to Y. Taking the plan's own-side coupling alone gives G32 =
+31.699 on this core. The difference between the extracted and the schematic dcgain gain error
+(tt, no mismatch, 6c43667) confirms the rule:
+
+=====  ===================  ========================  ======================
+range  dcgain, extracted     predicted, own less       predicted, own side
+       minus schematic       other side                only
+=====  ===================  ========================  ======================
+G8     -0.108 %             -0.128 %                  -0.26 %
+G2     -0.037 %             -0.040 %                  -0.11 %
+G32    -0.715 %             -0.791 %                  -1.74 %
+=====  ===================  ========================  ======================
+
+On the same reading, G8 is 7.9898 and G2 1.9992, -0.085 % and -0.080 % against the core
+before gain 32 (f0382a4). X couples about 0.2 fF more to its own Cf8 through the F8 net, and Z
+about 0.6 fF more to its own Y, since the Cx drops now pass the Cf8 and Cf32 rows.
+
+
 Measurement instants
 --------------------
 

@@ -5,20 +5,21 @@ for the readout path of a MEMS accelerometer, on IHP SG13G2 with sg13_hv MOS onl
 correlated double sampling: in p1 the OTA sits in unity feedback and its offset is stored on
 the input capacitors, which sample the input on their bottom plates, and in p2 that charge
 moves onto the feedback capacitors. It runs from 3.0 to 3.6 V over -40 to 85 C at 250 kS/s,
-with gain 8 (RANGE low) or gain 2 (RANGE high) and a 2.0 Vppd full-scale output. Its main
+with gain 8 (RANGE low), gain 2 (RANGE high) or gain 32 (G32 high) and a 2.0 Vppd full-scale
+output. Its main
 figure is a residual input offset of at most 300 uV (|mean|+3 sigma) with no trim.
 
 ```
- CLK, RANGE ──► clkgen ──► p1 p1e p2 (and bars), rng rngb ─────────────┐      P2E ◄── p2e
- IREF ────────► bias_casc ──► vbp vbpc vbnc vbn vbcm, vcm = VDD/2 ──────┤
-                ┌──────────────────────── pga_core ─────────────────────┴──────────────┐
+ CLK, RANGE, G32 ──► clkgen ──► p1 p1e p2 (and bars), rng, sel32 ──────────┐      P2E ◄── p2e
+ IREF ────────► bias_casc ──► vbp vbpc vbnc vbn vbcm, vcm = VDD/2 ──────────┤
+                ┌──────────────────────── pga_core ─────────────────────────┴────────────┐
  INP ── S1 ─ AP ─┤Cin 2p├─ XN ─┬─ ota_fc ─┬──────────────────────────────────── OUTP ──► 1 pF
-         S2 (AP to AN)         ├┤Cf 0.25p├─ YP ── S5 to OUTP, S4 to vcm            │
- INN ── S1 ─ AN ─┤Cin 2p├─ XP ─┼┤Cx 0.75p├─ range TGs      cmfb_sc ─────────── OUTN ──► 1 pF
-         S3 (p1e) joins XN to OUTP and XP to OUTN
-                └───────────────────────────────────────────────────────────────────────┘
+         S2 (AP to AN)         ├┤Cf8 0.25p├─ F8P ── sel32b ─┐                         │
+                               ├┤Cf32 62.5f├─ F32P ─ sel32 ─┴─ YP ── S5 to OUTP, S4 to vcm
+ INN ── S1 ─ AN ─┤Cin 2p├─ XP ─┼─ rng ─┤Cx 0.75p├─ YP         cmfb_sc ─────── OUTN ──► 1 pF
+         S3 (p1e) joins XN to OUTP and XP to OUTN; a group out of use is parked on vcm
+                └─────────────────────────────────────────────────────────────────────────┘
 ```
-
 ## Results
 
 The core (OTA, CMFB, switches and capacitor array) is drawn by `layout/pga_core.py` and is DRC
@@ -80,6 +81,7 @@ built yet (the gain-32 range and the chopper mode). The design notes give the co
 | OUTP, OUTN | output | differential output, valid at the end of p2 |
 | CLK | input | 250 kHz, high selects p1 |
 | RANGE | input | low selects gain 8, high gain 2; taken at the rising edge of p1 |
+| G32 | input | high selects gain 32 whatever RANGE is; taken with RANGE at the rising edge of p1 |
 | IREF | input | 10 uA reference current into the IP |
 | P2E | output | early p2, falls at least 3 ns before the PGA switches move; at most 200 fF |
 
@@ -109,6 +111,7 @@ make datasheet  # runs wave, settle, loops and model at tt, writes doc/datasheet
 make test       # the project's tests, the model's testbench, our layout rules on the core, then signoff run on both configurations
 make pn-table   # the extracted P/N balance of the core into doc/pn_table.rst
 make settled-check  # dcgain's offset against the wave record's settled zero samples, every corner, outside CI
+make sweep-modes    # the mismatch rows of gain 32 at every corner into doc/sweep_modes.rst, outside CI
 ```
 
 `make sim` and `make datasheet` install matplotlib if it is missing and `make layout` installs
