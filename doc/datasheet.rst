@@ -5,23 +5,25 @@ saicds_pga is an auto-zeroed, fully differential switched-capacitor programmable
 for the readout path of a MEMS accelerometer, on IHP SG13G2 with sg13_hv MOS only. It samples
 the input on the bottom plates of 2 pF input capacitors while the OTA sits in unity feedback, so
 the OTA offset is stored and cancelled (correlated double sampling), and transfers the charge
-onto the feedback capacitors in the second phase. Pin RANGE selects gain 8 or gain 2. It runs at
-250 kS/s with a 2.0 Vppd full-scale output and needs no trim.
+onto the feedback capacitors in the second phase. Pin RANGE selects gain 8 or gain 2, and pin G32
+selects gain 32 whatever RANGE is. It runs at 250 kS/s with a 2.0 Vppd full-scale output and needs
+no trim.
 
 Pins
 ----
 
-=========== ========= ==============================================================
+=========== ========= ================================================================================
 pin         direction function
-=========== ========= ==============================================================
+=========== ========= ================================================================================
 VDD, VSS    supply    3.0 to 3.6 V
 INP, INN    input     differential input, sampled in p1
 OUTP, OUTN  output    differential output, valid at the end of p2, 1 pF a side
 CLK         input     250 kHz, high selects p1
 RANGE       input     low selects gain 8, high gain 2, taken at the rising edge of p1
+G32         input     high selects gain 32 whatever RANGE is, taken with RANGE at the rising edge of p1
 IREF        input     10 uA reference current into the IP
 P2E         output    early p2 for the next sampler, at most 200 fF
-=========== ========= ==============================================================
+=========== ========= ================================================================================
 
 Operating conditions
 --------------------

@@ -216,6 +216,20 @@ Each entry gives what was seen, the cause and the fix.
   next period's rise was taken, t2 came out negative and the model gave zero (``model_gain``
   at -100 %). The low phase now ends at the first CLK rise after p2 starts.
 
+* **The model lost about three times more to finite A at gain 32 than the transistors.** With
+  gain 32 in, the model bench at tt on the extracted core gave ``model_inrange`` 0.0416 % of
+  FS against its 0.05 % limit, nearly all of it at gain 32, and the model's gain sat 0.082 %
+  under the transistors'. The bench swept ota_fc with the kit's default ``pre_layout=1``, which
+  adds each transistor's drawn overlap and fringe capacitance. Its own feedback from X to the
+  output (0.094 fF) then counted that wiring once more, since the extracted core already holds
+  it. Beside it, the extracted capacitances from X to the OTA's inner nets (the folding nodes,
+  which follow the output) counted as load on X alone. At beta 0.023 each 0.1 fF of feedback
+  moves G32 by about 0.16 %. The sweep now sets ota_fc's transistors to the core's own
+  ``pre_layout`` (0 on the drawn core), which leaves 0.028 fF of own feedback. It also reads the
+  swing of each inner net beside X per volt of output, and a capacitance from X to such a net
+  counts in Cf by that share (0.016 fF). With both, ``model_inrange`` is 0.0012 % and the gain at
+  gain 32 is 0.0015 % off the transistors (``signoff sim signoff/saicds_pga.toml model --corner
+  tt --samples 0`` at f447080, model against extracted).
 * **signoff took a CM figure for a missing unit prefix.** With the output CM within a few mV of
   vcm, ``cm_first_mv`` read 1.58 mV against its 50 mV limit, and signoff declared the row not
   measured, since a figure some 30 times under its limit looks like a value in the wrong unit.
@@ -512,16 +526,24 @@ The model bench (``scripts/model_bench.py``) makes the parameters at each corner
   with every extracted capacitance on A. A net that reaches no port, device or node of the
   network (a plate left floating) is folded into its neighbours as a series capacitance.
 * A(vout) from a DC sweep of ``spice/ota_fc.sp`` with bias_casc (schematic), 0.1 V apart up to
-  0.15 V below vdd.
-* vos, tau, the dead time and the clip from one 34-cycle record of the extracted core
+  0.15 V below vdd, with ota_fc's transistors in the core's own ``pre_layout`` (0 on the drawn
+  core, whose extraction holds their wiring). The same sweep gives the OTA's own feedback
+  capacitance from each X to its output and the swing of each inner net that the extracted
+  core couples to X, and such a capacitance counts in Cf by the share of the output that its
+  net follows (design failures).
+* vos, tau, the dead time and the clip from one 43-cycle record of the extracted core
   (``benches/model_step.sp``). Fourteen zeros let the output CM settle from the start, and the
   bench fails if it moves by more than 1 mV over the last four. vos is read on the last zero of
   each range. tau is fitted to the p2 of the first +FS sample, the dead time is the part of
   CLK's low phase before the output is read, and the clip is the output at 4 times full scale.
+  Gain 32 has its own vos, tau, clip and A table (``vos32``, ``tau32``, ``clip_high32``,
+  ``a32``): at beta 0.023 the p2 loop is four times slower than at gain 8 (tau 141 ns against
+  34 ns at tt), and a cycle costs about 5 s, so its part of the record has one zero, the four
+  in-range levels and only the outer over-range level.
 
 The model then runs on the record's own sampled inputs, and the bench prints the largest
 difference from the transistors over the in-range samples (0.5 and 1 times full scale) and the
-over-range samples (1.5 and 2 times), both signs and both ranges, in % of 2.0 Vppd. The rows
+over-range samples (1.5 and 2 times), both signs and all three ranges, in % of 2.0 Vppd. The rows
 ``model_inrange`` (0.05 %) and ``model_overrange`` (2 %) hold them at every corner. The model's
 own gain (G, beta and A only) is the ``model_own`` bench, a few seconds a corner, which the gain
 fault's model entry runs.
