@@ -46,21 +46,17 @@ Xp1_nand p2_feedback clock_t p2_sense p1_start VDD VSS clkgen_nand3 wn=1.5u wp=1
 Xp2_nand p1_feedback clock_b p1_sense p2_start VDD VSS clkgen_nand3 wn=1.5u wp=1u   $ as p1_nand
 
 * PHASE 1 CHAIN
-* Only the falling edge of the late phase must lag, so delay3 is slow in its PMOS alone and p1
-* rises about 2 ns after p1_delay2. Every slow ramp and the fast stage that ends it costs about
-* 100 Newton iterations a CLK edge. delay1 keeps its long NMOS: with a short one, p2_delay1
-* fell within 0.1 ns of p2_early and the clkgen bench stopped with a NaN there at ss_cold.
 Xp1_early p1_start p1_early VDD VSS clkgen_inv wn=1u wp=2u     $ fans out to two output stages and the delay line
 Xp1_delay1 p1_early p1_delay1 VDD VSS clkgen_inv wn=0.3u lnmos=6u wp=0.6u lpmos=6u   $ long L, about 3 ns of the early lead
 Xp1_delay2 p1_delay1 p1_delay2 VDD VSS clkgen_inv wn=1u wp=2u  $ restores the slow edge
-Xp1_delay3 p1_delay2 p1_delay3 VDD VSS clkgen_inv wn=0.3u wp=0.6u lpmos=7.75u  $ rest of the lead, 7.75u for the channel the 6u NMOS added
+Xp1_delay3 p1_delay2 p1_delay3 VDD VSS clkgen_inv wn=0.3u lnmos=6u wp=0.6u lpmos=6u  $ as p1_delay1
 Xp1_late p1_delay3 p1_late VDD VSS clkgen_inv wn=1u wp=2u      $ drives the late output stage
 
 * PHASE 2 CHAIN
 Xp2_early p2_start p2_early VDD VSS clkgen_inv wn=1u wp=2u     $ as p1_early
 Xp2_delay1 p2_early p2_delay1 VDD VSS clkgen_inv wn=0.3u lnmos=6u wp=0.6u lpmos=6u   $ as p1_delay1
 Xp2_delay2 p2_delay1 p2_delay2 VDD VSS clkgen_inv wn=1u wp=2u  $ restores the slow edge
-Xp2_delay3 p2_delay2 p2_delay3 VDD VSS clkgen_inv wn=0.3u wp=0.6u lpmos=7.75u  $ as p1_delay3
+Xp2_delay3 p2_delay2 p2_delay3 VDD VSS clkgen_inv wn=0.3u lnmos=6u wp=0.6u lpmos=6u  $ as p1_delay1
 Xp2_late p2_delay3 p2_late VDD VSS clkgen_inv wn=1u wp=2u      $ as p1_late
 * The restoring inverters after each long-L stage get load caps too, for the same reason as
 * clock_b and clock_t.
@@ -75,14 +71,13 @@ XMp2_late_pcap VDD p2_late VDD VDD sg13_hv_pmos w=3u l=3u ng=1      $ as clock_t
 
 * FEEDBACK
 * The sense inverters look at the loaded p1 and p2 pins, so the other family starts
-* only once the late phase has actually fallen. The gap stages are slow only as they fall.
-* Their rise needs no delay, since the sense input of the other NAND already holds it off.
+* only once the late phase has actually fallen.
 Xp1_sense p1 p1_sense VDD VSS clkgen_inv wn=1u wp=0.6u         $ strong NMOS puts the trip point low
-Xp1_gap p1_sense p1_gap VDD VSS clkgen_inv wn=0.3u lnmos=11.5u wp=0.6u   $ long NMOS with the cap below sets the gap
+Xp1_gap p1_sense p1_gap VDD VSS clkgen_inv wn=0.3u lnmos=8u wp=0.6u lpmos=8u   $ long L with the cap below sets the gap
 XMp1_gap_cap VSS p1_gap VSS VSS sg13_hv_nmos w=2u l=2u ng=1    $ load cap for p1_gap, 7.5 to 11.5 ns of gap over corners
 Xp1_return p1_gap p1_feedback VDD VSS clkgen_inv wn=1u wp=2u   $ restores the slow edge
 Xp2_sense p2 p2_sense VDD VSS clkgen_inv wn=1u wp=0.6u         $ as p1_sense
-Xp2_gap p2_sense p2_gap VDD VSS clkgen_inv wn=0.3u lnmos=11.5u wp=0.6u   $ as p1_gap
+Xp2_gap p2_sense p2_gap VDD VSS clkgen_inv wn=0.3u lnmos=8u wp=0.6u lpmos=8u   $ as p1_gap
 XMp2_gap_cap VSS p2_gap VSS VSS sg13_hv_nmos w=2u l=2u ng=1    $ as XMp1_gap_cap
 Xp2_return p2_gap p2_feedback VDD VSS clkgen_inv wn=1u wp=2u   $ restores the slow edge
 * The return inverters trip at the end of the gap ramp, where the steps have grown long.
