@@ -230,6 +230,19 @@ Each entry gives what was seen, the cause and the fix.
   counts in Cf by that share (0.016 fF). With both, ``model_inrange`` is 0.0012 % and the gain at
   gain 32 is 0.0015 % off the transistors (``signoff sim signoff/saicds_pga.toml model --corner
   tt --samples 0`` at f447080, model against extracted).
+* **A cheaper clkgen met the model record's NaN stop at tt.** To save Newton iterations at
+  each CLK edge, delay3 was made slow in its PMOS alone (7.75u, no long NMOS) and the gap
+  stages slow only as they fall (11.5u NMOS, no long PMOS). dcgain at tt, gain 8, took 7,368
+  iterations against 8,213, its figures unchanged within 0.03 uV and 0.001 %, and the clkgen
+  rows held at every corner. In the whole ``.ci/run`` of e533b0d the model record at tt then
+  stopped with "timestep too small" at 118.14 us, cycle 29, while the output slewed to the
+  gain-2 level of -1.5 full scales in 17 to 35 ns steps (``trouble with node "iref"``, which
+  names no cause); the same deck stopped at the same instant when run again. This is the spot
+  where the record stopped before (model bench, below), and the clock edges are 139 ns behind,
+  so we read it as the same latent Newton divergence on a long step that the new time points
+  happened to meet. clkgen is back to its stages of f447080, and with them the model bench
+  ran through at all four corners (``signoff sim signoff/saicds_pga.toml model --samples 0``
+  on a copy). The ten per cent stays unclaimed until the slewing record has a cure of its own.
 * **signoff took a CM figure for a missing unit prefix.** With the output CM within a few mV of
   vcm, ``cm_first_mv`` read 1.58 mV against its 50 mV limit, and signoff declared the row not
   measured, since a figure some 30 times under its limit looks like a value in the wrong unit.
