@@ -101,10 +101,13 @@ $(MODEL_RUN): $(MODEL_SOURCES) model/run_saicds_pga.sv | tools-model
 rules: layout
 	$(PYTHON) scripts/layout_rules.py build/gds/pga_core.gds
 
-# Each configuration's verdict stands; the pending list is printed either way.
+# Each configuration's verdict stands; the pending list is printed either way, and then the
+# simulation cost of the runs, bench by bench (a log it cannot read fails the target).
 signoff: layout model
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== simulation cost"; $(PYTHON) scripts/sim_cost.py $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
+	exit $$status
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 crossings: layout

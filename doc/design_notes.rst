@@ -434,6 +434,16 @@ On the same reading, G8 is 7.9898 and G2 1.9992, -0.085 % and -0.080 % against t
 before gain 32 (f0382a4). X couples about 0.2 fF more to its own Cf8 through the F8 net, and Z
 about 0.6 fF more to its own Y, since the Cx drops now pass the Cf8 and Cf32 rows.
 
+The mismatch rows of gain 32 run in CI at ff_hot alone. ``make sweep-modes`` ran them with 20
+samples at every corner on a06eda8, the circuit and drawing of this revision
+(``doc/sweep_modes.rst``): gain error -0.52 % at tt, -0.38 % at ss_cold, -0.40 % at ss_hot and
+-0.70 % at ff_hot, offset -36.9, -30.2, -29.6 and -48.8 uV. ff_hot takes the largest share of
+both limits because the nominal gain error is largest there: -0.354 % without mismatch, against
+-0.174 % at tt and -0.028 and -0.049 % at the slow corners (``gain_nominal_g32``, ``.ci/run`` of
+9f37895), and the mismatch spread, about 0.35 % at every corner, adds to it. The nominal error
+follows the process corner more than the temperature (tt at 27 C lies between ss_hot and
+ff_hot), and its cause has not been taken apart further.
+
 
 Measurement instants
 --------------------
@@ -518,6 +528,11 @@ dcgain agrees with the settled samples within 0.09 uV (3 uV asked), and the sett
 without mismatch lies between -3.0 and -0.6 uV in both ranges at every corner (5 uV asked).
 The worst ``cm_drift_mv`` of that run is 0.56 mV (ss_cold, gain 2).
 
+The same script on the records of the ``.ci/run`` of 9f37895 (gain 32 in, the script reads
+gains 8 and 2) gives differences of -0.14 to +0.14 uV (largest at ff_hot, gain 2) and dcgain
+offsets of -2.50 to -0.53 uV. In that run ``dcgain_cm_drift`` is worst at 0.59 mV (ss_cold,
+gain 32), and the mismatch samples drift by up to 2.54 mV (ss_cold, gain 2, sample 10).
+
 Model
 -----
 
@@ -561,21 +576,25 @@ over-range samples (1.5 and 2 times), both signs and all three ranges, in % of 2
 own gain (G, beta and A only) is the ``model_own`` bench, a few seconds a corner, which the gain
 fault's model entry runs.
 
-Results of the ``.ci/run`` of d1503b3 (model bench at every corner, model against the
-balanced extracted core):
+Results of the ``.ci/run`` of 9f37895 (model bench at every corner, model against the
+extracted core with gain 32):
 
-=========  ========  ==========  ==========  ===========  ========  =================
-corner     in-range  over-range  gain g8     THD          vos g8    clip
-=========  ========  ==========  ==========  ===========  ========  =================
-tt         0.0083 %  0.021 %     +0.0166 %   -111.0 dB    -1.0 uV   +3.159 / -3.158 V
-ss_cold    0.0083 %  0.055 %     +0.0165 %   -109.3 dB    -0.6 uV   +2.882 / -2.890 V
-ss_hot     0.0082 %  0.181 %     +0.0164 %   -104.9 dB    -1.2 uV   +2.848 / -2.855 V
-ff_hot     0.0087 %  0.019 %     +0.0174 %   -111.1 dB    -2.6 uV   +3.354 / -3.350 V
-=========  ========  ==========  ==========  ===========  ========  =================
+=========  ========  ==========  ==========  ==========  ===========  ========  =================
+corner     in-range  over-range  gain g8     gain g32    THD          vos g8    clip
+=========  ========  ==========  ==========  ==========  ===========  ========  =================
+tt         0.0012 %  0.023 %     +0.0002 %   +0.0015 %   -111.2 dB    -0.9 uV   +3.153 / -3.150 V
+ss_cold    0.0008 %  0.146 %     +0.0004 %   +0.0011 %   -109.4 dB    -0.5 uV   +2.888 / -2.894 V
+ss_hot     0.0034 %  0.571 %     +0.0002 %   +0.0029 %   -105.0 dB    -1.1 uV   +2.853 / -2.857 V
+ff_hot     0.0014 %  0.014 %     +0.0002 %   +0.0018 %   -111.3 dB    -2.4 uV   +3.344 / -3.341 V
+=========  ========  ==========  ==========  ==========  ===========  ========  =================
 
-The gain column is model against transistors at gain 8 (at gain 2 it is within 0.0035 %). At
-tt, G is 7.9966 and 2.0008, beta 0.0926 and 0.2852, tau 34.8 ns and the dead time 24.2 ns. The
-THD of the 1.04 kHz tone at 2.0 Vppd was -100.1 dB with the incremental A (d6f7a52). With one
+The gain columns are model against transistors (at gain 2 within 0.0008 %). At tt, G is
+7.9861, 1.9989 and 31.9446, beta 0.0938, 0.2878 and 0.0234, tau 34.2 ns (141.5 ns at gain 32)
+and the dead time 24.2 ns. The largest in-range and over-range differences are at gain 32 at
+every corner: over range at ss_hot, 0.571 % of FS at gain 32 against 0.183 % at gain 8 and
+0.051 % at gain 2, within the 2 % limit.
+
+The THD of the 1.04 kHz tone at 2.0 Vppd was -100.1 dB with the incremental A (d6f7a52). With one
 Cin unit left off X (the gain fault, on a copy, model bench of 52bc0c2 at tt on the core before
 the balance work), the charge balance gives G8 = 7.458 against 7.451 for the transistors (7.489
 from the mean of the two sides), and ``model_own_gain_g8`` reads 7.455 to 7.457 at the four
@@ -589,13 +608,87 @@ bench keeps Sparse 1.3, and in the ``.ci/run`` of d1503b3 it ran through at ever
 Simulation cost
 ---------------
 
-The budget is 150 CPU-minutes of simulation for a whole ``.ci/run``, and this revision meets it
-with 129.0 minutes (the ``.ci/run`` of d1503b3, table below). Every deck ends with ngspice's
-``rusage``, and ``scripts/sim_cost.py`` sums the elapsed time of
-each run folder, bench by bench, with the model bench's own CPU time from its log. Each ngspice
-run is one thread, so its elapsed time is its CPU time when the machine is not oversubscribed.
-The runs of a whole CI on 8 cores share the machine, so their sum includes the slowdown of a
-loaded machine.
+The budget is 200 CPU-minutes of simulation for a whole ``.ci/run`` with gain 32 in. Every deck
+ends with ngspice's ``rusage``, and ``scripts/sim_cost.py`` sums the elapsed time of each run
+folder, bench by bench, with the model bench's own CPU time from its log, and the Newton
+iterations of the ngspice runs, which do not depend on the host. ``make signoff`` prints that
+table after the pending list, so every ``.ci/run`` log carries it. Each ngspice run is one
+thread, so its elapsed time is its CPU time when the machine is not oversubscribed. The runs of
+a whole CI on 8 cores share the machine, so their sum includes the slowdown of a loaded machine.
+
+The ``.ci/run`` of 9f37895 on a clean clone (8 cores, empty HOME, 2,277 s of wall time, SIGNOFF
+PASS on both configurations, no run stopped) spent **258.9 CPU-minutes**, over the budget of
+200. Its run-count table, from ``python3 scripts/sim_cost.py build/signoff/saicds_pga
+build/signoff/pga_core`` in that clone, beside the runs of d1503b3 (the two ranges alone, on an
+earlier host):
+
+==============================  =================================================  ====  =========  =======  ==========  ===========
+bench                           what runs                                          runs  9f37895    s a run  iterations  d1503b3
+                                                                                         min                             min (runs)
+==============================  =================================================  ====  =========  =======  ==========  ===========
+wave                            100 cycles, 4 corners, gains 8, 2 and 32           12    120.7      604      3,159,662   54.7 (8)
+dcgain                          20 mismatch samples and nominal, 4 corners,        200   70.4       21.1     1,671,550   37.7 (176)
+                                gains 8 and 2; gain 32 nominal at 4 corners and
+                                20 samples at ff_hot; 100 ns edges, gains 8 and 2
+model                           one record in three ranges, 4 corners              4     20.9       314      (own)       11.3 (4)
+startup                         4 corners                                          4     13.6       204      292,761     9.0 (4)
+userbench                       4 corners                                          4     7.6        115      199,632     5.6 (4)
+settle                          4 corners, gains 8 and 32                          8     7.5        56       98,971      2.3 (4)
+rangestep                       14 cycles, 4 corners                               4     5.9        89       155,731     3.4 (4)
+clkgen                          4 corners                                          4     1.5        22       110,490     0.9 (4)
+supply                          tt                                                 1     1.4        82       30,553      0.8 (1)
+loops                           4 corners, three gains                             12    1.4        6.8      39,351      0.4 (8)
+noise                           4 corners, gains 8 and 32                          8     1.0        7.8      15,902      0.3 (4)
+model_own                       4 corners                                          4     0.6        8.8      (own)       0.3 (4)
+ota                             4 corners, three output levels                     12    0.1        0.3      6,944       0.0 (12)
+dcgain, three faults            4 corners each                                     12    4.4        22.0     98,193      1.4 (8)
+model_own, gain fault           4 corners                                          4     0.7        9.8      (own)       0.2 (4)
+dcgain, pga_core.toml           4 corners                                          4     1.2        18.7     32,871      0.8 (4)
+total                                                                              301   258.9               5,912,611   129.0
+==============================  =================================================  ====  =========  =======  ==========  ===========
+
+The circuit costs no more Newton iterations a cycle than before gain 32: a dcgain run takes
+8,358 on average against 8,208 in the run of d1503b3 (1,444,608 over its 176 runs). What grew is
+the number of runs (gain 32 adds 4 wave records, 24 dcgain runs, a part of the model record and
+the settle, loops and noise runs) and the time of an iteration: 2.53 ms in a dcgain run of
+9f37895 against 1.57 ms in that of d1503b3. The core gained a few switches, so most of that
+factor of 1.6 is the host: the whole runs of one unchanged revision summed 124.8 to 176.6
+minutes on different hosts (below). At 1.57 ms an iteration the run of 9f37895 would have
+taken about 160 minutes. Of a run's analysis time, 84 % is the evaluation of the devices
+(``Transient load time`` 15.3 of 17.8 s in dcgain at tt, 534 of 620 s in wave at tt), so the
+cost of an iteration follows the number of MOS (the extracted core with 193, clkgen, bias_casc
+and the bench's output samplers), and the cost of a cycle follows the time points that the
+switching of clkgen and the core takes: about 530 accepted points and 2,600 iterations a cycle,
+86 % of them within 10 ns before and 40 ns after a CLK edge (dcgain at tt, gain 8), and a
+rejected point for every three accepted. The budget stays open in ``signoff/pending`` (``ci_cost``) with the three attempts
+below, each measured in copies of the run folders of the ``.ci/run`` of 9f37895 unless another
+run is named:
+
+1. **A cheaper clkgen** (delay3 slow in its PMOS alone, the gap stages slow only as they fall):
+   7,368 iterations against 8,213 in dcgain at tt, gain 8 (-10 %), figures unchanged within
+   0.03 uV and 0.001 %. The model record at tt then stopped with "timestep too small" in the
+   whole run of e533b0d (design failures), and clkgen went back to its stages of f447080.
+2. **Looser truncation.** dcgain at tt, gain 8 took 7,553 iterations with trtol 10 (default
+   7), 7,013 with trtol 14, 6,059 with trtol 28 and 6,912 with reltol 2e-4, its offset within
+   0.25 uV and its gain within 0.0001 % of the CI figures. But the plain testbench stopped with
+   "timestep too small" (the Newton divergence of the NaN stops below): trtol 14 at 3.04 us at
+   tt and at 47.0 us at ss_cold, trtol 20 at 7.04 us at tt, reltol 2e-4 at 1.04 us at tt.
+   trtol 10 ran through at tt and ff_hot and saved 5.4 % and 3.4 % of the userbench's
+   iterations (46,770 against 49,440 and 48,182 against 49,874), too little to take that risk.
+3. **Plain CLK edges.** The benches cut each CLK edge into ten breakpointed segments. A plain
+   5 ns edge took 8,088 iterations against 8,213 (-1.5 %), so the breakpoints are not where the
+   points go. maxord 3 and itl4 5 or 20 changed no point (8,213 iterations each): the rejected
+   points fail the truncation test, not Newton.
+
+The levers left are in the circuit: fewer devices a time point (clkgen's stages and their
+load caps) and fewer points a cycle (the order in which clkgen's nodes switch), each of which
+must also keep the plain testbench running through.
+
+Earlier runs
+~~~~~~~~~~~~
+
+The budget was 150 CPU-minutes for the two ranges, and the ``.ci/run`` of d1503b3 met it with
+129.0 minutes (table below).
 
 The whole ``.ci/run`` of fe6b525 on a clean clone (8 cores, empty HOME, both configurations,
 1,180 s of wall time, SIGNOFF PASS on both) and that of abcfdc3 (the same code with these notes,

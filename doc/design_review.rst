@@ -6,10 +6,10 @@ and the plan. They worked concrete cases by hand and reported faults they could 
 review of the plan added two cases on start-up and on the P2E output. The table keeps each
 finding, its failing case, how bad it was, what we changed, and the test or run that covers it
 today. The figures in the first table are those of the ``.ci/run`` of the schematic revision
-(2930 s) where no other run is named. The ``.ci/run`` of commit d1503b3 on the extracted core
-holds every row named here at every corner, with the worst figures in the README and the
-datasheet. ``signoff/pending`` holds only the gain-32 range and the chopper mode, which are not
-built yet.
+(2930 s) where no other run is named. The ``.ci/run`` of commit 9f37895 on the extracted core
+with gain 32 holds every row named here at every corner, with the worst figures in the README
+and the datasheet. ``signoff/pending`` holds the chopper mode, which is not built yet, and the
+simulation budget, which that run missed (D3 below).
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ Third review: settled reads, the balanced core, the model's physics and a plain 
 
 The signed-off IP was read again as a design review would: the records of a whole ``.ci/run``,
 the extracted core, the model and its bench, and plain testbenches of an integrator's kind.
-The figures in the last column come from the ``.ci/run`` named in the README unless another run
+The figures in the last column come from the ``.ci/run`` of d1503b3 unless another run
 is named.
 
 .. list-table::
@@ -285,3 +285,60 @@ is named.
        edges and supply ripple. Clkgen alone ran 36 of 36 runs through at three corners and
        twelve ripple frequencies, against 9 stops in 12 at tt without the caps (design notes,
        NaN stops).
+
+Review of the modes: gain 32 and the chopper mode
+-------------------------------------------------
+
+The plan of the two modes that the specification announces was read against the extracted core
+before either was built. The figures in the last column come from the ``.ci/run`` of 9f37895
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - D1
+     - Gain 32 misses 1.0 % on the coupling and mismatch of the two-range core: 0.49 fF of X to
+       Y and OUT gives G32 = 31.79 (-0.65 %), with a 3 sigma ratio error of 0.34 % and 0.19 %
+       of finite A, about 1.18 % at ss_hot.
+     - high
+     - Cf32 is sized on its extracted capacitance: 6.38 x 6.375 um (``SMALL_UM`` in
+       ``scripts/gen_cap_array.py``) for an excess of 0.76 fF over its unit, with the coupling
+       table in the design notes and in ``doc/pn_table.rst`` (G32 = 32.0046 from the extracted
+       netlist, capacitors alone).
+     - Project row ``gain_error_g32`` at ff_hot, 20 samples: -0.700 %. ``make sweep-modes`` at
+       every corner (a06eda8, the same circuit, ``doc/sweep_modes.rst``): -0.38 to -0.70 %, all
+       met. ``gain_nominal_g32`` -0.354 % (ff_hot), ``model_gain_g32`` +0.0029 % (ss_hot).
+   * - D2
+     - A small unit is 4:1 only in the kit model: Magic adds 0.47 fF to a 6.4 um unit, so four
+       of them extract 0.37 % above a 250 fF unit, which moves gain 8 by -0.37 %.
+     - medium
+     - Cf8 stays one 250 fF unit of Cin's size, so gains 8 and 2 use one unit size throughout,
+       and only Cf32 is a small unit, sized on extraction (D1).
+     - ``doc/pn_table.rst`` (``make pn-table``) on the extracted netlist: G8 7.9898, G2 1.9992,
+       G32 32.0046, equal to the model bench's charge balance. The locked gain rows:
+       ``gain_error_g8`` -0.354 % and ``gain_error_g2`` -0.148 % (ff_hot, 20 samples).
+   * - D3
+     - The new rows break the budget: gain 32 about +53 and the chopper about +62 CPU-minutes on
+       120, and 90 new MOS about +30 % a time point, near 300 CPU-minutes.
+     - high
+     - Nominal rows at every corner and the mismatch rows at the worst corner in CI, the sweep of
+       every corner as ``make sweep-modes`` with its record in ``doc/``; the run-count table in
+       the design notes; ``make signoff`` prints the cost of each bench.
+     - Not met. The run of 9f37895 spent 258.9 CPU-minutes against 200 (5,912,611 Newton
+       iterations, as many a dcgain run as before gain 32; the same iterations at the rate of
+       the run of d1503b3 would take about 160 minutes). Three attempts are recorded in the
+       design notes (simulation cost), and the budget stands in ``signoff/pending`` as
+       ``ci_cost``. The chopper mode is not built yet.
+   * - D4
+     - The chopper toggle has no defined state with CHOP low: a toggle powered up in state 1
+       with CHOP tied low samples crossed for ever.
+     - medium
+     - Planned: the latched CHOP low holds the toggle in state 0, and CHS is the state AND the
+       latched CHOP.
+     - Not built yet: the chopper mode stands in ``signoff/pending``.
