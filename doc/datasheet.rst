@@ -40,7 +40,7 @@ clkgen latches RANGE and G32 at the rising edge of CLK (the start of p1). A chan
 from the sample that begins at the next rising edge, and the sample in progress keeps its range,
 whenever in the cycle the pin moves. Every sample after a change is within 0.29 % of full scale
 of its latched gain (``rangestep``, a change once a cycle at five points of the cycle, worst at
-ff_hot). An integrator who uses gains 8 and 2 alone ties G32 low.
+ff_hot; extracted, ``.ci/run`` of 9f37895). An integrator who uses gains 8 and 2 alone ties G32 low.
 
 Operating conditions
 --------------------
@@ -66,7 +66,7 @@ model (model). bias_casc and clkgen stay schematics in every run. Gain error and
 the absolute mean plus 3 sigma over 20 fixed-seed mismatch samples, read with the output CM
 settled. Every figure comes from the whole ``.ci/run`` of 9f37895 on a clean clone, at the
 corners above. The mismatch rows of gain 32 run at ff_hot, where the sweep of every corner
-(``doc/sweep_modes.rst``, a06eda8, the same circuit) is worst: gain error -0.38 to -0.70 % and
+(``doc/sweep_modes.rst``, a06eda8, the same circuit, extracted) is worst: gain error -0.38 to -0.70 % and
 offset -29.6 to -48.8 uV over the four corners.
 
 =========================== ============================ ========== ==================== =======================

@@ -76,7 +76,7 @@ range):
 | model's own gain | 7.985 ff_hot | 1.999 ff_hot | 31.887 ff_hot | within 1 % | model |
 
 The gain-32 mismatch rows run in CI at ff_hot, the corner where `make sweep-modes` found them
-worst (`doc/sweep_modes.rst`, commit a06eda8, whose circuit and drawing this revision keeps:
+worst (`doc/sweep_modes.rst`, commit a06eda8, extracted, whose circuit and drawing this revision keeps:
 -0.38 to -0.70 % and -29.6 to -48.8 uV over the four corners). rangestep changes RANGE or G32
 once a cycle, into and out of gain 32.
 
