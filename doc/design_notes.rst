@@ -647,6 +647,11 @@ dcgain, pga_core.toml           4 corners                                       
 total                                                                              301   258.9               5,912,611   129.0
 ==============================  =================================================  ====  =========  =======  ==========  ===========
 
+The later whole runs of the same circuit with records and docs changed only did the same work
+(5,912,611 Newton iterations each) and summed 252.0 minutes (9cf5c7d, 2,202 s of wall time)
+and 229.9 minutes (762cfe6, 2,019 s: wave 110.4 in 12 runs, dcgain 58.4 in 200, the rest printed bench by
+bench at the end of its log), both over the budget.
+
 The circuit costs no more Newton iterations a cycle than before gain 32: a dcgain run takes
 8,358 on average against 8,208 in the run of d1503b3 (1,444,608 over its 176 runs). What grew is
 the number of runs (gain 32 adds 4 wave records, 24 dcgain runs, a part of the model record and

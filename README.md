@@ -132,7 +132,7 @@ with its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every fail
 `signoff/pending`.
 
 ```
-make sim        # draws the core, runs the wave bench at tt in both ranges, writes doc/wave_tt.png
+make sim        # draws the core, runs the wave bench at tt in the three ranges, plots gains 8 and 2 into doc/wave_tt.png
 make datasheet  # runs wave, settle, loops and model at tt, writes doc/datasheet_*.png
 make test       # the project's tests, the model's testbench, our layout rules on the core, then signoff run on both configurations and the cost of each bench
 make pn-table   # the extracted P/N balance of the core into doc/pn_table.rst
