@@ -69,63 +69,67 @@ corners above. The mismatch rows of gain 32 run at ff_hot, where the sweep of ev
 (``doc/sweep_modes.rst``, a06eda8, the same circuit, extracted) is worst: gain error -0.38 to -0.70 % and
 offset -29.6 to -48.8 uV over the four corners.
 
-=========================== ============================ ========== ==================== =======================
-row                         limit                        worst      where                tag
-=========================== ============================ ========== ==================== =======================
-gain_error_g8               within 1.0 %                 -0.354 %   ff_hot, 20 samples   extracted
-gain_error_g2               within 1.0 %                 -0.148 %   ff_hot, 20 samples   extracted
-gain_error_g32              within 1.0 %                 -0.700 %   ff_hot, 20 samples   extracted
-offset_g8                   within 300 uV                -49.3 uV   ff_hot, 20 samples   extracted
-offset_g8_stretch (stretch) within 100 uV                -49.3 uV   ff_hot, 20 samples   extracted
-offset_g32                  within 300 uV                -48.8 uV   ff_hot, 20 samples   extracted
-settling_g8                 at most 0.05 %               0.0062 %   ff_hot               extracted
-settling_g32                at most 0.05 %               0.025 %    ff_hot               extracted
-pm_autozero                 at least 60 deg              73.3 deg   ss_cold, gain 8      schematic
-pm_autozero_g32             at least 60 deg              74.8 deg   ss_cold              schematic
-pm_cmfb                     at least 55 deg              85.5 deg   ss_cold, gain 2      schematic
-pm_cmfb_g32                 at least 55 deg              86.9 deg   ss_cold              schematic
-noise_g8                    at most 180 uV rms           136 uV rms ff_hot               schematic, estimate
-noise_g32                   at most 180 uV rms           134 uV rms ff_hot               schematic, estimate
-supply_current              at most 0.3 mA               0.158 mA   tt                   extracted
-model_gain_g8               within 0.2 %                 +0.0004 %  ss_cold              model against extracted
-model_gain_g2               within 0.2 %                 -0.0007 %  ss_hot               model against extracted
-model_gain_g32              within 0.2 %                 +0.0029 %  ss_hot               model against extracted
-thd_model (stretch)         at most -72 dB               -105.0 dB  ss_hot               model
-function_tt                 at most 1.25 % of FS         0.175 %    tt, gain 8           extracted
-function                    at most 1.25 % of FS         0.191 %    ff_hot, gain 8       extracted
-function_g32                at most 1.25 % of FS         0.361 %    ff_hot               extracted
-startup                     at most 80 us                19.0 us    ss_hot, gain 8       extracted
-userbench                   at most 1.25 % of FS         0.191 %    ss_cold              extracted
-rangestep                   at most 1.25 % of FS         0.288 %    ff_hot               extracted
-model_own_gain_g8           7.92 to 8.08                 7.985      ff_hot               model
-model_own_gain_g2           1.98 to 2.02                 1.999      ff_hot               model
-model_own_gain_g32          31.68 to 32.32               31.887     ff_hot               model
-model_inrange               at most 0.05 % of FS         0.0034 %   ss_hot, gain 32      model against extracted
-model_overrange             at most 2 % of FS            0.571 %    ss_hot, gain 32      model against extracted
-offset_nominal_g8           within 300 uV                -2.4 uV    ff_hot               extracted
-offset_nominal_g32          within 300 uV                -2.4 uV    ff_hot               extracted
-gain_nominal_g8             within 1.0 %                 -0.189 %   ff_hot               extracted
-gain_nominal_g32            within 1.0 %                 -0.354 %   ff_hot               extracted
-core_gain_error_g8          within 1.0 %                 -0.189 %   ff_hot               extracted
-slow_clk_gain_g8            within 1.0 %                 -0.189 %   ff_hot, 100 ns edges extracted
-slow_clk_gain_g2            within 1.0 %                 -0.058 %   ff_hot, 100 ns edges extracted
-slow_clk_offset_g8          within 300 uV                -2.4 uV    ff_hot, 100 ns edges extracted
-first_sample_cm             at most 50 mV                3.8 mV     ss_hot, gain 2       extracted
-dcgain_first_sample_cm      at most 50 mV                3.8 mV     ss_hot, gain 2       extracted
-dcgain_cm_drift             at most 1.0 mV               0.59 mV    ss_cold, gain 32     extracted
-loops_op_cm                 at most 30 mV                13.9 mV    ff_hot, gain 8       schematic
-noise_op_cm                 at most 30 mV                14.9 mV    ff_hot               schematic
-ota_gain                    at least 80 dB               87.5 dB    ss_hot               schematic
-ota_gain_fs                 at least 74 dB               86.4 dB    ss_hot               schematic
-clk_nonoverlap_min          at least 5 ns                8.52 ns    ss_cold              schematic
-clk_nonoverlap_max          at most 40 ns                12.5 ns    ss_hot               schematic
-clk_p1e_lead                at least 3 ns                7.10 ns    ss_cold              schematic
-clk_p2e_lead                at least 3 ns                7.14 ns    ss_cold              schematic
-clk_current                 at most 10 uA                4.02 uA    ff_hot               schematic
-clk_range_latch             rng moves only as p1 rises   holds      every corner         schematic
-clk_g32_latch               sel32 moves only as p1 rises holds      every corner         schematic
-core_area                   reported                     78,776 um2 bounding box         extracted
-=========================== ============================ ========== ==================== =======================
+=========================== ============================ ========== ========================== =======================
+row                         limit                        worst      where                      tag
+=========================== ============================ ========== ========================== =======================
+gain_error_g8               within 1.0 %                 -0.354 %   ff_hot, 20 samples         extracted
+gain_error_g2               within 1.0 %                 -0.148 %   ff_hot, 20 samples         extracted
+gain_error_g32              within 1.0 %                 -0.700 %   ff_hot, 20 samples         extracted
+offset_g8                   within 300 uV                -49.3 uV   ff_hot, 20 samples         extracted
+offset_g8_stretch (stretch) within 100 uV                -49.3 uV   ff_hot, 20 samples         extracted
+offset_g32                  within 300 uV                -48.8 uV   ff_hot, 20 samples         extracted
+settling_g8                 at most 0.05 %               0.0062 %   ff_hot                     extracted
+settling_g32                at most 0.05 %               0.025 %    ff_hot                     extracted
+pm_autozero                 at least 60 deg              73.3 deg   ss_cold, gain 8            schematic
+pm_autozero_g32             at least 60 deg              74.8 deg   ss_cold                    schematic
+pm_cmfb                     at least 55 deg              85.5 deg   ss_cold, gain 2            schematic
+pm_cmfb_g32                 at least 55 deg              86.9 deg   ss_cold                    schematic
+noise_g8                    at most 180 uV rms           136 uV rms ff_hot                     schematic, estimate
+noise_g32                   at most 180 uV rms           134 uV rms ff_hot                     schematic, estimate
+supply_current              at most 0.3 mA               0.158 mA   tt                         extracted
+model_gain_g8               within 0.2 %                 +0.0004 %  ss_cold                    model against extracted
+model_gain_g2               within 0.2 %                 -0.0007 %  ss_hot                     model against extracted
+model_gain_g32              within 0.2 %                 +0.0029 %  ss_hot                     model against extracted
+thd_model (stretch)         at most -72 dB               -105.0 dB  ss_hot                     model
+function_tt                 at most 1.25 % of FS         0.175 %    tt, gain 8                 extracted
+function                    at most 1.25 % of FS         0.191 %    ff_hot, gain 8             extracted
+function_g32                at most 1.25 % of FS         0.361 %    ff_hot                     extracted
+startup                     at most 80 us                19.0 us    ss_hot, gain 8, 10 us ramp extracted
+userbench                   at most 1.25 % of FS         0.191 %    ss_cold                    extracted
+rangestep                   at most 1.25 % of FS         0.288 %    ff_hot                     extracted
+model_own_gain_g8           7.92 to 8.08                 7.985      ff_hot                     model
+model_own_gain_g2           1.98 to 2.02                 1.999      ff_hot                     model
+model_own_gain_g32          31.68 to 32.32               31.887     ff_hot                     model
+model_inrange               at most 0.05 % of FS         0.0034 %   ss_hot, gain 32            model against extracted
+model_overrange             at most 2 % of FS            0.571 %    ss_hot, gain 32            model against extracted
+offset_nominal_g8           within 300 uV                -2.4 uV    ff_hot                     extracted
+offset_nominal_g32          within 300 uV                -2.4 uV    ff_hot                     extracted
+gain_nominal_g8             within 1.0 %                 -0.189 %   ff_hot                     extracted
+gain_nominal_g32            within 1.0 %                 -0.354 %   ff_hot                     extracted
+core_gain_error_g8          within 1.0 %                 -0.189 %   ff_hot                     extracted
+slow_clk_gain_g8            within 1.0 %                 -0.189 %   ff_hot, 100 ns edges       extracted
+slow_clk_gain_g2            within 1.0 %                 -0.058 %   ff_hot, 100 ns edges       extracted
+slow_clk_offset_g8          within 300 uV                -2.4 uV    ff_hot, 100 ns edges       extracted
+first_sample_cm             at most 50 mV                3.8 mV     ss_hot, gain 2             extracted
+dcgain_first_sample_cm      at most 50 mV                3.8 mV     ss_hot, gain 2             extracted
+dcgain_cm_drift             at most 1.0 mV               0.59 mV    ss_cold, gain 32           extracted
+loops_op_cm                 at most 30 mV                13.9 mV    ff_hot, gain 8             schematic
+noise_op_cm                 at most 30 mV                14.9 mV    ff_hot                     schematic
+ota_gain                    at least 80 dB               87.5 dB    ss_hot                     schematic
+ota_gain_fs                 at least 74 dB               86.4 dB    ss_hot                     schematic
+clk_nonoverlap_min          at least 5 ns                8.52 ns    ss_cold                    schematic
+clk_nonoverlap_max          at most 40 ns                12.5 ns    ss_hot                     schematic
+clk_p1e_lead                at least 3 ns                7.10 ns    ss_cold                    schematic
+clk_p2e_lead                at least 3 ns                7.14 ns    ss_cold                    schematic
+clk_current                 at most 10 uA                4.02 uA    ff_hot                     schematic
+clk_range_latch             rng moves only as p1 rises   holds      every corner               schematic
+clk_g32_latch               sel32 moves only as p1 rises holds      every corner               schematic
+core_area                   reported                     78,776 um2 bounding box               extracted
+=========================== ============================ ========== ========================== =======================
+
+Start-up is timed from 90 % of a 10 us supply ramp until every later sample is within 0.1 % of
+full scale of its settled value and the output CM within 50 mV of its own. Faster and slower
+ramps take longer.
 
 Noise is an estimate: ngspice has no periodic noise analysis, so the figure sums the .noise of
 the two phase configurations and 2kT/C of the sampled charge (design notes).

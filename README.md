@@ -49,7 +49,7 @@ bias_casc and clkgen have no layout. The datasheet (`doc/datasheet.rst`) lists e
 | thd_model (stretch) | -105.0 dB | ss_hot | -72 dB | model |
 | function_tt | 0.175 % | tt, gain 8 | 1.25 % of FS | extracted |
 | function | 0.191 % | ff_hot, gain 8 | 1.25 % of FS | extracted |
-| startup | 19.0 us | ss_hot | 80 us | extracted |
+| startup | 19.0 us | ss_hot, 10 us ramp | 80 us | extracted |
 | offset_nominal_g8 | -2.4 uV | ff_hot, no mismatch | 300 uV | extracted |
 | dcgain_cm_drift | 0.59 mV | ss_cold, gain 32 | 1.0 mV | extracted |
 | model_inrange | 0.0034 % of FS | ss_hot, gain 32 | 0.05 % of FS | model against extracted |
